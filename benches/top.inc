@@ -1,0 +1,79 @@
+* Lapsel top with its pin drivers and loads, shared by the benches
+* The deck sets .param en, code_p, code_n and drives nodes start_src, stop_src, clear_src, ctrl_src.
+
+
+* levels above the leaf blocks
+.include $ROOT/cells/lapsel.spice
+.include $ROOT/cells/lapsel_core.spice
+.include $ROOT/cells/lapsel_counter.spice
+* supplies, one branch a part
+vdd vdd 0 {vdd}
+vdd_tap vdd_tap 0 {vdd}
+vdd_count vdd_count 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+vdd_drive vdd_drive 0 {vdd}
+vss vss 0 0
+
+* static pins
+ven en_src 0 {en*vdd}
+vcp0 code_p0_src 0 {vdd*(code_p-2*floor(code_p/2))}
+vcp1 code_p1_src 0 {vdd*(floor(code_p/2)-2*floor(code_p/4))}
+vcp2 code_p2_src 0 {vdd*(floor(code_p/4)-2*floor(code_p/8))}
+vcp3 code_p3_src 0 {vdd*(floor(code_p/8)-2*floor(code_p/16))}
+vcp4 code_p4_src 0 {vdd*(floor(code_p/16)-2*floor(code_p/32))}
+vcp5 code_p5_src 0 {vdd*(floor(code_p/32)-2*floor(code_p/64))}
+vcp6 code_p6_src 0 {vdd*(floor(code_p/64)-2*floor(code_p/128))}
+vcp7 code_p7_src 0 {vdd*floor(code_p/128)}
+vcn0 code_n0_src 0 {vdd*(code_n-2*floor(code_n/2))}
+vcn1 code_n1_src 0 {vdd*(floor(code_n/2)-2*floor(code_n/4))}
+vcn2 code_n2_src 0 {vdd*(floor(code_n/4)-2*floor(code_n/8))}
+vcn3 code_n3_src 0 {vdd*(floor(code_n/8)-2*floor(code_n/16))}
+vcn4 code_n4_src 0 {vdd*(floor(code_n/16)-2*floor(code_n/32))}
+vcn5 code_n5_src 0 {vdd*(floor(code_n/32)-2*floor(code_n/64))}
+vcn6 code_n6_src 0 {vdd*(floor(code_n/64)-2*floor(code_n/128))}
+vcn7 code_n7_src 0 {vdd*floor(code_n/128)}
+
+* pin drivers: kit buffers
+xdstart start_src vss vss vdd_drive vdd_drive start sky130_fd_sc_hd__buf_2
+xdstop stop_src vss vss vdd_drive vdd_drive stop sky130_fd_sc_hd__buf_2
+xdclear clear_src vss vss vdd_drive vdd_drive clear sky130_fd_sc_hd__buf_2
+xdctrl ctrl_src vss vss vdd_drive vdd_drive ctrl sky130_fd_sc_hd__buf_2
+xden en_src vss vss vdd_drive vdd_drive en sky130_fd_sc_hd__buf_2
+xdcp0 code_p0_src vss vss vdd_drive vdd_drive code_p0 sky130_fd_sc_hd__buf_2
+xdcp1 code_p1_src vss vss vdd_drive vdd_drive code_p1 sky130_fd_sc_hd__buf_2
+xdcp2 code_p2_src vss vss vdd_drive vdd_drive code_p2 sky130_fd_sc_hd__buf_2
+xdcp3 code_p3_src vss vss vdd_drive vdd_drive code_p3 sky130_fd_sc_hd__buf_2
+xdcp4 code_p4_src vss vss vdd_drive vdd_drive code_p4 sky130_fd_sc_hd__buf_2
+xdcp5 code_p5_src vss vss vdd_drive vdd_drive code_p5 sky130_fd_sc_hd__buf_2
+xdcp6 code_p6_src vss vss vdd_drive vdd_drive code_p6 sky130_fd_sc_hd__buf_2
+xdcp7 code_p7_src vss vss vdd_drive vdd_drive code_p7 sky130_fd_sc_hd__buf_2
+xdcn0 code_n0_src vss vss vdd_drive vdd_drive code_n0 sky130_fd_sc_hd__buf_2
+xdcn1 code_n1_src vss vss vdd_drive vdd_drive code_n1 sky130_fd_sc_hd__buf_2
+xdcn2 code_n2_src vss vss vdd_drive vdd_drive code_n2 sky130_fd_sc_hd__buf_2
+xdcn3 code_n3_src vss vss vdd_drive vdd_drive code_n3 sky130_fd_sc_hd__buf_2
+xdcn4 code_n4_src vss vss vdd_drive vdd_drive code_n4 sky130_fd_sc_hd__buf_2
+xdcn5 code_n5_src vss vss vdd_drive vdd_drive code_n5 sky130_fd_sc_hd__buf_2
+xdcn6 code_n6_src vss vss vdd_drive vdd_drive code_n6 sky130_fd_sc_hd__buf_2
+xdcn7 code_n7_src vss vss vdd_drive vdd_drive code_n7 sky130_fd_sc_hd__buf_2
+
+xdut start stop ctrl en clear
++ code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7
++ code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6
++ count0 count1 count2 count3 count4 count5
++ vdd vdd_tap vdd_count vdd_bias vss lapsel
+
+* output loads: one kit inverter a pin, as the reading logic would present
+xlt0 tap0 vss vss vdd_drive vdd_drive tap0_b sky130_fd_sc_hd__inv_1
+xlt1 tap1 vss vss vdd_drive vdd_drive tap1_b sky130_fd_sc_hd__inv_1
+xlt2 tap2 vss vss vdd_drive vdd_drive tap2_b sky130_fd_sc_hd__inv_1
+xlt3 tap3 vss vss vdd_drive vdd_drive tap3_b sky130_fd_sc_hd__inv_1
+xlt4 tap4 vss vss vdd_drive vdd_drive tap4_b sky130_fd_sc_hd__inv_1
+xlt5 tap5 vss vss vdd_drive vdd_drive tap5_b sky130_fd_sc_hd__inv_1
+xlt6 tap6 vss vss vdd_drive vdd_drive tap6_b sky130_fd_sc_hd__inv_1
+xlc0 count0 vss vss vdd_drive vdd_drive count0_b sky130_fd_sc_hd__inv_1
+xlc1 count1 vss vss vdd_drive vdd_drive count1_b sky130_fd_sc_hd__inv_1
+xlc2 count2 vss vss vdd_drive vdd_drive count2_b sky130_fd_sc_hd__inv_1
+xlc3 count3 vss vss vdd_drive vdd_drive count3_b sky130_fd_sc_hd__inv_1
+xlc4 count4 vss vss vdd_drive vdd_drive count4_b sky130_fd_sc_hd__inv_1
+xlc5 count5 vss vss vdd_drive vdd_drive count5_b sky130_fd_sc_hd__inv_1

@@ -1,0 +1,304 @@
+# Synthesises the transition counter (rtl/lapsel_counter.sv) to sky130_fd_sc_hd cells and
+# writes it as a SPICE subcircuit of kit cells for the transistor-level benches.
+#
+# Run from anywhere:
+#   yosys -c scripts/counter_netlist.tcl
+#   LAPSEL_COUNTER_OUT=cells/lapsel_counter.spice yosys -c scripts/counter_netlist.tcl
+#   yosys -p "tcl scripts/counter_netlist.tcl OUTPUT.spice"
+#
+# The netlist goes to the path given as the argument, else to $LAPSEL_COUNTER_OUT,
+# else to build/counter/lapsel_counter.spice. The sorted list of kit cells used goes to
+# $LAPSEL_COUNTER_CELLS, else to build/counter/cells.txt. Yosys's JSON netlist, its gate-level
+# Verilog and a cell report are left in build/counter/ for reading.
+#
+# The ripple structure is kept: Yosys maps each stage to a falling-edge flip-flop with
+# asynchronous reset (sky130_fd_sc_hd__dfrtn_1) clocked by the stage before it; the clear
+# inversion and each stage's D = not Q are mapped by abc.
+
+package require json
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set top lapsel_counter
+set source_rel rtl/lapsel_counter.sv
+set script_rel scripts/counter_netlist.tcl
+set kit_prefix sky130_fd_sc_hd__
+
+if {![info exists ::env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set; it must name the folder that holds sky130A"
+}
+set kit_ref [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+set liberty [file join $kit_ref lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+set kit_spice [file join $kit_ref spice sky130_fd_sc_hd.spice]
+foreach f [list $liberty $kit_spice [file join $root $source_rel]] {
+    if {![file readable $f]} { error "cannot read $f" }
+}
+
+# Cells kept out of synthesis, as in the kit's usual flow: probe cells carry metal on every
+# layer and lpflow cells need power pins beyond VPWR and VGND.
+set dont_use {*probe* *lpflow*}
+
+set build_dir [file join $root build counter]
+if {[llength $argv] > 0} {
+    set out_path [file normalize [lindex $argv 0]]
+} elseif {[info exists ::env(LAPSEL_COUNTER_OUT)] && $::env(LAPSEL_COUNTER_OUT) ne ""} {
+    set out_path [file normalize $::env(LAPSEL_COUNTER_OUT)]
+} else {
+    set out_path [file join $build_dir lapsel_counter.spice]
+}
+if {[info exists ::env(LAPSEL_COUNTER_CELLS)] && $::env(LAPSEL_COUNTER_CELLS) ne ""} {
+    set cells_path [file normalize $::env(LAPSEL_COUNTER_CELLS)]
+} else {
+    set cells_path [file join $build_dir cells.txt]
+}
+file mkdir $build_dir [file dirname $out_path] [file dirname $cells_path]
+set json_path [file join $build_dir lapsel_counter.json]
+set verilog_path [file join $build_dir lapsel_counter.v]
+set stat_path [file join $build_dir stat.txt]
+
+# --- Synthesis --------------------------------------------------------------------------
+
+set dont_use_args {}
+foreach pattern $dont_use { lappend dont_use_args -dont_use $pattern }
+
+# The Liberty cells as black boxes, so that the JSON tells each pin's direction.
+yosys read_liberty -lib $liberty
+yosys read_slang --top $top [file join $root $source_rel]
+yosys hierarchy -check -top $top
+yosys synth -top $top -flatten
+yosys dfflibmap -liberty $liberty {*}$dont_use_args
+# dfflibmap adds one inverter per flip-flop for the active-low reset; share them.
+yosys opt_merge
+yosys abc -liberty $liberty {*}$dont_use_args
+yosys hilomap -singleton -hicell ${kit_prefix}conb_1 HI -locell ${kit_prefix}conb_1 LO
+yosys opt_clean -purge
+yosys check -assert
+yosys tee -q -o $stat_path stat -liberty $liberty
+yosys write_verilog -noattr $verilog_path
+yosys write_json $json_path
+
+# --- Read Yosys's netlist ---------------------------------------------------------------
+
+set fh [open $json_path r]
+set design [json::json2dict [read $fh]]
+close $fh
+set module [dict get $design modules $top]
+
+# Net names: ports by name (a bus bit k of count becomes count<k>), other named nets
+# with their name made SPICE-safe, the rest n<bit>.
+set net_name [dict create]
+set port_order {}
+set port_dir [dict create]
+dict for {port info} [dict get $module ports] {
+    set bits [dict get $info bits]
+    dict set port_dir $port [dict get $info direction]
+    if {[llength $bits] == 1} {
+        dict set net_name [lindex $bits 0] $port
+        lappend port_order $port
+    } else {
+        set k 0
+        foreach bit $bits {
+            if {![string is integer -strict $bit]} {
+                error "port $port bit $k is the constant $bit; a tie cell should drive it"
+            }
+            dict set net_name $bit $port$k
+            lappend port_order $port$k
+            incr k
+        }
+    }
+}
+set expected_ports {clk clear count0 count1 count2 count3 count4 count5}
+if {[lsort $port_order] ne [lsort $expected_ports]} {
+    error "ports are $port_order, expected $expected_ports"
+}
+set taken [dict create]
+foreach name [dict values $net_name] { dict set taken $name 1 }
+foreach {name info} [dict get $module netnames] {
+    if {[dict get $info hide_name]} continue
+    set bits [dict get $info bits]
+    set k 0
+    foreach bit $bits {
+        if {[string is integer -strict $bit] && ![dict exists $net_name $bit]} {
+            set safe [regsub -all {[^A-Za-z0-9_]} $name _]
+            if {[llength $bits] > 1} { append safe _$k }
+            if {![dict exists $taken $safe] && $safe ni {vdd vss}} {
+                dict set net_name $bit $safe
+                dict set taken $safe 1
+            }
+        }
+        incr k
+    }
+}
+proc net_of {bit} {
+    global net_name
+    if {![string is integer -strict $bit]} {
+        error "a cell pin is tied to the constant $bit; hilomap should have given it a tie cell"
+    }
+    if {![dict exists $net_name $bit]} { dict set net_name $bit n$bit }
+    return [dict get $net_name $bit]
+}
+
+# --- Read the kit's pin order -----------------------------------------------------------
+
+set used_types [dict create]
+dict for {cell info} [dict get $module cells] {
+    set type [dict get $info type]
+    if {![string match ${kit_prefix}* $type]} {
+        error "cell $cell is of type $type, not a kit cell; synthesis left it unmapped"
+    }
+    dict set used_types $type 1
+}
+set subckt_pins [dict create]
+set fh [open $kit_spice r]
+set line_text {}
+while {[gets $fh raw] >= 0} {
+    # Join continuation lines so that a .subckt line spread over several is read whole.
+    if {[string match +* $raw]} {
+        append line_text " " [string range $raw 1 end]
+        continue
+    }
+    if {[string match -nocase .subckt* $line_text]} {
+        set words [regexp -all -inline {\S+} $line_text]
+        set name [lindex $words 1]
+        if {[dict exists $used_types $name]} {
+            set pins {}
+            foreach w [lrange $words 2 end] {
+                if {[string first = $w] >= 0} break
+                lappend pins $w
+            }
+            dict set subckt_pins $name $pins
+        }
+    }
+    set line_text $raw
+}
+close $fh
+set power_net {VPWR vdd VPB vdd VGND vss VNB vss}
+
+# --- Check the ripple structure ---------------------------------------------------------
+
+# Walk the chain from clk: stage k is the flip-flop clocked by the net before it (clk for
+# stage 0, the Q of stage k-1 after that), directly or through one inverter, and its Q must
+# be count<k>. Every flip-flop must be found on the chain.
+set cells [dict get $module cells]
+proc pin_bit {conn pin} {
+    if {![dict exists $conn $pin]} { return "" }
+    return [lindex [dict get $conn $pin] 0]
+}
+set flops {}
+dict for {cell info} $cells {
+    set conn [dict get $info connections]
+    if {[dict exists $conn Q] && ([dict exists $conn CLK] || [dict exists $conn CLK_N])} {
+        lappend flops $cell
+    }
+}
+set stage_of [dict create]
+set chain_bit [dict get [dict get $module ports] clk bits]
+for {set k 0} {$k < 6} {incr k} {
+    # The nets that may clock stage k: the chain net and any inverter's output of it.
+    set clock_nets [list $chain_bit]
+    dict for {cell info} $cells {
+        set conn [dict get $info connections]
+        if {[pin_bit $conn A] eq $chain_bit && [dict exists $conn Y] && [llength [dict keys $conn]] == 2} {
+            lappend clock_nets [pin_bit $conn Y]
+        }
+    }
+    set found {}
+    foreach cell $flops {
+        set conn [dict get $cells $cell connections]
+        set clock [expr {[dict exists $conn CLK_N] ? [pin_bit $conn CLK_N] : [pin_bit $conn CLK]}]
+        if {$clock in $clock_nets} { lappend found $cell }
+    }
+    if {[llength $found] != 1} {
+        error "ripple stage $k: expected one flip-flop clocked from [net_of $chain_bit], found [llength $found]"
+    }
+    set cell [lindex $found 0]
+    set chain_bit [pin_bit [dict get $cells $cell connections] Q]
+    if {[net_of $chain_bit] ne "count$k"} {
+        error "ripple stage $k drives [net_of $chain_bit], not count$k"
+    }
+    dict set stage_of $cell $k
+}
+if {[dict size $stage_of] != [llength $flops]} {
+    error "[llength $flops] flip-flops, but only [dict size $stage_of] on the ripple chain"
+}
+
+# Readable names for the nets Yosys left unnamed: d<k> for the D input of stage k and
+# clear_b for the active-low reset that the flip-flops share.
+dict for {cell k} $stage_of {
+    set conn [dict get $cells $cell connections]
+    set d [pin_bit $conn D]
+    if {$d ne "" && ![dict exists $net_name $d] && ![dict exists $taken d$k]} {
+        dict set net_name $d d$k
+        dict set taken d$k 1
+    }
+    set r [pin_bit $conn RESET_B]
+    if {$r ne "" && ![dict exists $net_name $r] && ![dict exists $taken clear_b]} {
+        dict set net_name $r clear_b
+        dict set taken clear_b 1
+    }
+}
+
+# --- Write the subcircuit ---------------------------------------------------------------
+
+# Cells in a fixed order: by type, then by the nets on their pins.
+set rows {}
+dict for {cell info} [dict get $module cells] {
+    set type [dict get $info type]
+    set conn [dict get $info connections]
+    set dirs [dict get $info port_directions]
+    set nodes {}
+    foreach pin [dict get $subckt_pins $type] {
+        if {[dict exists $power_net $pin]} {
+            lappend nodes [dict get $power_net $pin]
+        } elseif {[dict exists $conn $pin] && [llength [dict get $conn $pin]] == 1} {
+            lappend nodes [net_of [lindex [dict get $conn $pin] 0]]
+        } elseif {[dict exists $dirs $pin] && [dict get $dirs $pin] eq "output"} {
+            lappend nodes "?$pin"
+        } else {
+            error "pin $pin of $cell ($type) is not connected"
+        }
+    }
+    foreach pin [dict keys $conn] {
+        if {$pin ni [dict get $subckt_pins $type]} {
+            error "pin $pin of $cell ($type) is not in the kit's subcircuit"
+        }
+    }
+    lappend rows [list $type $nodes $cell]
+}
+set rows [lsort -index 1 $rows]
+set rows [lsort -index 0 $rows]
+set lines {}
+set index 0
+foreach row $rows {
+    lassign $row type nodes cell
+    if {[dict exists $stage_of $cell]} {
+        set inst Xstage[dict get $stage_of $cell]
+    } else {
+        set inst X[string range $type [string length $kit_prefix] end]_$index
+        incr index
+    }
+    # An unused output (the spare side of a tie cell) gets a net of its own.
+    set nodes [lmap n $nodes {
+        expr {[string index $n 0] eq "?" ? "${inst}_[string range $n 1 end]" : $n}
+    }]
+    lappend lines "$inst [join $nodes] $type"
+}
+
+set types [lsort [dict keys $used_types]]
+set fh [open $out_path w]
+puts $fh "* Generated by $script_rel from $source_rel; do not edit this file, run the script again."
+puts $fh "* Yosys synthesis to the kit cells of sky130_fd_sc_hd ([file tail $liberty]),"
+puts $fh "* pins in the order of the kit's SPICE subcircuits, VPWR and VPB on vdd, VGND and VNB on vss."
+puts $fh "* Needs the kit cells' SPICE ([file join sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice])."
+puts $fh "* Cells: [join $types {, }]"
+puts $fh ""
+puts $fh ".subckt $top [join $expected_ports] vdd vss"
+foreach line $lines { puts $fh $line }
+puts $fh ".ends $top"
+close $fh
+
+set fh [open $cells_path w]
+foreach type $types { puts $fh $type }
+close $fh
+
+puts "counter_netlist: wrote $out_path ([llength $lines] cells: [join $types {, }])"
+puts "counter_netlist: wrote $cells_path"
