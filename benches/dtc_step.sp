@@ -1,6 +1,6 @@
 * Lapsel DTC step: every code of each DAC, DTC in place between e0 and e2
 * The ring is cut after e3 to keep 512 runs short; t0, t1 and t2 carry their latches and wire estimates.
-.param code_p=128 code_n=128 t_start=0.3n t_stop_ring=1.0n
+.param code_p=128 code_n=128 start_from=0 t_edge=0.3n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -47,7 +47,8 @@ xdacp code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 vdd nbias 
 xdacn code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 vdd pbias vbn vdd vss lapsel_dac_n
 
 * start path and the DTC's neighbours, measurement mode (t6 rests high, ctrl 1)
-vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+50p} {vdd} {t_stop_ring} {vdd} {t_stop_ring+50p} 0)
+* one edge a run: start rises for the code_p sweep, falls for the code_n sweep
+vstart start_src 0 pwl(0 {start_from*vdd} {t_edge} {start_from*vdd} {t_edge+50p} {(1-start_from)*vdd})
 xdstart start_src vss vss vdd_drive vdd_drive start sky130_fd_sc_hd__buf_2
 xbstart start start_i vdd vss lapsel_in_buf
 xe0 vdd vdd start_i t0 vdd vss lapsel_ornand lg=0.15
@@ -61,7 +62,7 @@ xl2 t2 vss q2 vdd vss lapsel_tap_latch
 cw0 t0 vss 1.5f
 cw1 t1 vss 1.5f
 cw2 t2 vss 1.5f
-.tran 1p 1.5n 0 5p
+.tran 1p 1.8n 0 5p
 
 .control
 set num_threads=1
@@ -70,6 +71,7 @@ set worst_rise = 0
 set worst_fall = 0
 
 * code_n sweep at code_p 128: rising DTC input
+alterparam start_from = 1
 set code = 0
 repeat 256
   alterparam code_n = $code
@@ -96,6 +98,7 @@ end
 alterparam code_n = 128
 
 * code_p sweep at code_n 128: falling DTC input
+alterparam start_from = 0
 set code = 0
 repeat 256
   alterparam code_p = $code

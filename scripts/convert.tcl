@@ -150,16 +150,16 @@ proc convert::capture_run {times} {
 
 proc convert::capture_delays {} {
     set stop 2e-9
-    set low [expr {$stop - 300e-12}]
-    set high [expr {$stop + 200e-12}]
+    set low [expr {$stop - 400e-12}]
+    set high [expr {$stop + 600e-12}]
     foreach copy {r f} {
         for {set i 0} {$i < 7} {incr i} {
             dict set bracket $copy$i [list $low $high {} {}]
         }
     }
 
-    # 2 bracket runs, then 10 halvings: 0.5 ps
-    for {set step 0} {$step < 12} {incr step} {
+    # 2 bracket runs, then 11 halvings: 0.5 ps
+    for {set step 0} {$step < 13} {incr step} {
         set times {}
         dict for {key range} $bracket {
             lassign $range lo hi
@@ -178,10 +178,10 @@ proc convert::capture_delays {} {
             set t [dict get $trial $key]
             set d [dict get $values d$key]
             if {$step == 0 && !$new} {
-                error "latch $key did not take data 300 ps ahead of stop"
+                error "latch $key did not take data 400 ps ahead of stop"
             }
             if {$step == 1 && $new} {
-                error "latch $key took data 200 ps after stop"
+                error "latch $key took data 600 ps after stop"
             }
             if {$new} {
                 set range [list $t $hi $d $dhi]
@@ -214,6 +214,9 @@ proc convert::tap6_after {mode P} {
 proc convert::plan {delays} {
     variable loop_length
     set plan {}
+    if {[info exists ::env(LAPSEL_SWEEP)]} {
+        return [sweep_plan $::env(LAPSEL_SWEEP) $delays]
+    }
     if {[info exists ::env(LAPSEL_INTERVAL)]} {
         set interval [predict::parse_time $::env(LAPSEL_INTERVAL)]
         foreach mode {full meas} {
@@ -250,6 +253,28 @@ proc convert::step {sourcesVar name t level} {
     if {$now != $level} {
         lappend sources($name) $t $now [expr {$t + 50e-12}] $level
     }
+}
+
+# Stop in 1 ps steps across one predicted boundary: dr4 takes the boundary
+# of the measurement-mode element nearest 800 ps, dr8 the first t6 edge.
+proc convert::sweep_plan {kind delays} {
+    set table [dict get $delays meas]
+    switch -- $kind {
+        dr4 {
+            set P [dict get [predict::nearest meas $table 800e-12] P]
+            set boundary [lindex [predict::window meas $table $P] 1]
+        }
+        dr8 {
+            set boundary [lindex [predict::window meas $table 7] 0]
+        }
+        default { error "unknown sweep \"$kind\" (dr4 or dr8)" }
+    }
+    set plan {}
+    for {set step -10} {$step <= 10} {incr step} {
+        lappend plan [dict create name sweep_$kind mode meas \
+                interval [expr {$boundary + $step * 1e-12}] boundary $boundary]
+    }
+    return $plan
 }
 
 proc convert::top_run {plan} {
@@ -321,7 +346,7 @@ proc convert::top_run {plan} {
 
 proc convert::counter_period {corner} {
     variable root
-    source [file join $root rtl lapsel_counter_clock.tcl]
+    uplevel #0 [list source [file join $root rtl lapsel_counter_clock.tcl]]
     switch -- $corner {
         tt - ff_cold { return $::period_fast_ns }
         ss_hot { return $::period_ss_hot_ns }
@@ -372,6 +397,12 @@ proc convert::main {} {
                 $name $mode [expr {$interval * 1e12}] [join $taps {}] $count \
                 [dict get $code N] [dict get $code m] $P [dict get $code flag] $expected \
                 [expr {($lo + $hi) / 2.0 * 1e12}]]
+        if {[dict exists $entry boundary]} {
+            puts [format "sweep %s: stop %+.1f ps from the predicted boundary, code P %d, flag %s, count %d" \
+                    [string range $name 6 end] [expr {($interval - [dict get $entry boundary]) * 1e12}] \
+                    $P [dict get $code flag] $count]
+            continue
+        }
         puts "$name = [expr {abs($P - $expected)}]"
         if {$k == 1} {
             puts "first_tap6 = [lindex $taps 6]"
@@ -398,6 +429,9 @@ proc convert::main {} {
         }
     }
 
+    if {[info exists ::env(LAPSEL_SWEEP)] || [info exists ::env(LAPSEL_INTERVAL)]} {
+        return
+    }
     puts "missed_starts = [tcl::mathop::+ {*}[dict values $missed]]"
     if {$shortest eq ""} {
         error "no measurement-mode ring period was seen"

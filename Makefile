@@ -1,0 +1,61 @@
+# Lapsel build, tests and sign-off
+
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+INTERVAL ?= 800p
+CORNER ?= tt
+
+.PHONY: all counter check-counter test-scripts test-counter test signoff pending measure \
+	dr4-sweep dr8-sweep dr7-enable dr9-timing clean
+
+all: counter
+
+# counter netlist from RTL; the committed copy must equal a fresh build
+counter: build/counter/lapsel_counter.spice
+
+build/counter/lapsel_counter.spice: rtl/lapsel_counter.sv scripts/counter_netlist.tcl
+	TMPDIR=/tmp yosys -q -c scripts/counter_netlist.tcl
+
+check-counter: build/counter/lapsel_counter.spice
+	diff -u cells/lapsel_counter.spice build/counter/lapsel_counter.spice
+
+test-scripts:
+	tclsh tests/all.tcl
+
+test-counter: check-counter
+	tclsh tests/counter_spice.tcl -netlist build/counter/lapsel_counter.spice
+
+signoff: check-counter
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: test-scripts test-counter signoff pending
+
+# one interval on transistors, both modes
+measure:
+	LAPSEL_INTERVAL=$(INTERVAL) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 > /dev/null || true
+	@grep -h "^measure_" build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log \
+		|| { cat build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log; exit 1; }
+
+# runs too long for CI; results go to doc/runs/
+dr4-sweep dr8-sweep:
+	mkdir -p doc/runs
+	LAPSEL_SWEEP=$(subst -sweep,,$@) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 > /dev/null || true
+	grep -h "^sweep" build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log \
+		| tee doc/runs/$(subst -sweep,,$@)_$(CORNER).txt
+
+dr7-enable:
+	mkdir -p doc/runs
+	signoff sim signoff/lapsel.toml enable --corner $(CORNER) --samples 0 | tee doc/runs/dr7_$(CORNER).txt
+
+dr9-timing:
+	mkdir -p doc/runs
+	{ /usr/bin/time -f "wall %e s, cpu %U s" taskset -c 0,1 signoff run signoff/lapsel.toml; } 2>&1 \
+		| tail -40 | tee doc/runs/dr9_two_cores.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and who read only the
+specification and the plan. They worked concrete cases by hand and reported the faults below, each
+with its failing case. A second reading of the plan and specification added cases R1 to R4. The
+table says where each case is covered now. Where a run is too long for CI it is a make target, and
+its recorded result is in ``doc/runs/`` when it has been run; a target that has not been run yet
+says so here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 36 26 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR1
+     - serious
+     - The counter's first stage needs about 1.05 ns (ss, 100 C) and 1.1 ns (ss, -40 C) of
+       clock-to-Q plus setup, while the planned ring ran 0.85 to 1.0 ns at ss.
+     - Measurement loop of at least 1.2 ns at ss_hot and ss_cold. Loop elements use L = 0.16 um,
+       which gives 1.36 ns at ss_hot and 1.39 ns at ss_cold (ring bench, schematic).
+     - ``ring.period_ps`` at every corner; convert rows ``convert_long_meas`` and
+       ``convert_long_full`` with the counter on transistors; ``counter_flow`` slack (pending, the
+       flow is not built yet).
+   * - DR2
+     - serious
+     - A DTC sized as three plain elements with full scale twice the offset gives a range ratio of
+       1.10 at tt, and a resistor reference loses range at ss.
+     - DAC law Iu(255 + 2 code), strong e0, reference from long-channel MOS devices whose gates sit
+       at a rail.
+     - ``ring`` and ``dtc_range`` at every corner from one run each; ``dtc_step`` at every corner.
+       The range misses at ss_cold are listed in ``signoff/pending``.
+   * - DR3
+     - serious
+     - Transparent latches and the counter push tt power to 0.82 to 1.12 mW.
+     - Ring near 1.2 GHz at tt, small latches, each part on its own supply pin.
+     - ``power`` bench, parts printed beside the total.
+   * - DR4
+     - serious
+     - Prediction from ring elements alone reads the typical code one high, because the latches
+       sample 20 to 45 ps after the stop pin.
+     - The start path and each latch's capture path (per data edge) are measured on their own and
+       enter the prediction.
+     - ``convert`` (``capture_*`` lines); ``make dr4-sweep`` steps stop by 1 ps across the boundary.
+   * - DR5
+     - serious
+     - A full-loop conversion that ends with latch 6 at 0, then clear and stop falling, clocks the
+       counter before start.
+     - The counter counts falling edges of latched t6; clear is released after stop falls.
+     - ``convert`` puts a conversion that ends with latch 6 at 0 first (``first_tap6 = 0`` at tt)
+       and the next conversion must be exact.
+   * - DR6
+     - serious
+     - At 800 ps t6 never falls at most corners, so a dead counter passes.
+     - Conversions near 16 loops in both modes.
+     - ``convert_long_meas``, ``convert_long_full``. The planted counter fault comes with the
+       counter's own benches (pending).
+   * - DR7
+     - moderate
+     - With en low the DTC has no pull-down and the loop runs on.
+     - en low pulls vbn to vdd and vbp to vss and cuts every bias current.
+     - ``bias`` bench (``vbn_off_mv``, ``vbp_off_mv``, ``idd_off_na``). The top-level en sequence
+       and supply ramp are not built yet and are listed in ``signoff/pending``.
+   * - DR8
+     - moderate
+     - Stop on a t6 edge can leave latch 6 mid-rail; count and parity then disagree.
+     - Outputs valid 8 ns after stop; the decoder flags codes at e6.
+     - ``make dr8-sweep``; decoder tests for the e6 flag.
+   * - DR9
+     - moderate
+     - A whole run with mismatch and faults takes about 77 CPU minutes.
+     - Faults aimed at short benches; mismatch only on ``dtc_range``.
+     - ``make dr9-timing`` (whole run held to two cores).
+   * - DR10
+     - moderate
+     - The slow Liberty corner was timed at 1.60 V, 100 C against ss_hot's 1.62 V, 125 C.
+     - Each Liberty corner is timed 3% below the shortest ring period of its paired corner.
+     - ``convert.clock_margin_ps`` at every corner, against ``rtl/lapsel_counter_clock.tcl``.
+   * - R1
+     - serious
+     - No settling time after en rises or a code changes; a bench that starts from an operating
+       point with en high hides it.
+     - The datasheet asks for 1 us from en and 500 ns from a code change before start.
+     - Project rows ``bias_settle_enable`` and ``bias_settle_code`` (``bias`` bench, transient
+       from en low) at every corner.
+   * - R2
+     - serious
+     - The rows that must hold extracted can pass on the schematic.
+     - The core gets a configuration of kind analog when it is drawn; until then those rows pass
+       only as ``/schematic`` items and their extracted rows stay pending.
+     - ``signoff/pending`` (``core_layout`` and the extracted rows).
+   * - R3
+     - serious
+     - The Section 3.4.1 divisor N/2 + 1 is wrong for code_n with even N (8 rising passes of 17).
+     - Divisors per code: code_p N/2 + 1, code_n N/2 for even N (and the mirror for odd N).
+     - Rule written into the ``model`` entry of ``signoff/pending``; the calibration is not built yet.
+   * - R4
+     - moderate
+     - e2 (and e0) have two arcs, B and A1, with different delays.
+     - The prediction keys the arcs separately (``e2.b.*``, ``e2.a1.*``, ``e0.b.*``, ``e0.a1.*``)
+       and the convert bench measures each arc as it is taken.
+     - ``tests/predict.test`` (path and arrival cases); ``convert`` prints each arc.

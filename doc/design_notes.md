@@ -1,0 +1,61 @@
+# Design notes
+
+Failures met while designing the first cut, each with its cause and the fix taken. Figures come
+from `signoff sim` runs of the named bench on the schematic, one corner a run.
+
+## Kit models
+
+**Fatal model checks on multi-finger devices.** Plain ngspice runs stopped with `Fatal: Vsat ...
+is not positive` or `Drout ... is negative` for some W, L and nf (pfet_01v8_lvt with nf = 4 or 5,
+pfet_01v8_hvt at W = 2, L = 0.5 at ss_cold). The continuous sky130 models bin on total width
+unless ngspice runs with `ngbehavior=hsa`, which sign-off sets and a hand-made deck does not.
+Fix: every group of identical devices is one kit device with `m = N` and `mult = N`. `m` scales
+the current exactly, and the kit's `mult` scales the mismatch sigma as for N devices in
+parallel, so the result no longer depends on binning.
+
+**Wide single devices do not scale.** In weak inversion a 256 um device carried 0.89 (nfet) and
+0.05 (pfet) times 256 unit currents, so binary groups made of wide devices would break the DAC
+law. Fix: the `m` groups above.
+
+**Long devices fail the model check at ss.** The reference's long nfet fails at L = 20 and the
+hvt pfet at W = 0.42 for most L above 7. Fix: nfet 0.42/13.6 and hvt pfet 1/4.5.
+
+## Ring
+
+**Loop too slow with L = 0.25.** Inverters and e2 at L = 0.25 with the latch and wire loads gave
+a 1.33 ns measurement loop at tt, which would put the mean element delay past 150 ps at ss.
+Fix: L = 0.16 on the loop elements (0.87 ns at tt, 1.36 ns at ss_hot, 1.39 ns at ss_cold in
+the `ring` bench), and e0 at L = 0.15.
+
+## DTC and bias
+
+**Rising and falling ranges far apart.** With both starve devices at 2.5 times the DAC current
+the vbp side, on pfet_01v8 with |Vt| near 1 V at L = 0.5, had half the range of the vbn side
+and left dac_p sinks only 0.29 V of headroom at ss_cold, so dac_p lost 5% of its code-255 current.
+Fix: pfet_01v8_lvt starve and diode devices (vbp now near 1.3 V), diodes of four units, the pmos
+starve at 1.25 times and the nmos at 1.25 times the DAC current.
+
+**The range ratio moves with the corner.** An nmos-only reference for dac_n and a pmos-only one
+for dac_p over-track one slow corner each: at ss_cold the falling-input range reached 3.4 times
+the mean element delay and the mean itself 153 ps, while the rising-input ratio fell to 0.9.
+The ring's delay follows the mean of its nmos and pmos drive, so each DAC master now carries the
+sum of an nmos-tracking and a pmos-tracking current.
+
+## Tap latch
+
+**Capture skew wider than an element.** A clocked-inverter input with the hold loop driving the
+pin took rising data up to 117 ps after the stop pin and falling data only until 97 ps before it,
+because the stop wire's slow edge closed the two input halves far apart and the loaded output
+regenerated late. Windows of adjacent codes then crossed and taps read with bubbles. A plain
+transmission gate on the ring node cut the skew but slowed every element by 20 to 30%.
+Fix: an input inverter, then a transmission gate with both clock phases made inside the latch,
+and a hold loop with no pin load. The skew is 6 ps at tt (`convert`, `capture_*` lines).
+
+## Benches
+
+**Measurements lost across runs.** In ngspice each `tran` makes a new plot, and `destroy all`
+also dropped the threshold vector, so later `meas` lines found nothing. Fix: results travel in
+control variables, and the threshold is taken again after every run.
+
+**dtc_step windows too short.** With 1.5 ns a run the slow codes at ss did not finish their edge.
+Fix: one edge a run (start rises for the code_p sweep and falls for the code_n sweep) in 1.8 ns.
