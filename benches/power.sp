@@ -4,6 +4,7 @@
 vstart start_src 0 pwl(0 0 3n 0 3.05n {vdd})
 vstop stop_src 0 0
 vctrl ctrl_src 0 {ctrl*vdd}
+ven en_src 0 {en*vdd}
 * counter counting, as in a conversion; it wraps harmlessly
 vclear clear_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 .tran 1p 25n 0 5p

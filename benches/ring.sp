@@ -5,6 +5,7 @@
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+50p} {vdd} {t_stop_ring} {vdd} {t_stop_ring+50p} 0)
 vstop stop_src 0 0
 vctrl ctrl_src 0 {ctrl*vdd}
+ven en_src 0 {en*vdd}
 vclear clear_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 .tran 1p 17n 0 5p
 

@@ -1,5 +1,5 @@
 * Lapsel top with its pin drivers and loads, shared by the benches
-* The deck sets .param en, code_p, code_n and drives nodes start_src, stop_src, clear_src, ctrl_src.
+* The deck sets .param code_p, code_n and drives nodes start_src, stop_src, clear_src, ctrl_src, en_src.
 
 
 * levels above the leaf blocks
@@ -15,7 +15,6 @@ vdd_drive vdd_drive 0 {vdd}
 vss vss 0 0
 
 * static pins
-ven en_src 0 {en*vdd}
 vcp0 code_p0_src 0 {vdd*(code_p-2*floor(code_p/2))}
 vcp1 code_p1_src 0 {vdd*(floor(code_p/2)-2*floor(code_p/4))}
 vcp2 code_p2_src 0 {vdd*(floor(code_p/4)-2*floor(code_p/8))}

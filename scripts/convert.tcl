@@ -64,9 +64,16 @@ proc convert::simulate {deck wanted} {
     set in [open $log]
     set text [read $in]
     close $in
+    if {[catch {parse_log $text $wanted} values]} {
+        error "$values; see $log"
+    }
+    return $values
+}
+
+proc convert::parse_log {text wanted} {
     foreach line [split $text \n] {
         if {[regexp {^(Error|Fatal)} $line] || [regexp {failed!?$} $line]} {
-            error "ngspice reported in $log: $line"
+            error "ngspice reported: $line"
         }
     }
     set values [dict create]
@@ -78,14 +85,10 @@ proc convert::simulate {deck wanted} {
     }
     foreach name $wanted {
         if {![dict exists $values $name]} {
-            error "$name was not printed; see $log"
+            error "$name was not printed"
         }
     }
     return $values
-}
-
-proc convert::edge {rising} {
-    expr {$rising ? "rise" : "fall"}
 }
 
 # element delays, from the unrolled chains

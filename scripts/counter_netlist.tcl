@@ -1,19 +1,5 @@
-# Synthesises the transition counter (rtl/lapsel_counter.sv) to sky130_fd_sc_hd cells and
-# writes it as a SPICE subcircuit of kit cells for the transistor-level benches.
-#
-# Run from anywhere:
-#   yosys -c scripts/counter_netlist.tcl
-#   LAPSEL_COUNTER_OUT=cells/lapsel_counter.spice yosys -c scripts/counter_netlist.tcl
-#   yosys -p "tcl scripts/counter_netlist.tcl OUTPUT.spice"
-#
-# The netlist goes to the path given as the argument, else to $LAPSEL_COUNTER_OUT,
-# else to build/counter/lapsel_counter.spice. The sorted list of kit cells used goes to
-# $LAPSEL_COUNTER_CELLS, else to build/counter/cells.txt. Yosys's JSON netlist, its gate-level
-# Verilog and a cell report are left in build/counter/ for reading.
-#
-# The ripple structure is kept: Yosys maps each stage to a falling-edge flip-flop with
-# asynchronous reset (sky130_fd_sc_hd__dfrtn_1) clocked by the stage before it; the clear
-# inversion and each stage's D = not Q are mapped by abc.
+# Lapsel counter: RTL to kit cells, written as a SPICE subcircuit
+# Output path: the argument, else $LAPSEL_COUNTER_OUT, else build/counter/lapsel_counter.spice.
 
 package require json
 
@@ -55,7 +41,7 @@ set json_path [file join $build_dir lapsel_counter.json]
 set verilog_path [file join $build_dir lapsel_counter.v]
 set stat_path [file join $build_dir stat.txt]
 
-# --- Synthesis --------------------------------------------------------------------------
+# synthesis
 
 set dont_use_args {}
 foreach pattern $dont_use { lappend dont_use_args -dont_use $pattern }
@@ -76,7 +62,7 @@ yosys tee -q -o $stat_path stat -liberty $liberty
 yosys write_verilog -noattr $verilog_path
 yosys write_json $json_path
 
-# --- Read Yosys's netlist ---------------------------------------------------------------
+# read Yosys's netlist
 
 set fh [open $json_path r]
 set design [json::json2dict [read $fh]]
@@ -137,7 +123,7 @@ proc net_of {bit} {
     return [dict get $net_name $bit]
 }
 
-# --- Read the kit's pin order -----------------------------------------------------------
+# read the kit's pin order
 
 set used_types [dict create]
 dict for {cell info} [dict get $module cells] {
@@ -173,7 +159,7 @@ while {[gets $fh raw] >= 0} {
 close $fh
 set power_net {VPWR vdd VPB vdd VGND vss VNB vss}
 
-# --- Check the ripple structure ---------------------------------------------------------
+# check the ripple structure
 
 # Walk the chain from clk: stage k is the flip-flop clocked by the net before it (clk for
 # stage 0, the Q of stage k-1 after that), directly or through one inverter, and its Q must
@@ -237,7 +223,7 @@ dict for {cell k} $stage_of {
     }
 }
 
-# --- Write the subcircuit ---------------------------------------------------------------
+# write the subcircuit
 
 # Cells in a fixed order: by type, then by the nets on their pins.
 set rows {}

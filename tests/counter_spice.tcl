@@ -1,36 +1,10 @@
 #!/usr/bin/env tclsh
-# Transistor-level check of the transition counter's netlist (cells/lapsel_counter.spice)
-# in ngspice with the kit's models and cells. It is a quick proof that the synthesised
-# netlist counts, not a sign-off bench.
-#
+# Lapsel counter netlist on transistors: counts, falling edges only, clear
 # Usage: tclsh tests/counter_spice.tcl ?-netlist FILE? ?-work DIR? ?-keep? ?-tmax STEP? ?-edges N?
-#   -netlist  the netlist to test (default cells/lapsel_counter.spice; the generated
-#             build/counter/lapsel_counter.spice is the other usual choice)
-#   -work     the folder for decks, logs and waveforms (default a new folder under
-#             $TMPDIR or /tmp, removed after a clean pass)
-#   -keep     keep the work folder after a clean pass
-#   -tmax     the transient step limit, in ngspice's notation (default 5p)
-#   -edges    falling edges in each train (default 20; 64 or more also shows the wrap to 0)
-#
-# Three decks, one ngspice run at a time, one thread each:
-#   tt_fall_first  tt, 27 C, 1.8 V, 700 ps period: clear, 20 falling edges from a clock that
-#                  starts high, then an asynchronous clear with the clock still, two falling
-#                  edges while clear is held (ignored) and three after it (counted).
-#   tt_rise_first  as tt_fall_first, but the clock starts low, so each pulse begins with a
-#                  rising edge: the count must follow the falling edges only (19 after the
-#                  20th rising edge, whose high phase lasts 2 ns longer, and 20 after the
-#                  20th falling edge).
-#   ff_fall_first  as tt_fall_first at ff, -40 C, 1.98 V and a 450 ps period, the fastest
-#                  ring period the counter sees.
-# The clock comes from a PWL source with 50 ps edges through sky130_fd_sc_hd__buf_2.
-# Each stage is checked as a toggle flip-flop: it changes exactly once after each falling
-# edge of its own clock (clk for stage 0, the stage before it otherwise) and before that
-# clock rises again, first upward. Prints one PASS or FAIL line per check and "N passed, N failed" last;
-# exits 1 on any failure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# --- Options ----------------------------------------------------------------------------
+# options
 
 set netlist [file join $root cells lapsel_counter.spice]
 set work ""
@@ -61,7 +35,7 @@ if {$work eq ""} {
 }
 file mkdir $work
 
-# --- Corners ----------------------------------------------------------------------------
+# corners
 
 # name -> process, temperature, supply, resistor and capacitor corner, rescap file stem
 set corners {
@@ -87,7 +61,7 @@ proc model_includes {corner} {
     return [join $lines \n]
 }
 
-# --- Stimulus ---------------------------------------------------------------------------
+# stimulus
 
 set edge 50e-12
 
@@ -197,7 +171,7 @@ proc write_deck {path corner sched} {
     close $fh
 }
 
-# --- Waveform analysis ------------------------------------------------------------------
+# waveform analysis
 
 # Reads wrdata output into a dict: name -> list of values, time under "time".
 proc read_wave {path} {
@@ -330,7 +304,7 @@ proc check_toggle {trans t0 t1} {
 
 proc ps {t} { format %.1f [expr {$t * 1e12}] }
 
-# --- Checks -----------------------------------------------------------------------------
+# checks
 
 set passed 0
 set failed 0

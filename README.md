@@ -1,0 +1,92 @@
+# Lapsel
+
+Lapsel is a time-to-digital converter for on-chip path-delay test, built on the SKY130 1.8 V
+devices. A start edge launches an edge round a ring of seven inverting elements; a stop edge makes
+seven tap latches hold the ring's nodes, and a ripple counter has counted the ring periods. The
+code (N, m) is the loops and the elements passed in the last one. One element is a
+current-starved DTC inverter whose two bias voltages come from 8-bit current DACs, so its delay
+moves in steps far finer than a tester's clock. That is what lets a tester calibrate every
+element to a few picoseconds, as in R. Cui and K. Namba, "A Calibration Technique for DVMC with
+Delay Time Controllable Inverter" (Sections 3.2 to 3.4).
+
+This is the first cut: every analog block is transistors, simulated as schematic with estimated
+wire loads. The core is not drawn yet, and the real-number model, calibration and the counter's
+own benches and flow are still to come (see `signoff/pending`).
+
+## Block diagram
+
+```
+               fb, ctrl          vbp, vbn          fb, ctrl_b
+                  |                 |                  |
+ start -[in_buf]-> e0 OAI21 -t0-> e1 DTC -t1-> e2 OAI21 -t2-> e3 -t3-> e4 -t4-> e5 -t5-> e6 -t6-+
+                   (B input)                   (B input)                                 fb <--+
+ ctrl -[in_buf]-> ctrl, ctrl_b (inverter in the core)
+ code_p[7:0] -> dac_p: Iu(255 + 2 code_p) -> diode pmos -> vbp
+ code_n[7:0] -> dac_n: Iu(255 + 2 code_n) -> diode nmos -> vbn
+ en -> reference (Iu) -> both DACs
+ t0..t6 -> seven tap latches <-[in_buf]- stop            latches -> tap[6:0]
+ latch 6 output, falling edges -> counter <- clear        counter -> count[5:0]
+```
+
+In full-loop mode (ctrl = 0) the loop is e0 to e6 with the DTC inside. In measurement mode
+(ctrl = 1) the start edge passes e0 and e1 once and then runs round e2 to e6. With start low every
+node rests (t0 = 1, t1 = 0, t2 = 1, ..., t6 = 1), so the ring starts on the first start edge in
+both modes.
+
+| block | file | what it is |
+|---|---|---|
+| in_buf | `cells/lapsel_in_buf.spice` | two inverters, on start, stop and ctrl |
+| ornand | `cells/lapsel_ornand.spice` | OAI21 selector, e0 (L 0.15) and e2 (L 0.16) |
+| dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, lvt pmos and nmos starve devices |
+| ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
+| tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
+| reference | `cells/lapsel_reference.spice` | Iu = 40 nA at tt from long devices with gates at a rail |
+| dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
+| core | `cells/lapsel_core.spice` | ring, latches, ctrl inverter, wire estimates |
+| counter | `rtl/lapsel_counter.sv` | six toggle stages, falling edges of latched t6 |
+| lapsel | `cells/lapsel.spice` | the top |
+
+The counter is synthesised to sky130_fd_sc_hd by `scripts/counter_netlist.tcl`, and its netlist
+of kit cells (`cells/lapsel_counter.spice`, generated, checked against a fresh build in CI) is
+simulated inside the top.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd_tap, vdd_count, vdd_bias | supply | more pins of the vdd domain (latches, counter, reference and DACs), tied by the user; they are apart so the power bench can read each part |
+| start | input | rising edge launches the ring; low stops and rests it |
+| stop | input | low: latches transparent; rising edge: latches hold |
+| ctrl | input | 0 full-loop mode, 1 measurement mode; change only while start is low |
+| code_p[7:0], code_n[7:0] | input | DAC codes; static during a conversion, and 500 ns before start after a change |
+| en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
+| clear | input | 1 clears the counter; release it after stop is low and the ring rests, one ring period before start |
+| tap[6:0] | output | latched t0..t6 |
+| count[5:0] | output | falling edges of latched t6; valid 8 ns after stop |
+
+A conversion is: set ctrl, en and the codes; lower stop and start; pulse clear; raise start;
+raise stop after the interval; read tap and count. `scripts/decode.tcl` turns taps and count into
+(N, m), and flags codes whose edge lay at e6, where latch 6 can resolve late.
+`scripts/predict.tcl` gives the interval of a code from block delays.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with read_slang, tclsh with
+tcllib, and `signoff`, the sign-off tool installed on the machine. Only a run whose last line is
+SIGNOFF PASS is signed off; this first cut ends SIGNOFF OPEN, with every open item listed in
+`signoff/pending`.
+
+```
+make test                      # Tcl tests, counter build and check, signoff run, pending list
+make measure INTERVAL=800p     # one interval at tt on transistors: code and predicted interval
+```
+
+Longer runs, kept out of CI, record their output in `doc/runs/`: `make dr4-sweep` and
+`make dr8-sweep` step stop by 1 ps across a code boundary and across a t6 edge, and
+`make dr9-timing` runs the whole sign-off on two cores. `doc/design_review.rst` has the review's
+cases and where each is covered, and `doc/design_notes.md` the failures met on the way.
