@@ -6,7 +6,7 @@ INTERVAL ?= 800p
 CORNER ?= tt
 
 .PHONY: all counter check-counter test-scripts test-counter test signoff pending measure \
-	dr4-sweep dr8-sweep dr7-enable dr9-timing clean
+	dr4-sweep dr8-sweep dr9-timing clean
 
 all: counter
 
@@ -45,12 +45,9 @@ measure:
 dr4-sweep dr8-sweep:
 	mkdir -p doc/runs
 	LAPSEL_SWEEP=$(subst -sweep,,$@) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 > /dev/null || true
-	grep -h "^sweep" build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log \
+	{ echo "# recorded by make $@ CORNER=$(CORNER), top on the schematic"; \
+	  grep -h "^sweep" build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log; } \
 		| tee doc/runs/$(subst -sweep,,$@)_$(CORNER).txt
-
-dr7-enable:
-	mkdir -p doc/runs
-	signoff sim signoff/lapsel.toml enable --corner $(CORNER) --samples 0 | tee doc/runs/dr7_$(CORNER).txt
 
 dr9-timing:
 	mkdir -p doc/runs

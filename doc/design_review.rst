@@ -45,7 +45,9 @@ says so here.
        sample 20 to 45 ps after the stop pin.
      - The start path and each latch's capture path (per data edge) are measured on their own and
        enter the prediction.
-     - ``convert`` (``capture_*`` lines); ``make dr4-sweep`` steps stop by 1 ps across the boundary.
+     - ``convert`` (``capture_*`` lines); ``make dr4-sweep`` steps stop by 1 ps across the boundary
+       of the measurement-mode element nearest 800 ps. At tt the code changed 8.7 ps after the
+       predicted boundary, under a quarter element (``doc/runs/dr4_tt.txt``).
    * - DR5
      - serious
      - A full-loop conversion that ends with latch 6 at 0, then clear and stop falling, clocks the
@@ -63,18 +65,24 @@ says so here.
      - moderate
      - With en low the DTC has no pull-down and the loop runs on.
      - en low pulls vbn to vdd and vbp to vss and cuts every bias current.
-     - ``bias`` bench (``vbn_off_mv``, ``vbp_off_mv``, ``idd_off_na``). The top-level en sequence
-       and supply ramp are not built yet and are listed in ``signoff/pending``.
+     - Project rows ``enable_ring_rests`` and ``enable_dtc_inverts`` (``enable`` bench: top, ctrl = 1,
+       en falling 1 ns before start falls, t2 to t6 static within 3 ns) at every corner in CI;
+       ``bias`` bench for the en-low levels. The supply ramp with en low is not built yet and is
+       listed in ``signoff/pending``.
    * - DR8
      - moderate
      - Stop on a t6 edge can leave latch 6 mid-rail; count and parity then disagree.
      - Outputs valid 8 ns after stop; the decoder flags codes at e6.
-     - ``make dr8-sweep``; decoder tests for the e6 flag.
+     - ``make dr8-sweep``; decoder tests for the e6 flag. At tt the 21 steps of 1 ps around the
+       predicted first t6 edge all read P = 6 (flagged e6) with count 0, so the real edge lies more
+       than 10 ps after the predicted one and the sweep did not cross it; the sweep needs a wider
+       span (``doc/runs/dr8_tt.txt``).
    * - DR9
      - moderate
      - A whole run with mismatch and faults takes about 77 CPU minutes.
      - Faults aimed at short benches; mismatch only on ``dtc_range``.
-     - ``make dr9-timing`` (whole run held to two cores).
+     - ``make dr9-timing`` (whole run held to two cores), not run yet. A whole run on eight
+       cores took 19 minutes of wall time, 1064 s of it in the spec check.
    * - DR10
      - moderate
      - The slow Liberty corner was timed at 1.60 V, 100 C against ss_hot's 1.62 V, 125 C.

@@ -72,7 +72,43 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 
 ## Results
 
-RESULTS_TABLE
+All figures are from one whole `signoff run signoff/lapsel.toml` on the schematic (with
+estimated wire loads, no layout), the run that CI repeats. Worst over tt, ss_hot, ss_cold and
+ff_cold unless a corner is named; mismatch is 30 fixed-seed samples at tt.
+
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| mean element delay, measurement mode, codes 128 | at most 150 ps | 148.7 ps (tt 92.7) | ss_cold | met |
+| DTC range over mean, rising input (code_n) | at least 1.2 | 1.38 | ff_cold | met |
+| DTC range over mean, falling input (code_p) | at least 1.2 | 1.40 | ss_hot | met |
+| rising range, mismatch | at least 1.2 | 1.19, 2 of 30 under | tt sample 16 | missed, pending |
+| falling range, mismatch | at least 1.2 | 1.40 | tt sample 23 | met |
+| largest DTC step, rising input | at most 4 ps | 2.81 ps | ss_cold | met |
+| largest DTC step, falling input | at most 4 ps | 4.11 ps | ss_cold | missed, pending |
+| code at 800 ps, typical, both modes | exact | 0 elements off | tt | met |
+| code at 800 ps, both modes | within 1 element | 0 | all corners | met |
+| code near 16 loops, measurement mode | within 1 element | 0 | all corners | met |
+| code near 16 loops, full-loop mode | within 1 element | 1 | all corners | met |
+| ring starts on the first start edge | 0 missed modes | 0 | all corners | met |
+| counter clock margin | at least 0 ps | 23.6 ps | ff_cold | met |
+| average power, ring running, codes 128 | at most 0.8 mW | 0.600 mW | tt | met |
+| bias settling after en (project row) | at most 1000 ns | 266 ns | ss_cold | met |
+| bias settling after a code step (project row) | at most 500 ns | 146 ns | ss_hot | met |
+| ring rests after en and start fall (project row) | 0 moving nodes | 0 | all corners | met |
+| model, agreement and counter rows | | not built yet | | pending |
+
+Per corner, from the same run (ring, dtc_range and convert benches):
+
+| corner | mean element delay | loop period | range ratio rise / fall | shortest ring period |
+|---|---|---|---|---|
+| tt | 92.7 ps | 866 ps | 1.42 / 1.61 | 866 ps |
+| ss_hot | 140.3 ps | 1355 ps | 1.84 / 1.40 | 1355 ps |
+| ss_cold | 148.7 ps | 1395 ps | 1.72 / 2.37 | 1394 ps |
+| ff_cold | 64.6 ps | 604 ps | 1.38 / 1.44 | 604 ps |
+
+Power at tt splits as ring and buffers 156 uW, latches 207 uW, counter 115 uW, reference and
+DACs 121 uW. The unit current is 42.5 nA at tt and 24.8, 24.7 and 76.7 nA at ss_hot, ss_cold and
+ff_cold.
 
 ## Use
 

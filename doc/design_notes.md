@@ -51,6 +51,11 @@ transmission gate on the ring node cut the skew but slowed every element by 20 t
 Fix: an input inverter, then a transmission gate with both clock phases made inside the latch,
 and a hold loop with no pin load. The skew is 6 ps at tt (`convert`, `capture_*` lines).
 
+**Capture skew at ss_cold.** With a minimum hvt pmos in the input inverter the skew came back at
+ss_cold (rising data 202 ps after stop, falling 65 ps), and the ss_cold conversion read taps with
+a bubble. The weak hvt pull-up is slowest cold. Fix: that pmos at 0.84 um, which gives 17 ps at
+ss_cold; it adds load on every ring node, which the DTC starve ratio below takes back.
+
 ## Benches
 
 **Measurements lost across runs.** In ngspice each `tran` makes a new plot, and `destroy all`
@@ -59,3 +64,23 @@ control variables, and the threshold is taken again after every run.
 
 **dtc_step windows too short.** With 1.5 ns a run the slow codes at ss did not finish their edge.
 Fix: one edge a run (start rises for the code_p sweep and falls for the code_n sweep) in 1.8 ns.
+
+## DTC range under mismatch
+
+The rising-input range (code_n) spreads far more over the 30 mismatch samples than the falling
+one: in the run with the nmos starve device at 1.75 times the DAC current, the nominal ratio of
+1.39 at tt spread from 1.04 to 2.00, with 9 samples under 1.2. The starve and diode units are
+0.5/0.5, near threshold at code 0, where a few mV of offset between the two moves the current by
+10 to 15%. Attempts so far:
+
+1. nmos starve at 1.75 times the DAC current: 9 of 30 samples under 1.2 (`signoff run`, before the
+   latch's input pmos was widened).
+2. Units of 1/1 for the starve device and the diode, four times the area at the same W/L: the
+   nominal rising range fell to 11 to 43 ps at every corner, because the starve device's larger
+   drain node shares its charge with the output and the edge no longer waits for the starve
+   current. Reverted.
+3. nmos starve at 1.5 times the DAC current (nominal ratio 1.42 at tt): see the mismatch row in
+   the README's results.
+
+Next to try: a cascode between the switch and the starve device, which keeps the large starve
+device off the output, so its area can grow.
