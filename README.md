@@ -72,8 +72,8 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 
 ## Results
 
-All figures are from one whole `signoff run signoff/lapsel.toml` on the schematic (with
-estimated wire loads, no layout), the run that CI repeats. Worst over tt, ss_hot, ss_cold and
+All figures are from `bash .ci/run` in a clean clone, whose `signoff run signoff/lapsel.toml`
+simulates the schematic (estimated wire loads, no layout). Worst over tt, ss_hot, ss_cold and
 ff_cold unless a corner is named; mismatch is 30 fixed-seed samples at tt.
 
 | row | limit | result | where | status |
@@ -90,7 +90,7 @@ ff_cold unless a corner is named; mismatch is 30 fixed-seed samples at tt.
 | code near 16 loops, measurement mode | within 1 element | 0 | all corners | met |
 | code near 16 loops, full-loop mode | within 1 element | 1 | all corners | met |
 | ring starts on the first start edge | 0 missed modes | 0 | all corners | met |
-| counter clock margin | at least 0 ps | 23.6 ps | ff_cold | met |
+| counter clock margin | at least 0 ps | 18.6 ps | ff_cold | met |
 | average power, ring running, codes 128 | at most 0.8 mW | 0.600 mW | tt | met |
 | bias settling after en (project row) | at most 1000 ns | 266 ns | ss_cold | met |
 | bias settling after a code step (project row) | at most 500 ns | 146 ns | ss_hot | met |

@@ -32,14 +32,15 @@ the `ring` bench), and e0 at L = 0.15.
 **Rising and falling ranges far apart.** With both starve devices at 2.5 times the DAC current
 the vbp side, on pfet_01v8 with |Vt| near 1 V at L = 0.5, had half the range of the vbn side
 and left dac_p sinks only 0.29 V of headroom at ss_cold, so dac_p lost 5% of its code-255 current.
-Fix: pfet_01v8_lvt starve and diode devices (vbp now near 1.3 V), diodes of four units, the pmos
-starve at 1.25 times and the nmos at 1.25 times the DAC current.
+Fix: pfet_01v8_lvt starve and diode devices (vbp now near 1.3 V), diodes of four units, and
+both starve devices at 1.5 times their DAC's current.
 
 **The range ratio moves with the corner.** An nmos-only reference for dac_n and a pmos-only one
 for dac_p over-track one slow corner each: at ss_cold the falling-input range reached 3.4 times
 the mean element delay and the mean itself 153 ps, while the rising-input ratio fell to 0.9.
 The ring's delay follows the mean of its nmos and pmos drive, so each DAC master now carries the
-sum of an nmos-tracking and a pmos-tracking current.
+sum of an nmos-tracking and a pmos-tracking current. With that, the ratios at the four corners
+lie between 1.38 and 2.37 and the ss_cold mean element delay is 148.7 ps (`dtc_range` and `ring`).
 
 ## Tap latch
 
