@@ -112,3 +112,45 @@ says so here.
      - The prediction keys the arcs separately (``e2.b.*``, ``e2.a1.*``, ``e0.b.*``, ``e0.a1.*``)
        and the convert bench measures each arc as it is taken.
      - ``tests/predict.test`` (path and arrival cases); ``convert`` prints each arc.
+
+Review of the first cut's changes
+---------------------------------
+
+Three changes to the plan were reviewed by a reviewer who had no part in them and who read only
+the specification and the plan, working cases by hand: the extra supply pins (vdd_tap,
+vdd_count, vdd_bias), the reference whose masters carry the sum of an nmos-tracking and a
+pmos-tracking current, and the tap latch with an input inverter, a transmission gate and local
+clock phases. The reviewer found the reference sound (no start-up state, en low turns both long
+devices off, estimated tracking within 12% of the ring at every corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 34 24 24
+
+   * - change
+     - severity
+     - failing case
+     - outcome
+     - test or run
+   * - latch
+     - serious
+     - Four latch nodes switch every ring period, about 41 fJ against the 15 fJ budget, and the
+       reference now draws 24 uA; the estimate put the total near 850 uW.
+     - Not a fault in simulation: the power bench reads 0.600 mW at tt. The latch branch
+       (207 uW) and the bias branch (121 uW) are over their budget lines of 110 and 90 uW, so
+       the pulsed-capture fallback stays available.
+     - ``power`` bench, each branch printed (``tap_uw``, ``bias_uw``).
+   * - latch
+     - moderate
+     - The gate's nmos turns off at clkb and its pmos one inverter later, so rising and falling
+       data are captured at different instants, estimated 42 ps apart at tt and 80 ps at ss_cold.
+     - Measured 6 ps at tt and 17 ps at ss_cold with the input pmos at 0.84 um. The convert bench
+       characterises every latch for both data edges and the prediction uses the one the edge
+       brings, so the skew is part of the prediction.
+     - ``convert`` (``capture_*`` lines at every corner).
+   * - pins
+     - minor
+     - In the drawn core the ring pmos (body at vdd) and latch pmos (body at vdd_tap) may share
+       an nwell, which Magic extracts as one node and LVS reports as a short.
+     - Taken into the layout plan: separate nwells, or latch bodies on vdd.
+     - Core LVS, when drawn (``core_layout`` in ``signoff/pending``).
