@@ -1,6 +1,8 @@
 # Lapsel build, tests and sign-off
 
 SHELL := /bin/bash
+# a recipe's pipe fails when any stage does, so a missing record is never a quiet pass
+.SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INTERVAL ?= 800p
 CORNER ?= tt
