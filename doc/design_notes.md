@@ -1,7 +1,10 @@
 # Design notes
 
-Failures met while designing the first cut, each with its cause and the fix taken. Figures come
-from `signoff sim` runs of the named bench on the schematic, one corner a run.
+Failures met while designing the first cut, each with its cause and the fix taken. A figure
+named with a bench comes from `signoff sim` of that bench on the schematic, one corner a run.
+The model and sizing figures without a bench name come from small exploratory ngspice decks
+that are not kept in the project: plain DC decks for the kit's devices, and a core deck with the
+DTC biased from ideal current sources before the DACs existed.
 
 ## Kit models
 
