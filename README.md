@@ -81,7 +81,7 @@ ff_cold unless a corner is named; mismatch is 30 fixed-seed samples at tt.
 | mean element delay, measurement mode, codes 128 | at most 150 ps | 148.7 ps (tt 92.7) | ss_cold | met |
 | DTC range over mean, rising input (code_n) | at least 1.2 | 1.38 | ff_cold | met |
 | DTC range over mean, falling input (code_p) | at least 1.2 | 1.40 | ss_hot | met |
-| rising range, mismatch | at least 1.2 | 1.19, 2 of 30 under | tt sample 16 | missed, pending |
+| rising range, mismatch | at least 1.2 | 1.19, 1 of 30 under | tt sample 20 | missed, pending |
 | falling range, mismatch | at least 1.2 | 1.40 | tt sample 23 | met |
 | largest DTC step, rising input | at most 4 ps | 2.81 ps | ss_cold | met |
 | largest DTC step, falling input | at most 4 ps | 4.11 ps | ss_cold | missed, pending |
