@@ -7,8 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INTERVAL ?= 800p
 CORNER ?= tt
 
-.PHONY: all counter check-counter test-scripts test-counter test signoff pending measure \
-	dr4-sweep dr8-sweep dr9-timing clean
+.PHONY: all counter check-counter counter-sta test-scripts test-counter test signoff pending \
+	measure dr4-sweep dr8-sweep dr9-timing clean
 
 all: counter
 
@@ -20,6 +20,19 @@ build/counter/lapsel_counter.spice: rtl/lapsel_counter.sv scripts/counter_netlis
 
 check-counter: build/counter/lapsel_counter.spice
 	diff -u cells/lapsel_counter.spice build/counter/lapsel_counter.spice
+
+# pre-route timing of the counter netlist, one OpenSTA run a Liberty corner; sta writes its
+# errors to stdout, so a failed run shows the tail of the record
+counter-sta: build/counter/lapsel_counter.spice
+	mkdir -p doc/runs
+	echo "# recorded by make counter-sta, OpenSTA on build/counter/lapsel_counter.v before routing, periods from rtl/lapsel_counter_clock.tcl" \
+		> build/counter/counter_sta.txt
+	for corner in ss_hot ss_cold ff_cold; do \
+		LAPSEL_STA_CORNER=$$corner sta -no_init -no_splash -exit scripts/counter_sta.tcl >> build/counter/counter_sta.txt \
+			|| { tail -5 build/counter/counter_sta.txt; exit 1; }; \
+	done
+	mv build/counter/counter_sta.txt doc/runs/counter_sta.txt
+	grep -h "^corner\|^worst slack" doc/runs/counter_sta.txt
 
 test-scripts:
 	tclsh tests/all.tcl

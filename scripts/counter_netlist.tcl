@@ -21,7 +21,10 @@ foreach f [list $liberty $kit_spice [file join $root $source_rel]] {
 
 # Cells kept out of synthesis, as in the kit's usual flow: probe cells carry metal on every
 # layer and lpflow cells need power pins beyond VPWR and VGND.
-set dont_use {*probe* *lpflow*}
+# The other reset flip-flops are kept out as well, so that every stage becomes dfrbp_1 with
+# Q_N on D. With dfrtn_1 the toggle loop runs through an inverter and misses setup at the
+# ring period of both ss corners.
+set dont_use {*probe* *lpflow* *__dfrtn_* *__dfrtp_* *__dfrbp_2}
 
 set build_dir [file join $root build counter]
 if {[llength $argv] > 0} {
@@ -161,9 +164,11 @@ set power_net {VPWR vdd VPB vdd VGND vss VNB vss}
 
 # check the ripple structure
 
-# Walk the chain from clk: stage k is the flip-flop clocked by the net before it (clk for
-# stage 0, the Q of stage k-1 after that), directly or through one inverter, and its Q must
-# be count<k>. Every flip-flop must be found on the chain.
+# Walk the chain from clk: stage k is the flip-flop clocked by the falling edge of the net
+# before it (clk for stage 0, the Q of stage k-1 after that), and its Q must be count<k>. A
+# falling edge reaches a CLK_N pin directly, or a CLK pin through one inverter or as the rise
+# of stage k-1's own Q_N. Each stage toggles from its own Q_N, and every flip-flop must be
+# found on the chain.
 set cells [dict get $module cells]
 proc pin_bit {conn pin} {
     if {![dict exists $conn $pin]} { return "" }
@@ -177,27 +182,40 @@ dict for {cell info} $cells {
     }
 }
 set stage_of [dict create]
+set clock_of [dict create]
 set chain_bit [dict get [dict get $module ports] clk bits]
+set chain_inverse ""
 for {set k 0} {$k < 6} {incr k} {
-    # The nets that may clock stage k: the chain net and any inverter's output of it.
-    set clock_nets [list $chain_bit]
+    # nets that rise when the chain net falls
+    set inverse_nets {}
+    if {$chain_inverse ne ""} { lappend inverse_nets $chain_inverse }
     dict for {cell info} $cells {
         set conn [dict get $info connections]
         if {[pin_bit $conn A] eq $chain_bit && [dict exists $conn Y] && [llength [dict keys $conn]] == 2} {
-            lappend clock_nets [pin_bit $conn Y]
+            lappend inverse_nets [pin_bit $conn Y]
         }
     }
     set found {}
     foreach cell $flops {
         set conn [dict get $cells $cell connections]
-        set clock [expr {[dict exists $conn CLK_N] ? [pin_bit $conn CLK_N] : [pin_bit $conn CLK]}]
-        if {$clock in $clock_nets} { lappend found $cell }
+        if {[dict exists $conn CLK_N]} {
+            set clocked [expr {[pin_bit $conn CLK_N] eq $chain_bit}]
+        } else {
+            set clocked [expr {[pin_bit $conn CLK] in $inverse_nets}]
+        }
+        if {$clocked} { lappend found $cell }
     }
     if {[llength $found] != 1} {
-        error "ripple stage $k: expected one flip-flop clocked from [net_of $chain_bit], found [llength $found]"
+        error "ripple stage $k: expected one flip-flop clocked by the fall of [net_of $chain_bit], found [llength $found]"
     }
     set cell [lindex $found 0]
-    set chain_bit [pin_bit [dict get $cells $cell connections] Q]
+    set conn [dict get $cells $cell connections]
+    if {[pin_bit $conn Q_N] eq "" || [pin_bit $conn D] ne [pin_bit $conn Q_N]} {
+        error "ripple stage $k: D is not on the stage's own Q_N"
+    }
+    dict set clock_of $cell [list [expr {[dict exists $conn CLK_N] ? [pin_bit $conn CLK_N] : [pin_bit $conn CLK]}] $chain_bit]
+    set chain_bit [pin_bit $conn Q]
+    set chain_inverse [pin_bit $conn Q_N]
     if {[net_of $chain_bit] ne "count$k"} {
         error "ripple stage $k drives [net_of $chain_bit], not count$k"
     }
@@ -207,8 +225,8 @@ if {[dict size $stage_of] != [llength $flops]} {
     error "[llength $flops] flip-flops, but only [dict size $stage_of] on the ripple chain"
 }
 
-# Readable names for the nets Yosys left unnamed: d<k> for the D input of stage k and
-# clear_b for the active-low reset that the flip-flops share.
+# Readable names for the nets Yosys left unnamed: d<k> for the D input of stage k, clear_b
+# for the active-low reset that the flip-flops share, and clk_b for an inverted clock.
 dict for {cell k} $stage_of {
     set conn [dict get $cells $cell connections]
     set d [pin_bit $conn D]
@@ -220,6 +238,16 @@ dict for {cell k} $stage_of {
     if {$r ne "" && ![dict exists $net_name $r] && ![dict exists $taken clear_b]} {
         dict set net_name $r clear_b
         dict set taken clear_b 1
+    }
+}
+
+# An inverted stage clock still unnamed takes the name of the net it inverts, with _b.
+dict for {cell clocks} $clock_of {
+    lassign $clocks clock source
+    set name [net_of $source]_b
+    if {$clock ne $source && ![dict exists $net_name $clock] && ![dict exists $taken $name]} {
+        dict set net_name $clock $name
+        dict set taken $name 1
     }
 }
 

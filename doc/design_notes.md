@@ -60,6 +60,29 @@ ss_cold (rising data 202 ps after stop, falling 65 ps), and the ss_cold conversi
 a bubble. The weak hvt pull-up is slowest cold. Fix: that pmos at 0.84 um, which gives 17 ps at
 ss_cold; it adds load on every ring node, which the DTC starve ratio below takes back.
 
+## Counter
+
+**Toggle loop misses setup at the slow Liberty corners.** The first netlist mapped each stage to
+dfrtn_1 with a clkinv_1 from Q to D. Timed with OpenSTA before routing (kit Liberty, 0.95 and
+1.05 derate, 0.15 ns input slew, an inv_1 input on every count bit, in a one-off run with the
+constraints of `scripts/counter_sta.tcl`), stage 0's loop had -0.045 ns of setup slack at
+ss_100C_1v60 against the 1.314 ns period and -0.149 ns at ss_n40C_1v60 against 1.352 ns. The
+loop was clock-to-Q, the inverter and setup, so it needed 1.36 and 1.50 ns. Fix: the synthesis
+script keeps the other reset flip-flops out of dfflibmap (dont_use), so every stage is dfrbp_1
+with Q_N on D and no gate in the loop. Stage 0 takes clk through a clkinv_1, and Yosys clocks
+each later stage from the previous stage's Q_N, which rises when its Q falls. `make counter-sta`
+(doc/runs/counter_sta.txt) now gives:
+
+| Liberty corner | period (ns) | setup slack (ns) | hold slack (ns) |
+|---|---|---|---|
+| ss_100C_1v60 | 1.314 | 0.182 | 0.853 |
+| ss_n40C_1v60 | 1.352 | 0.139 | 0.846 |
+| ff_n40C_1v95 | 0.585 | 0.234 | 0.253 |
+
+Stage 0's loop is the worst setup path at every corner. It needs 1.13 ns at ss_100C_1v60 and
+1.21 ns at ss_n40C_1v60, 0.23 and 0.29 ns less than before. Note that its Q_N also drives the
+clock pin of stage 1, which adds load to the loop. `make test-counter` passes on the new netlist.
+
 ## Benches
 
 **Measurements lost across runs.** In ngspice each `tran` makes a new plot, and `destroy all`
