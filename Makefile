@@ -6,9 +6,10 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INTERVAL ?= 800p
 CORNER ?= tt
+JOBS ?= 6
 
 .PHONY: all counter check-counter counter-sta test-scripts test-counter test signoff pending \
-	measure dr4-sweep dr8-sweep dr9-timing clean
+	measure dr4-sweep dr8-sweep carry-sweep range-sweep dr9-timing clean
 
 all: counter
 
@@ -56,18 +57,20 @@ measure:
 	@grep -h "^measure_" build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log \
 		|| { cat build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log; exit 1; }
 
-# runs too long for CI; results go to doc/runs/
-dr4-sweep dr8-sweep:
+# runs too long for CI; results go to doc/runs/, one file a sweep and corner
+# (carry-sweep is meant for CORNER=ss_cold); conversions run JOBS transients at once
+dr4-sweep dr8-sweep carry-sweep range-sweep:
 	mkdir -p doc/runs
-	LAPSEL_SWEEP=$(subst -sweep,,$@) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 > /dev/null || true
-	{ echo "# recorded by make $@ CORNER=$(CORNER), top on the schematic"; \
+	LAPSEL_SWEEP=$(subst -sweep,,$@) LAPSEL_JOBS=$(JOBS) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 > /dev/null || true
+	{ echo "# recorded by make $@ CORNER=$(CORNER), top on transistors with the core as signoff/lapsel.toml lists it"; \
 	  grep -h "^sweep" build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log; } \
 		| tee doc/runs/$(subst -sweep,,$@)_$(CORNER).txt
 
+# the whole sign-off, every configuration, held to two cores
 dr9-timing:
 	mkdir -p doc/runs
-	{ /usr/bin/time -f "wall %e s, cpu %U s" taskset -c 0,1 signoff run signoff/lapsel.toml; } 2>&1 \
-		| tail -40 | tee doc/runs/dr9_two_cores.txt
+	{ /usr/bin/time -f "wall %e s, cpu %U s" taskset -c 0,1 $(MAKE) signoff; } 2>&1 \
+		| grep -v "^make" | tail -60 | tee doc/runs/dr9_two_cores.txt
 
 clean:
 	rm -rf build

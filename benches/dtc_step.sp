@@ -1,53 +1,57 @@
-* Lapsel DTC step: every code of each DAC, DTC in place between e0 and e2
-* The ring is cut after e3 to keep 512 runs short; t0, t1 and t2 carry their latches and wire estimates.
-.param code_p=128 code_n=128 start_from=0 t_edge=0.3n
+* Lapsel DTC step: every code of each DAC, DTC in place in the core
+* One short run a code. The code_p sweep takes the falling DTC input from start rising; the
+* code_n sweep lets start fall again once t1 is up, for the rising input.
+.param code_p=128 code_n=128 t_fall=0.8n
+
+* the core, a level above the leaf blocks
+.include $ROOT/cells/lapsel_core.spice
 
 * supplies
 vdd vdd 0 {vdd}
+vdd_tap vdd_tap 0 {vdd}
 vdd_drive vdd_drive 0 {vdd}
 vss vss 0 0
 
 * codes through kit buffers
 .include $ROOT/benches/codes.inc
 
-* bias
+* bias, enabled
 xref vdd pbias nbias vdd vss lapsel_reference
 xdacp code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 vdd nbias vbp vdd vss lapsel_dac_p
 xdacn code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 vdd pbias vbn vdd vss lapsel_dac_n
 
-* start path and the DTC's neighbours, measurement mode (t6 rests high, ctrl 1)
-* one edge a run: start rises for the code_p sweep, falls for the code_n sweep
-vstart start_src 0 pwl(0 {start_from*vdd} {t_edge} {start_from*vdd} {t_edge+50p} {(1-start_from)*vdd})
+* core in measurement mode, latches transparent
+vstart start_src 0 pwl(0 0 0.1n 0 0.15n {vdd} {t_fall} {vdd} {t_fall+50p} 0)
 xdstart start_src vss vss vdd_drive vdd_drive start sky130_fd_sc_hd__buf_2
 xbstart start start_i vdd vss lapsel_in_buf
-xe0 vdd vdd start_i t0 vdd vss lapsel_ornand lg=0.15
-xe1 t0 t1 vbp vbn vdd vss lapsel_dtc_inv
-xe2 vdd vss t1 t2 vdd vss lapsel_ornand lg=0.16
-xe3 t2 t3 vdd vss lapsel_ring_inv
-xl0 t0 vss q0 vdd vss lapsel_tap_latch
-xl1 t1 vss q1 vdd vss lapsel_tap_latch
-xl2 t2 vss q2 vdd vss lapsel_tap_latch
-* wire estimates as in the core
-cw0 t0 vss 1.5f
-cw1 t1 vss 1.5f
-cw2 t2 vss 1.5f
-.tran 1p 1.8n 0 5p
+xbstop vss stop_i vdd vss lapsel_in_buf
+xbctrl vdd ctrl_i vdd vss lapsel_in_buf
+xcore start_i stop_i ctrl_i vbp vbn q0 q1 q2 q3 q4 q5 q6 vdd vdd_tap vss lapsel_core
+
+* tap loads
+xlq0 q0 vss vss vdd_drive vdd_drive q0_b sky130_fd_sc_hd__inv_1
+xlq1 q1 vss vss vdd_drive vdd_drive q1_b sky130_fd_sc_hd__inv_1
+xlq2 q2 vss vss vdd_drive vdd_drive q2_b sky130_fd_sc_hd__inv_1
+xlq3 q3 vss vss vdd_drive vdd_drive q3_b sky130_fd_sc_hd__inv_1
+xlq4 q4 vss vss vdd_drive vdd_drive q4_b sky130_fd_sc_hd__inv_1
+xlq5 q5 vss vss vdd_drive vdd_drive q5_b sky130_fd_sc_hd__inv_1
+xlq6 q6 vss vss vdd_drive vdd_drive q6_b sky130_fd_sc_hd__inv_1
+.tran 1p 0.9n 0 5p
 
 .control
 set num_threads=1
-save v(vdd) v(t0) v(t1)
+save v(vdd) v(xcore.t0) v(xcore.t1)
 set worst_rise = 0
 set worst_fall = 0
 
 * code_n sweep at code_p 128: rising DTC input
-alterparam start_from = 1
 set code = 0
 repeat 256
   alterparam code_n = $code
   reset
-  run
+  tran 1p 1.6n 0 5p
   let half = v(vdd)[0]/2
-  meas tran d trig v(t0) val=$&half rise=1 targ v(t1) val=$&half fall=1
+  meas tran d trig v(xcore.t0) val=$&half rise=1 targ v(xcore.t1) val=$&half fall=1
   if $code = 0
     set rise_code0 = "$&d"
   else
@@ -66,15 +70,15 @@ repeat 256
 end
 alterparam code_n = 128
 
-* code_p sweep at code_n 128: falling DTC input
-alterparam start_from = 0
+* code_p sweep at code_n 128: falling DTC input, start stays high
+alterparam t_fall = 2n
 set code = 0
 repeat 256
   alterparam code_p = $code
   reset
-  run
+  tran 1p 0.9n 0 5p
   let half = v(vdd)[0]/2
-  meas tran d trig v(t0) val=$&half fall=1 targ v(t1) val=$&half rise=1
+  meas tran d trig v(xcore.t0) val=$&half fall=1 targ v(xcore.t1) val=$&half rise=1
   if $code = 0
     set fall_code0 = "$&d"
   else

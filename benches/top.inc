@@ -5,12 +5,13 @@
 .include $ROOT/cells/lapsel.spice
 .include $ROOT/cells/lapsel_core.spice
 .include $ROOT/cells/lapsel_counter.spice
-* supplies, one branch a part
-vdd vdd 0 {vdd}
-vdd_tap vdd_tap 0 {vdd}
-vdd_count vdd_count 0 {vdd}
-vdd_bias vdd_bias 0 {vdd}
-vdd_drive vdd_drive 0 {vdd}
+* supplies, one branch a part; ramp = 1 brings them up from 0 V over t_ramp
+.param ramp=0 t_ramp=100n
+vdd vdd 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+vdd_tap vdd_tap 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+vdd_count vdd_count 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+vdd_bias vdd_bias 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+vdd_drive vdd_drive 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
 vss vss 0 0
 
 * DAC codes

@@ -1,8 +1,8 @@
-# Lapsel convert bench: block delays, prediction, then conversions on the top
+# Lapsel convert bench: block delays and capture paths in place, then conversions on the top
 #
 # Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-# SIGNOFF_CORNER set). With LAPSEL_INTERVAL set (800p, 1.2n) it converts that one
-# interval in both modes instead, for `make measure`.
+# SIGNOFF_CORNER set). LAPSEL_INTERVAL (800p, 1.2n) converts one interval in both modes
+# instead, for `make measure`; LAPSEL_SWEEP runs one of the recorded sweeps.
 
 package require Tcl 8.6
 
@@ -13,10 +13,20 @@ source [file join $root scripts decode.tcl]
 namespace eval convert {
     variable root $::root
     variable loop_length [dict create full 7 meas 5]
-    # measurement-mode nodes of the unrolled chain, t0 t1 then three loops
-    variable chain [dict create \
-        meas {m0 m1 m2a m3a m4a m5a m6a m2b m3b m4b m5b m6b m2c m3c m4c m5c m6c} \
-        full {f0a f1a f2a f3a f4a f5a f6a f0b f1b f2b f3b f4b f5b f6b f0c f1c f2c f3c f4c f5c f6c}]
+    # passes of the free-running ring that the block delays average over (even)
+    variable ring_loops 8
+    # slowest measurement-mode pass expected at any corner, for the length of the first run
+    variable slowest_pass 1.2e-9
+    # capture search: stop pin to sampling instant, in this range, halved this often
+    variable capture_range {-50e-12 350e-12}
+    variable capture_steps 7
+    # stop pulse for a capture: read the tap this long after stop rises, stop low again after
+    variable capture_read 0.6e-9
+    variable capture_high 0.7e-9
+    variable capture_gap 0.5e-9
+    variable start_time 3e-9
+    # count and taps are read this long after stop (ripple carry at ss_cold)
+    variable read_after 10e-9
 }
 
 proc convert::env {name} {
@@ -51,23 +61,59 @@ proc convert::read_text {path} {
     return $text
 }
 
-# Runs ngspice and returns the `name = value` lines it printed as a dict.
-# Any error line, or a wanted name that was not printed, stops the bench.
-proc convert::simulate {deck wanted} {
+# Runs ngspice on each deck, at most `jobs` at once, and returns the `name = value`
+# lines of each as a dict. Any error line, or a wanted name that was not printed, stops the bench.
+proc convert::simulate_all {decks wanted {jobs 1}} {
     variable root
+    variable running
     # top.inc names its includes through $ROOT, which ngspice takes from the environment
     set ::env(ROOT) $root
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: $message"
+    set results {}
+    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
+        set batch [lrange $decks $first [expr {$first + $jobs - 1}]]
+        set running [llength $batch]
+        array unset ::convert::failure
+        foreach deck $batch {
+            set pipe [open "|ngspice -b [list $deck] 2>@1" r]
+            set log [open [file rootname $deck].log w]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list convert::Drain $pipe $log $deck]
+        }
+        while {$running > 0} {
+            vwait ::convert::running
+        }
+        foreach deck $batch {
+            if {[info exists ::convert::failure($deck)]} {
+                error "ngspice failed on $deck: $::convert::failure($deck)"
+            }
+            set log [file rootname $deck].log
+            set in [open $log]
+            set text [read $in]
+            close $in
+            if {[catch {parse_log $text $wanted} values]} {
+                error "$values; see $log"
+            }
+            lappend results $values
+        }
     }
-    set in [open $log]
-    set text [read $in]
-    close $in
-    if {[catch {parse_log $text $wanted} values]} {
-        error "$values; see $log"
+    return $results
+}
+
+proc convert::Drain {pipe log deck} {
+    variable running
+    puts -nonewline $log [read $pipe]
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        if {[catch {close $pipe} message]} {
+            set ::convert::failure($deck) $message
+        }
+        close $log
+        incr running -1
     }
-    return $values
+}
+
+proc convert::simulate {deck wanted} {
+    lindex [simulate_all [list $deck] $wanted] 0
 }
 
 proc convert::parse_log {text wanted} {
@@ -91,119 +137,300 @@ proc convert::parse_log {text wanted} {
     return $values
 }
 
-# element delays, from the unrolled chains
-
-proc convert::chain_delays {} {
-    variable root
-    variable chain
-    set control "run\nlet half = v(vdd)\[0\]/2\n"
-    append control "meas tran start trig v(start) val=\$&half rise=1 targ v(start_i) val=\$&half rise=1\nprint start\n"
-    set wanted {start}
-    set keys [dict create]
-    foreach mode {meas full} {
-        set nodes [dict get $chain $mode]
-        set path [predict::path $mode [llength $nodes]]
-        set previous start_i
-        for {set k 1} {$k <= [llength $nodes]} {incr k} {
-            set crossing [lindex $path [expr {$k - 1}]]
-            set node [lindex $nodes [expr {$k - 1}]]
-            set in [dict get $crossing input]
-            set out [dict get $crossing output]
-            set name ${mode}_$k
-            append control "meas tran $name trig v($previous) val=\$&half $in=1 targ v($node) val=\$&half $out=1\nprint $name\n"
-            lappend wanted $name
-            # the last pass of an arc has steady input slopes
-            dict set keys $mode [dict get $crossing arc] $name
-            set previous $node
-        }
+# A source steps to a level with a 50 ps edge and holds it.
+proc convert::step {sourcesVar name t level} {
+    upvar $sourcesVar sources
+    set now [lindex $sources($name) end]
+    if {$now != $level} {
+        lappend sources($name) $t $now [expr {$t + 50e-12}] $level
     }
-    set deck [write_deck chain [read_text [file join $root benches convert_chain.sp]] $control]
-    set values [simulate $deck $wanted]
-
-    set delays [dict create]
-    foreach mode {meas full} {
-        set table [dict create start [dict get $values start]]
-        dict for {arc name} [dict get $keys $mode] {
-            dict set table $arc [dict get $values $name]
-        }
-        dict set delays $mode $table
-    }
-    return $delays
 }
 
-# capture paths, by bisection on the data edge
-
-proc convert::capture_run {times} {
+# The top deck with its pin sources, ending at `end`.
+proc convert::top_body {sourcesVar end} {
     variable root
-    set body "[join [lmap {name value} $times {format ".param %s=%s" $name $value}] \n]\n"
-    append body [read_text [file join $root benches convert_capture.sp]]
-    set control "run\nlet half = v(vdd)\[0\]/2\n"
-    append control "meas tran tstop when v(stop_r)=\$&half rise=1\nprint tstop\n"
-    set wanted {tstop}
-    foreach copy {r f} {
-        for {set i 0} {$i < 7} {incr i} {
-            append control "meas tran q$copy$i find v(q$copy$i) at=4.5n\nprint q$copy$i\n"
-            append control "meas tran d$copy$i when v(d$copy$i)=\$&half cross=1\nprint d$copy$i\n"
-            lappend wanted q$copy$i d$copy$i
+    upvar $sourcesVar sources
+    set body [read_text [file join $root benches convert_top.sp]]
+    foreach name {start stop clear ctrl} {
+        set points {}
+        foreach {t v} $sources($name) {
+            lappend points [format %.6g $t] "{[expr {$v}]*vdd}"
+        }
+        append body "v${name} ${name}_src 0 pwl([join $points { }])\n"
+    }
+    append body ".tran 1p [format %.6g $end] 0 5p\n"
+    return $body
+}
+
+# ring crossings
+
+proc convert::crossing_name {node edge occurrence} {
+    return c_${node}_[string index $edge 0]$occurrence
+}
+
+# The crossings of the first P steps of the path, each with its occurrence at its node.
+proc convert::path_crossings {mode P} {
+    set seen [dict create]
+    set result {}
+    foreach crossing [predict::path $mode $P] {
+        set key [dict get $crossing node].[dict get $crossing output]
+        dict incr seen $key
+        lappend result [dict merge $crossing [dict create occurrence [dict get $seen $key]]]
+    }
+    return $result
+}
+
+# Block delays from one free-running transient: each arc is the mean of its passes,
+# so the arcs of a loop add up to the ring's own mean loop time.
+proc convert::arc_delays {mode P times} {
+    foreach name {start_pin start_i} {
+        if {![dict exists $times $name]} {
+            error "crossing $name was not measured"
         }
     }
-    set deck [write_deck capture $body $control]
+    set table [dict create start [expr {[dict get $times start_i] - [dict get $times start_pin]}]]
+    set previous [dict get $times start_i]
+    set sums [dict create]
+    set counts [dict create]
+    foreach crossing [path_crossings $mode $P] {
+        set name [crossing_name [dict get $crossing node] [dict get $crossing output] \
+                [dict get $crossing occurrence]]
+        if {![dict exists $times $name]} {
+            error "crossing $name was not measured"
+        }
+        set now [dict get $times $name]
+        set arc [dict get $crossing arc]
+        if {![dict exists $sums $arc]} {
+            dict set sums $arc 0.0
+            dict set counts $arc 0
+        }
+        dict set sums $arc [expr {[dict get $sums $arc] + $now - $previous}]
+        dict incr counts $arc
+        set previous $now
+    }
+    dict for {arc sum} $sums {
+        set delay [expr {$sum / [dict get $counts $arc]}]
+        if {$delay <= 0} {
+            error "arc $arc has a delay of [format %.3g $delay] s; the crossings are out of order"
+        }
+        dict set table $arc $delay
+    }
+    return $table
+}
+
+proc convert::ring_run {mode end} {
+    variable ring_loops
+    variable start_time
+    variable loop_length
+    set P [expr {($mode eq "meas" ? 2 : 0) + $ring_loops * [dict get $loop_length $mode]}]
+    array set sources [list start {0 0} stop {0 0} clear {0 1} ctrl [list 0 [expr {$mode eq "meas"}]]]
+    step sources clear 1e-9 0
+    step sources start $start_time 1
+    set body [top_body sources $end]
+
+    set control "save v(vdd) v(start) v(xdut.start_i)"
+    for {set i 0} {$i < 7} {incr i} { append control " v(xdut.xcore.t$i)" }
+    append control "\nrun\nlet half = v(vdd)\[0\]/2\n"
+    append control "meas tran start_pin when v(start)=\$&half rise=1\nprint start_pin\n"
+    append control "meas tran start_i when v(xdut.start_i)=\$&half rise=1\nprint start_i\n"
+    set wanted {start_pin start_i}
+    foreach crossing [path_crossings $mode $P] {
+        set node [dict get $crossing node]
+        set edge [dict get $crossing output]
+        set occurrence [dict get $crossing occurrence]
+        set name [crossing_name $node $edge $occurrence]
+        append control "meas tran $name when v(xdut.xcore.$node)=\$&half $edge=$occurrence\nprint $name\n"
+        lappend wanted $name
+    }
+    set deck [write_deck ring_$mode $body $control]
+    set times [simulate $deck $wanted]
+    return [list $P $times]
+}
+
+# Time of a node's crossing, measured or carried on by whole ring periods past the last one measured.
+proc convert::crossing_time {times node edge occurrence period} {
+    set last $occurrence
+    while {$last > 0 && ![dict exists $times [crossing_name $node $edge $last]]} {
+        incr last -1
+    }
+    if {$last == 0} {
+        error "no $edge crossing of $node was measured"
+    }
+    expr {[dict get $times [crossing_name $node $edge $last]] + ($occurrence - $last) * $period}
+}
+
+# capture paths, by bisection in place
+
+# A capture says whether the latch took the edge when stop reached the pin `offset`
+# before the edge; the capture path lies above every offset taken and below every offset missed.
+proc convert::capture_update {bracket offset taken} {
+    lassign $bracket lo hi
+    if {$taken} {
+        if {$offset > $lo} { set lo $offset }
+    } elseif {$offset < $hi} {
+        set hi $offset
+    }
+    return [list $lo $hi]
+}
+
+# Stop pulses of the capture search, full-loop mode: each pulse takes the target whose
+# next crossing comes first once the previous pulse has ended. The slots leave room for
+# the aim to move anywhere in the search range, so every step keeps the same crossings.
+proc convert::capture_schedule {brackets times period lag} {
+    variable capture_high
+    variable capture_gap
+    variable capture_range
+    variable start_time
+    lassign $capture_range first last
+    set span [expr {$last - $first}]
+    set free [expr {$start_time + 1e-9}]
+    set pulses {}
+    set pending [dict keys $brackets]
+    while {[llength $pending] > 0} {
+        set best {}
+        foreach target $pending {
+            lassign [split $target .] node edge
+            set occurrence 1
+            while {[set earliest [expr {[crossing_time $times $node $edge $occurrence $period] - $last - $lag}]] < $free} {
+                incr occurrence
+            }
+            if {$best eq "" || $earliest < [dict get $best earliest]} {
+                set best [dict create target $target node $node edge $edge occurrence $occurrence \
+                        crossing [crossing_time $times $node $edge $occurrence $period] earliest $earliest]
+            }
+        }
+        lappend pulses $best
+        set pending [lsearch -all -inline -not -exact $pending [dict get $best target]]
+        set free [expr {[dict get $best earliest] + $span + $capture_high + $capture_gap}]
+    }
+    return [capture_aim $pulses $brackets $lag]
+}
+
+# Each pulse aimed at the middle of its target's bracket, before the crossing it takes.
+proc convert::capture_aim {pulses brackets lag} {
+    variable capture_high
+    set result {}
+    set previous {}
+    foreach pulse $pulses {
+        lassign [dict get $brackets [dict get $pulse target]] lo hi
+        set source [expr {[dict get $pulse crossing] - ($lo + $hi) / 2.0 - $lag}]
+        if {$previous ne "" && $source < $previous + $capture_high + 0.2e-9} {
+            error "capture pulses for [dict get $pulse target] and the one before overlap"
+        }
+        lappend result [dict replace $pulse source $source]
+        set previous $source
+    }
+    return $result
+}
+
+proc convert::capture_run {pulses name} {
+    variable capture_read
+    variable capture_high
+    array set sources {start {0 0} stop {0 0} clear {0 1} ctrl {0 0}}
+    step sources clear 1e-9 0
+    step sources start $convert::start_time 1
+    foreach pulse $pulses {
+        step sources stop [dict get $pulse source] 1
+        step sources stop [expr {[dict get $pulse source] + $capture_high}] 0
+    }
+    set end [expr {[dict get [lindex $pulses end] source] + $capture_high + 0.2e-9}]
+    set body [top_body sources $end]
+
+    set control "save v(vdd) v(stop)"
+    for {set i 0} {$i < 7} {incr i} { append control " v(xdut.xcore.t$i) v(tap$i)" }
+    append control "\nrun\nlet half = v(vdd)\[0\]/2\n"
+    set wanted {}
+    set k 0
+    foreach pulse $pulses {
+        incr k
+        set node [dict get $pulse node]
+        set read [format %.6g [expr {[dict get $pulse source] + $capture_read}]]
+        append control "meas tran stop$k when v(stop)=\$&half rise=$k\nprint stop$k\n"
+        append control "meas tran data$k when v(xdut.xcore.$node)=\$&half [dict get $pulse edge]=[dict get $pulse occurrence]\nprint data$k\n"
+        append control "meas tran q$k find v(tap[string index $node 1]) at=$read\nprint q$k\n"
+        lappend wanted stop$k data$k q$k
+    }
+    set deck [write_deck $name $body $control]
     return [simulate $deck $wanted]
 }
 
-proc convert::capture_delays {} {
-    set stop 2e-9
-    set low [expr {$stop - 400e-12}]
-    set high [expr {$stop + 600e-12}]
-    foreach copy {r f} {
+proc convert::capture_delays {times period} {
+    variable capture_range
+    variable capture_steps
+    set half [expr {[env SIGNOFF_VDD] / 2.0}]
+    set brackets [dict create]
+    foreach edge {fall rise} {
         for {set i 0} {$i < 7} {incr i} {
-            dict set bracket $copy$i [list $low $high {} {}]
+            dict set brackets t$i.$edge $capture_range
         }
     }
-
-    # 2 bracket runs, then 11 halvings: 0.5 ps
-    for {set step 0} {$step < 13} {incr step} {
-        set times {}
-        dict for {key range} $bracket {
-            lassign $range lo hi
-            set t [expr {$step == 0 ? $lo : $step == 1 ? $hi : ($lo + $hi) / 2.0}]
-            set name [expr {[string index $key 0] eq "r" ? "rise" : "fall"}][string index $key 1]
-            lappend times $name $t
-            dict set trial $key $t
+    # Stop source to stop pin, through the kit buffer. It and each crossing are taken
+    # again from every run, since the stop pulses leave the ring's timing alone.
+    set lag 80e-12
+    set pulses [capture_schedule $brackets $times $period $lag]
+    for {set s 0} {$s < $capture_steps} {incr s} {
+        set values [capture_run $pulses capture$s]
+        set lags {}
+        set k 0
+        set measured {}
+        foreach pulse $pulses {
+            incr k
+            set stop [dict get $values stop$k]
+            set crossing [dict get $values data$k]
+            set tap [expr {[dict get $values q$k] > $half}]
+            set taken [expr {$tap == ([dict get $pulse edge] eq "rise")}]
+            dict set brackets [dict get $pulse target] \
+                    [capture_update [dict get $brackets [dict get $pulse target]] [expr {$crossing - $stop}] $taken]
+            lappend lags [expr {$stop - [dict get $pulse source]}]
+            lappend measured [dict replace $pulse crossing $crossing]
         }
-        set values [capture_run $times]
-        set half [expr {[env SIGNOFF_VDD] / 2.0}]
-        dict for {key range} $bracket {
-            lassign $range lo hi dlo dhi
-            set q [dict get $values q$key]
-            set rising [expr {[string index $key 0] eq "r"}]
-            set new [expr {$rising ? $q > $half : $q < $half}]
-            set t [dict get $trial $key]
-            set d [dict get $values d$key]
-            if {$step == 0 && !$new} {
-                error "latch $key did not take data 400 ps ahead of stop"
-            }
-            if {$step == 1 && $new} {
-                error "latch $key took data 600 ps after stop"
-            }
-            if {$new} {
-                set range [list $t $hi $d $dhi]
-            } else {
-                set range [list $lo $t $dlo $d]
-            }
-            dict set bracket $key $range
-        }
-        set tstop [dict get $values tstop]
+        set lag [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
+        set pulses [capture_aim $measured $brackets $lag]
     }
 
     set captures [dict create]
-    dict for {key range} $bracket {
-        lassign $range lo hi dlo dhi
-        set node t[string index $key 1]
-        set edge [expr {[string index $key 0] eq "r" ? "rise" : "fall"}]
-        dict set captures capture.$node.$edge [expr {($dlo + $dhi) / 2.0 - $tstop}]
+    lassign $capture_range first last
+    dict for {target bracket} $brackets {
+        lassign $bracket lo hi
+        if {$lo == $first || $hi == $last} {
+            error "capture path of $target lies outside [format %.0f [expr {$first * 1e12}]] to [format %.0f [expr {$last * 1e12}]] ps"
+        }
+        dict set captures capture.$target [expr {($lo + $hi) / 2.0}]
     }
     return $captures
+}
+
+# block delays of both modes and the capture paths
+
+proc convert::characterise {} {
+    variable ring_loops
+    variable slowest_pass
+    variable start_time
+    set figures [dict create]
+    set periods [expr {$ring_loops / 2}]
+
+    lassign [ring_run meas [expr {$start_time + ($ring_loops + 1) * $slowest_pass}]] P times
+    set meas [arc_delays meas $P $times]
+    # shortest measurement-mode ring period, from successive falls of t6
+    set shortest {}
+    for {set k 2} {$k <= $periods} {incr k} {
+        set period [expr {[dict get $times [crossing_name t6 fall $k]] - [dict get $times [crossing_name t6 fall [expr {$k - 1}]]]}]
+        if {$shortest eq "" || $period < $shortest} { set shortest $period }
+    }
+    dict set figures ring_period $shortest
+
+    # A full pass is about 7/5 of a measurement pass, more with the DTC in it.
+    set pass [expr {([dict get $times [crossing_name t6 fall $periods]] - [dict get $times [crossing_name t6 fall 1]]) / (2.0 * ($periods - 1))}]
+    set end [expr {$start_time + ($ring_loops + 1) * $pass * 2.0}]
+    lassign [ring_run full $end] P times
+    set full [arc_delays full $P $times]
+    # the first fall of t0 comes through e0's B input, so the period skips it
+    set full_period [expr {([dict get $times [crossing_name t0 fall $periods]] - [dict get $times [crossing_name t0 fall 2]]) / ($periods - 2)}]
+
+    set captures [capture_delays $times $full_period]
+    dict set figures delays [dict create \
+            meas [dict merge $meas $captures] full [dict merge $full $captures]]
+    return $figures
 }
 
 # conversions on the top
@@ -249,39 +476,57 @@ proc convert::plan {delays} {
     return $plan
 }
 
-# A source steps to a level with a 50 ps edge and holds it.
-proc convert::step {sourcesVar name t level} {
-    upvar $sourcesVar sources
-    set now [lindex $sources($name) end]
-    if {$now != $level} {
-        lappend sources($name) $t $now [expr {$t + 50e-12}] $level
-    }
-}
-
-# Stop in 1 ps steps across one predicted boundary: dr4 takes the boundary
-# of the measurement-mode element nearest 800 ps, dr8 the first t6 edge.
+# Recorded sweeps: dr4 steps stop by 1 ps across the boundary of the measurement-mode
+# element nearest 800 ps, dr8 by 2 ps across the first t6 edge, carry by 1 ps across
+# the 32nd fall of t6 (count 31 to 32), and range converts 20 intervals a mode spread
+# over the counter's range.
 proc convert::sweep_plan {kind delays} {
     set table [dict get $delays meas]
     switch -- $kind {
         dr4 {
             set P [dict get [predict::nearest meas $table 800e-12] P]
             set boundary [lindex [predict::window meas $table $P] 1]
+            set steps {-10 10 1e-12}
         }
         dr8 {
             set boundary [lindex [predict::window meas $table 7] 0]
+            set steps {-20 20 2e-12}
         }
-        default { error "unknown sweep \"$kind\" (dr4 or dr8)" }
+        carry {
+            set boundary [lindex [predict::window meas $table [expr {7 + 10 * 31}]] 0]
+            set steps {-10 10 1e-12}
+        }
+        range {
+            return [range_plan $delays]
+        }
+        default { error "unknown sweep \"$kind\" (dr4, dr8, carry or range)" }
     }
+    lassign $steps first last size
     set plan {}
-    for {set step -10} {$step <= 10} {incr step} {
+    for {set step $first} {$step <= $last} {incr step} {
         lappend plan [dict create name sweep_$kind mode meas \
-                interval [expr {$boundary + $step * 1e-12}] boundary $boundary]
+                interval [expr {$boundary + $step * $size}] boundary $boundary]
     }
     return $plan
 }
 
-proc convert::top_run {plan} {
-    variable root
+proc convert::range_plan {delays} {
+    set plan {}
+    foreach mode {meas full} {
+        set table [dict get $delays $mode]
+        set last [expr {[predict::LastCrossing $mode] - 2}]
+        for {set j 0} {$j < 20} {incr j} {
+            set P [expr {int(round(8 + $j * ($last - 8) / 19.0))}]
+            lassign [predict::window $mode $table $P] lo hi
+            lappend plan [dict create name sweep_range mode $mode P $P \
+                    interval [expr {($lo + $hi) / 2.0}]]
+        }
+    }
+    return $plan
+}
+
+proc convert::top_run {plan name} {
+    variable read_after
     set first_mode [dict get [lindex $plan 0] mode]
     array set sources [list start {0 0} stop {0 0} clear {0 1} \
             ctrl [list 0 [expr {$first_mode eq "meas"}]]]
@@ -298,23 +543,15 @@ proc convert::top_run {plan} {
         set stop [expr {$start + [dict get $entry interval]}]
         step sources start $start 1
         step sources stop $stop 1
-        set read [expr {$stop + 8e-9}]
+        # The latches hold from stop, so start can fall soon after and rest the ring.
+        step sources start [expr {max($stop, $start + 1e-9) + 2e-9}] 0
+        set read [expr {$stop + $read_after}]
         lappend schedule [dict merge $entry [dict create start $start read $read]]
         set base [expr {$read + 0.5e-9}]
     }
-    set end [expr {$base + 0.5e-9}]
+    set body [top_body sources [expr {$base + 0.5e-9}]]
 
-    set body [read_text [file join $root benches convert_top.sp]]
-    foreach name {start stop clear ctrl} {
-        set points {}
-        foreach {t v} $sources($name) {
-            lappend points [format %.6g $t] "{[expr {$v}]*vdd}"
-        }
-        append body "v${name} ${name}_src 0 pwl([join $points { }])\n"
-    }
-    append body ".tran 1p [format %.6g $end] 0 5p\n"
-
-    set control "save v(vdd) v(start) v(stop) v(xdut.xcore.t0) v(xdut.xcore.t6)"
+    set control "save v(vdd) v(start) v(stop) v(xdut.xcore.t6)"
     for {set i 0} {$i < 7} {incr i} { append control " v(tap$i)" }
     for {set i 0} {$i < 6} {incr i} { append control " v(count$i)" }
     append control "\nrun\nlet half = v(vdd)\[0\]/2\n"
@@ -326,7 +563,8 @@ proc convert::top_run {plan} {
         set td [format %.6g [expr {[dict get $entry start] - 0.2e-9}]]
         append control "meas tran start$k when v(start)=\$&half rise=$k\nprint start$k\n"
         append control "meas tran stop$k when v(stop)=\$&half rise=$k\nprint stop$k\n"
-        lappend wanted start$k stop$k
+        append control "meas tran first$k when v(xdut.xcore.t6)=\$&half fall=1 td=$td\nprint first$k\n"
+        lappend wanted start$k stop$k first$k
         for {set i 0} {$i < 7} {incr i} {
             append control "meas tran tap${k}_$i find v(tap$i) at=$read\nprint tap${k}_$i\n"
             lappend wanted tap${k}_$i
@@ -335,14 +573,50 @@ proc convert::top_run {plan} {
             append control "meas tran count${k}_$i find v(count$i) at=$read\nprint count${k}_$i\n"
             lappend wanted count${k}_$i
         }
-        # t6 falls, for the start check and the shortest ring period
-        for {set j 1} {$j <= 8} {incr j} {
-            append control "meas tran fall${k}_$j when v(xdut.xcore.t6)=\$&half fall=$j td=$td\nprint fall${k}_$j\n"
+    }
+    return [list $schedule [write_deck $name $body $control] $wanted]
+}
+
+# Conversions in chunks, each chunk one transient; chunks run `jobs` at once.
+proc convert::convert_all {plan jobs} {
+    set size [expr {max(1, int(ceil([llength $plan] / double($jobs))))}]
+    set schedules {}
+    set decks {}
+    set wanted {}
+    for {set first 0; set n 0} {$first < [llength $plan]} {incr first $size; incr n} {
+        lassign [top_run [lrange $plan $first [expr {$first + $size - 1}]] top$n] schedule deck wanted
+        lappend schedules $schedule
+        lappend decks $deck
+    }
+    set results {}
+    foreach schedule $schedules values [simulate_all $decks {} $jobs] {
+        set k 0
+        foreach entry $schedule {
+            incr k
+            lappend results [dict merge $entry [read_conversion $values $k]]
         }
     }
-    set deck [write_deck top $body $control]
-    set values [simulate $deck $wanted]
-    return [list $schedule $values]
+    return $results
+}
+
+proc convert::read_conversion {values k} {
+    set half [expr {[env SIGNOFF_VDD] / 2.0}]
+    foreach name [list start$k stop$k first$k] {
+        if {![dict exists $values $name]} { error "$name was not printed" }
+    }
+    set taps {}
+    for {set i 0} {$i < 7} {incr i} {
+        if {![dict exists $values tap${k}_$i]} { error "tap${k}_$i was not printed" }
+        lappend taps [expr {[dict get $values tap${k}_$i] > $half}]
+    }
+    set count 0
+    for {set i 5} {$i >= 0} {incr i -1} {
+        if {![dict exists $values count${k}_$i]} { error "count${k}_$i was not printed" }
+        set count [expr {2 * $count + ([dict get $values count${k}_$i] > $half)}]
+    }
+    return [dict create taps $taps count $count \
+            measured [expr {[dict get $values stop$k] - [dict get $values start$k]}] \
+            first_fall [expr {[dict get $values first$k] - [dict get $values start$k]}]]
 }
 
 # figures
@@ -360,14 +634,9 @@ proc convert::counter_period {corner} {
 
 proc convert::main {} {
     set corner [env SIGNOFF_CORNER]
-    set vdd [env SIGNOFF_VDD]
-    set half [expr {$vdd / 2.0}]
 
-    set delays [chain_delays]
-    set captures [capture_delays]
-    foreach mode {meas full} {
-        dict set delays $mode [dict merge [dict get $delays $mode] $captures]
-    }
+    set figures [characterise]
+    set delays [dict get $figures delays]
     foreach mode {meas full} {
         dict for {key value} [dict get $delays $mode] {
             puts [format "%s_%s_ps = %.3f" $mode [string map {. _} $key] [expr {$value * 1e12}]]
@@ -375,21 +644,23 @@ proc convert::main {} {
     }
 
     set plan [plan $delays]
-    lassign [top_run $plan] schedule values
+    set jobs 1
+    if {[info exists ::env(LAPSEL_JOBS)]} {
+        set jobs $::env(LAPSEL_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "LAPSEL_JOBS is \"$jobs\", not a positive whole number"
+        }
+    }
 
     set missed [dict create]
-    set shortest {}
     set k 0
-    foreach entry $schedule {
+    foreach entry [convert_all $plan $jobs] {
         incr k
         set mode [dict get $entry mode]
         set table [dict get $delays $mode]
-        set taps [lmap i {0 1 2 3 4 5 6} {expr {[dict get $values tap${k}_$i] > $half}}]
-        set count 0
-        for {set i 5} {$i >= 0} {incr i -1} {
-            set count [expr {2 * $count + ([dict get $values count${k}_$i] > $half)}]
-        }
-        set interval [expr {[dict get $values stop$k] - [dict get $values start$k]}]
+        set taps [dict get $entry taps]
+        set count [dict get $entry count]
+        set interval [dict get $entry measured]
         set code [decode::code $mode $taps $count]
         set P [dict get $code P]
         # the code expected for the interval that the pins actually saw
@@ -406,40 +677,35 @@ proc convert::main {} {
                     $P [dict get $code flag] $count]
             continue
         }
+        if {$name eq "sweep_range"} {
+            set error [expr {$P - $expected}]
+            puts [format "sweep range: mode %s, interval %.1f ns, code P %d, expected P %d, error %d" \
+                    $mode [expr {$interval * 1e9}] $P $expected $error]
+            if {![info exists largest] || abs($error) > $largest} {
+                set largest [expr {abs($error)}]
+            }
+            continue
+        }
         puts "$name = [expr {abs($P - $expected)}]"
         if {$k == 1} {
             puts "first_tap6 = [lindex $taps 6]"
         }
 
-        # start check and ring period, from t6
-        set falls {}
-        for {set j 1} {$j <= 8} {incr j} {
-            if {[dict exists $values fall${k}_$j]} {
-                lappend falls [dict get $values fall${k}_$j]
-            }
-        }
-        set limit [expr {[dict get $entry start] + [predict::arrival $mode $table 7] + 2e-9}]
+        # the ring must move from the first start edge
+        set limit [expr {[predict::arrival $mode $table 7] + 2e-9}]
         if {![dict exists $missed $mode]} {
-            dict set missed $mode [expr {[llength $falls] == 0 || [lindex $falls 0] > $limit}]
-        }
-        if {$mode eq "meas"} {
-            for {set j 1} {$j < [llength $falls]} {incr j} {
-                set period [expr {[lindex $falls $j] - [lindex $falls $j-1]}]
-                if {$shortest eq "" || $period < $shortest} {
-                    set shortest $period
-                }
-            }
+            dict set missed $mode [expr {[dict get $entry first_fall] > $limit}]
         }
     }
 
+    if {[info exists largest]} {
+        puts "sweep range: largest code error $largest elements over [llength $plan] conversions"
+    }
     if {[info exists ::env(LAPSEL_SWEEP)] || [info exists ::env(LAPSEL_INTERVAL)]} {
         return
     }
     puts "missed_starts = [tcl::mathop::+ {*}[dict values $missed]]"
-    if {$shortest eq ""} {
-        error "no measurement-mode ring period was seen"
-    }
-    set shortest_ps [expr {$shortest * 1e12}]
+    set shortest_ps [expr {[dict get $figures ring_period] * 1e12}]
     puts [format "ring_period_ps = %.2f" $shortest_ps]
     puts [format "clock_margin_ps = %.2f" [expr {$shortest_ps - 1000.0 * [counter_period $corner]}]]
 }
