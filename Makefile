@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INTERVAL ?= 800p
 CORNER ?= tt
 
-.PHONY: all counter check-counter test-scripts test-counter test signoff pending measure \
+.PHONY: all counter check-counter test-scripts test-counter test signoff pending measure layout layout-plot \
 	dr4-sweep dr8-sweep dr9-timing clean
 
 all: counter
@@ -27,7 +27,22 @@ test-scripts:
 test-counter: check-counter
 	tclsh tests/counter_spice.tcl -netlist build/counter/lapsel_counter.spice
 
-signoff: check-counter
+# core layout, drawn by Magic from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lapsel_core.gds
+
+build/layout/lapsel_core.gds: layout/lapsel_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lapsel_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q "^core size" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/lapsel_core.mag
+
+layout-plot: build/layout/lapsel_core.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py
+
+signoff: check-counter layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

@@ -45,7 +45,7 @@ set grid 0.005
 set pitch 1.15
 set track_pitch 0.5
 set mid_base 3.3
-set well_gap 2.2
+set well_gap 2.8
 set block_gap 1.0
 
 proc u {x} { return [expr {int(round($x / $::grid))}] }
@@ -296,6 +296,7 @@ proc starve_array {kind x node bias} {
             rect poly [expr {$gx - $l/2.0}] $far [expr {$gx + $l/2.0}] $ry
             poly_pad $gx $ry
             lappend block(dummy_x) $gx
+            if {$kind eq "n"} { lappend ::rail_dummies [gx $gx] }
         } else {
             rect poly [expr {$gx - $l/2.0}] $edge [expr {$gx + $l/2.0}] $track
         }
@@ -524,6 +525,7 @@ set bus_tap 15.2
 set links {}
 set extents {}
 set stop_taps {}
+set rail_dummies {}
 
 load lapsel_core
 snap internal
@@ -532,7 +534,7 @@ snap internal
 set row_ox 0.0
 set row_sx 1
 set row_sy 1
-array set mid_tracks {t0 8 t1 9 t2 8 t3 9 t6 10 ctrl 11 ctrl_b 12 start 12 vbn 7 vbp 9}
+array set mid_tracks {t0 8 t1 9 t2 8 t3 9 t6 11 ctrl 13 ctrl_b 12 start 12 vbn 7 vbp 9}
 set x 0.0
 set x [latch $x 1 0 t0 7]
 set x [ornand [expr {$x + $well_gap}] e0 t6 ctrl start t0]
@@ -576,7 +578,11 @@ draw_tracks
 set left -2.0
 set right [expr {$width + 2.0}]
 paint_global metal1 $left -0.24 $right 0.24
-for {set tx 0.3} {$tx < $width} {set tx [expr {$tx + 2.3}]} { ptap $tx 0.0 }
+for {set tx 0.3} {$tx < $width} {set tx [expr {$tx + 2.3}]} {
+    set clear 1
+    foreach dx $rail_dummies { if {abs($dx - $tx) < 0.8} { set clear 0 } }
+    if {$clear} { ptap $tx 0.0 }
+}
 foreach sy {1 -1} {
     paint_global metal2 $left [expr {$sy * $bus_vdd - 0.14}] $right [expr {$sy * $bus_vdd + 0.14}]
     paint_global metal2 $left [expr {$sy * $bus_tap - 0.14}] $right [expr {$sy * $bus_tap + 0.14}]
@@ -621,6 +627,6 @@ for {set k 0} {$k < 7} {incr k} {
 
 select top cell
 puts "core size [box width] x [box height] internal units"
-writeall force
+save lapsel_core
 gds write lapsel_core.gds
 quit -noprompt
