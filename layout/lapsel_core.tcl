@@ -360,7 +360,9 @@ proc block_end {} {
     }
     set px1 [tcl::mathfunc::min {*}$ps]
     set px2 [tcl::mathfunc::max {*}$ps]
-    rect nwell [expr {$px1 - 0.4}] [expr {$block(y_pb) - 0.35}] [expr {$px2 + 0.4}] [expr {$ry + 0.5}]
+    # Wells span the whole block up to a common top, so that neighbours on the same supply
+    # merge without a notch
+    rect nwell [expr {$x1 - 0.55}] [expr {$block(y_pb) - 0.35}] [expr {$x2 + 0.55}] $::bus_vdd
     for {set tx [expr {$px1 + 0.3}]} {$tx < $px2 - 0.2} {set tx [expr {$tx + 1.15}]} {
         set clear 1
         foreach dx $block(dummy_x) { if {abs($dx - $tx) < 0.7} { set clear 0 } }
