@@ -88,3 +88,21 @@ one: in the run with the nmos starve device at 1.75 times the DAC current, the n
 
 Next to try: a cascode between the switch and the starve device, which keeps the large starve
 device off the output, so its area can grow.
+
+## Drawn core
+
+**Extracted ring far slower than the schematic.** The first drawn core (`make layout`) matched
+the schematic, but the core bench on the extracted netlist gave a mean element delay of 228 ps
+at ss_cold and 135 ps at tt, against 149 and 93 ps on the schematic. Every ring node crosses a
+whole tap latch on an m2 track in the channel between the nmos and pmos rows, and each latch
+needs nine tracks there, so the gate poly and drain strips of the loop elements are several um
+long. The extracted wiring is 3 to 5 fF on t0 to t5 and 12.6 fF on t6 (estimate 1.5 and 3 fF),
+and much of it is coupling between neighbouring ring tracks (t1 to t6, 1.6 fF) and to ctrl
+(2.3 fF). Moving t6 one track away from t1 and ctrl is the only change made so far. The floorplan
+must change, so that the loop elements sit together with short poly and the latches hang off
+the ring nodes instead of lying between the elements.
+
+**Same-supply wells a grid step apart.** Neighbouring vdd blocks (e0 and the DTC, the ctrl
+inverter and e2) had wells 5 nm apart after rounding, which both decks flag as nwell.2a. Fix:
+each block's well covers its whole width plus 0.55 um, up to a common top, so that neighbours
+overlap.
