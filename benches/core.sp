@@ -10,6 +10,10 @@ vdd_drive vdd_drive 0 {vdd}
 vss vss 0 0
 
 * bias from the schematic reference and DACs
+.include $ROOT/cells/lapsel_reference.spice
+.include $ROOT/cells/lapsel_dac_p.spice
+.include $ROOT/cells/lapsel_dac_n.spice
+.include $ROOT/cells/lapsel_in_buf.spice
 .include $ROOT/benches/codes.inc
 xden en_src vss vss vdd_drive vdd_drive en sky130_fd_sc_hd__buf_2
 xref en pbias nbias vdd_bias vss lapsel_reference

@@ -1,5 +1,4 @@
 * Lapsel core: ring e0 to e6, seven tap latches, ctrl inverter
-* Wire capacitors are estimates for the schematic and go once the core is extracted.
 .subckt lapsel_core start stop ctrl vbp vbn q0 q1 q2 q3 q4 q5 q6 vdd vdd_tap vss
 * ring
 xe0 t6 ctrl start t0 vdd vss lapsel_ornand lg=0.15
@@ -22,15 +21,4 @@ xl3 t3 stop q3 vdd_tap vss lapsel_tap_latch
 xl4 t4 stop q4 vdd_tap vss lapsel_tap_latch
 xl5 t5 stop q5 vdd_tap vss lapsel_tap_latch
 xl6 t6 stop q6 vdd_tap vss lapsel_tap_latch
-
-* wire estimates: 10 um a ring node, t6 runs back to e0 and e2
-cw0 t0 vss 1.5f
-cw1 t1 vss 1.5f
-cw2 t2 vss 1.5f
-cw3 t3 vss 1.5f
-cw4 t4 vss 1.5f
-cw5 t5 vss 1.5f
-cw6 t6 vss 3f
-* wire estimate: stop along seven latches
-cws stop vss 26f
 .ends lapsel_core

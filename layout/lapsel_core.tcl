@@ -2,8 +2,9 @@
 #
 # Devices come from the kit's generators, one subcell for each size. Everything else is
 # painted here: per block a row of columns (nmos under pmos), gate contacts and m2 tracks
-# in the channel between them, m3 for vertical links. The top row holds e0 to e3, the
-# bottom row (turned 180 degrees about the shared vss rail) e4 to e6.
+# in the channel between them, m3 for vertical hops. The ring is folded into a U: e0 to e3
+# on top, e6 to e4 below, back to back on one vdd rail. Latches 0 to 3 sit above the ring
+# and 6 to 4 below it, each across a vss rail from its own node.
 
 # device sizes: model w l fingers
 array set size {
@@ -45,8 +46,6 @@ set grid 0.005
 set pitch 1.15
 set track_pitch 0.5
 set mid_base 3.3
-set well_gap 2.8
-set block_gap 1.0
 
 proc u {x} { return [expr {int(round($x / $::grid))}] }
 
@@ -54,11 +53,27 @@ proc u {x} { return [expr {int(round($x / $::grid))}] }
 set block_ox 0.0
 set block_sx 1
 set row_ox 0.0
+set row_oy 0.0
 set row_sx 1
 set row_sy 1
 
 proc gx {x} { return [expr {$::row_ox + $::row_sx * ($::block_ox + $::block_sx * $x)}] }
-proc gy {y} { return [expr {$::row_sy * $y}] }
+proc gy {y} { return [expr {$::row_oy + $::row_sy * $y}] }
+
+# one row of blocks: name, vss rail at y0, growing up (1) or down (-1), tracks and height
+proc row_begin {name y0 sy top wmax} {
+    set ::row_name $name
+    set ::row_ox 0.0
+    set ::row_sx 1
+    set ::row_oy $y0
+    set ::row_sy $sy
+    set ::row_top $top
+    set ::row_wmax $wmax
+    array unset ::mid_tracks
+}
+
+# global y of a middle track in the current row
+proc track_y {index} { return [gy [mid $index]] }
 
 proc paint_global {layer x1 y1 x2 y2} {
     set a [u [expr {min($x1, $x2)}]]
@@ -141,7 +156,7 @@ proc tracks_of {net} {
 # one column: nmos under pmos at x, each {size gate left right} or {}
 # Left terminals run out to the rails or outer tracks; right terminals may also enter the
 # middle channel. Gate contacts sit left of the gate on the net's track.
-proc column {x nmos pmos} {
+proc column {x nmos pmos {low ""}} {
     global size block
     set used {}
     foreach dev [list $nmos $pmos] {
@@ -156,6 +171,14 @@ proc column {x nmos pmos} {
     set y_nt [expr {[mid $lowest] - 0.65}]
     set y_pb $block(y_pb)
     set gate_x [expr {$x - 0.28}]
+
+    # A low pmos sits just above the given track, so that a gate on a low track needs only
+    # a short poly; its well reaches down to it in a tongue one column wide.
+    if {$low ne ""} {
+        set y_pb [expr {[mid $low] + 0.65}]
+        lappend ::tongues [list [gx [expr {$x - 0.92}]] [gy [expr {$y_pb - 0.35}]] \
+            [gx [expr {$x + 0.62}]] [gy $block(y_pb)]]
+    }
 
     set strip ""
     if {$nmos ne "" && $pmos ne "" && [lindex $nmos 3] eq [lindex $pmos 3] \
@@ -205,7 +228,7 @@ proc column {x nmos pmos} {
                 if {$kind eq "p"} {
                     set ty [mid [lindex [tracks_of $net] 0]]
                     set y_low [expr {min($ty, $block(strip_n_$x))}]
-                    rect metal1 [expr {$tx - 0.115}] $y_low [expr {$tx + 0.115}] $yc
+                    rect metal1 [expr {$tx - 0.115}] $y_low [expr {$tx + 0.115}] [expr {max($ty, $yc)}]
                     via1 $tx $ty
                     point $net $tx $ty
                 } else {
@@ -296,7 +319,7 @@ proc starve_array {kind x node bias} {
             rect poly [expr {$gx - $l/2.0}] $far [expr {$gx + $l/2.0}] $ry
             poly_pad $gx $ry
             lappend block(dummy_x) $gx
-            if {$kind eq "n"} { lappend ::rail_dummies [gx $gx] }
+            lappend ::rail_dummies [list [gx $gx] [gy $ry]]
         } else {
             rect poly [expr {$gx - $l/2.0}] $edge [expr {$gx + $l/2.0}] $track
         }
@@ -315,6 +338,8 @@ proc block_begin {x mirror width rail top_index wmax_p} {
     set ::block_sx [expr {$mirror ? -1 : 1}]
     set ::block_ox [expr {$mirror ? $x + $width : $x}]
     set block(rail) $rail
+    set top_index [expr {max($top_index, $::row_top)}]
+    set wmax_p [expr {max($wmax_p, $::row_wmax)}]
     set block(y_pb) [expr {[mid $top_index] + 0.65}]
     set block(rail_y) [expr {$block(y_pb) + $wmax_p + 1.6}]
     set block(top_y0) [expr {$block(y_pb) + $wmax_p + 0.5}]
@@ -323,6 +348,9 @@ proc block_begin {x mirror width rail top_index wmax_p} {
 }
 
 proc link {net x} { lappend ::links [list $net [gx $x]] }
+
+# m3 hop of a net at global x through the global ys, with a via on the net's track at each
+proc hop {net x ys} { lappend ::hops [list $net $x $ys] }
 
 proc block_end {} {
     global block
@@ -360,21 +388,16 @@ proc block_end {} {
     }
     set px1 [tcl::mathfunc::min {*}$ps]
     set px2 [tcl::mathfunc::max {*}$ps]
-    # Wells span the whole block up to a common top, so that neighbours on the same supply
-    # merge without a notch
-    rect nwell [expr {$x1 - 0.55}] [expr {$block(y_pb) - 0.35}] [expr {$x2 + 0.55}] $::bus_vdd
     for {set tx [expr {$px1 + 0.3}]} {$tx < $px2 - 0.2} {set tx [expr {$tx + 1.15}]} {
         set clear 1
         foreach dx $block(dummy_x) { if {abs($dx - $tx) < 0.7} { set clear 0 } }
-        if {$clear} { ntap $tx $ry }
+        if {$clear} { lappend ::ntaps [list [gx $tx] [gy $ry]] }
     }
 
-    # riser to the supply bus
-    if {$block(rail) eq "vdd"} { set by $::bus_vdd } else { set by $::bus_tap }
-    set rx [expr {$x1 + 0.3}]
-    rect metal1 [expr {$rx - 0.115}] $ry [expr {$rx + 0.115}] $by
-    via1 $rx $by
-
+    # The row's well is painted once over all its blocks, so that neighbours on the same
+    # supply never leave a gap under the well spacing
+    lappend ::wells($::row_name) [gx [expr {$x1 - 0.55}]] [gx [expr {$x2 + 0.55}]] \
+        [gy [expr {$block(y_pb) - 0.35}]] [gy [expr {$ry + 0.6}]]
     lappend ::extents [list [gx $x1] [gx $x2]]
 }
 
@@ -396,14 +419,14 @@ proc ptap {x y} {
 proc latch {x mirror k d stop_index} {
     global pitch
     set p "l${k}_"
-    foreach {net index} [list ${p}clk {0 2} ${p}clkb 1 ${p}x 3 ${p}xb 4 q$k 5 ${p}dn 6 ${p}stop $stop_index] {
+    # the ring node takes the track nearest the vss rail, so its hop stays short
+    foreach {net index} [list $d 0 ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn 7 ${p}stop $stop_index] {
         set ::mid_tracks($net) $index
     }
-    set ring [lindex $::mid_tracks($d) 0]
-    block_begin $x $mirror [expr {7 * $pitch + 0.74}] vdd_tap [expr {max($ring, 7)}] 1.68
+    block_begin $x $mirror [expr {7 * $pitch + 0.74}] vdd_tap $stop_index 1.68
     array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
-    column $c [list in_n $d vss ${p}dn] [list in_p $d vdd_tap ${p}dn]
+    column $c [list in_n $d vss ${p}dn] [list in_p $d vdd_tap ${p}dn] 1
     set c [expr {$c + $pitch}]
     column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
     link ${p}clk [expr {$c + $pitch / 2.0}]
@@ -427,14 +450,16 @@ proc latch {x mirror k d stop_index} {
     via2 $tap_x [mid $stop_index]
     via2 $tap_x 0.0
     rect metal3 [expr {$tap_x - 0.17}] 0.0 [expr {$tap_x + 0.17}] [mid $stop_index]
-    lappend ::stop_taps [gx $tap_x]
+    lappend ::m3_lines [list ${p}stop [gx $tap_x] [gy 0.0] [gy [mid $stop_index]]]
+    lappend ::stop_taps [list [gx $tap_x] [gy 0.0]]
+    set ::latch_in($k) [list [gx 0.09] [track_y 0]]
     block_end
     return [expr {$x + 7 * $pitch + 0.74}]
 }
 
-proc inverter {x n p a y rail} {
+proc inverter {x n p a y rail {mirror 0}} {
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a) $::mid_tracks($y)]]
-    block_begin $x 0 0.74 $rail $top [lindex $::size($p) 1]
+    block_begin $x $mirror 0.74 $rail $top [lindex $::size($p) 1]
     column 0.37 [list $n $a vss $y] [list $p $a $rail $y]
     block_end
     return [expr {$x + 0.74}]
@@ -470,7 +495,7 @@ proc dtc {x a y} {
     return [expr {$x + $sw + 0.37}]
 }
 
-# m2 tracks from the collected points, m3 links between a net's tracks
+# m2 tracks from the collected points, m3 links and hops between a net's tracks
 proc draw_tracks {} {
     set segments {}
     foreach link $::links {
@@ -479,6 +504,12 @@ proc draw_tracks {} {
         foreach pt $::points($net) { lappend ys [lindex $pt 1] }
         set ys [lsort -real -unique $ys]
         foreach ty $ys { lappend ::points($net) [list $lx $ty] }
+        lappend ::m3_lines [list $net $lx [lindex $ys 0] [lindex $ys end]]
+    }
+    foreach item $::hops {
+        lassign $item net hx ys
+        foreach ty $ys { lappend ::points($net) [list $hx $ty] }
+        lappend ::m3_lines [list $net $hx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     }
     foreach net [array names ::points] {
         array unset span
@@ -493,7 +524,7 @@ proc draw_tracks {} {
             lassign $span($key) lo hi
             foreach other $segments {
                 lassign $other onet okey olo ohi
-                if {$okey eq $key && $lo < $ohi + 0.6 && $olo < $hi + 0.6} {
+                if {abs($okey - $key) < 0.45 && $lo < $ohi + 0.6 && $olo < $hi + 0.6} {
                     error "tracks of $net and $onet overlap at y $key"
                 }
             }
@@ -501,14 +532,31 @@ proc draw_tracks {} {
             paint_global metal2 [expr {$lo - 0.16}] [expr {$key - 0.14}] [expr {$hi + 0.16}] [expr {$key + 0.14}]
         }
     }
+
+    # m3 lines of different nets keep the metal3 spacing
+    foreach a $::m3_lines {
+        foreach b $::m3_lines {
+            lassign $a na xa lo_a hi_a
+            lassign $b nb xb lo_b hi_b
+            if {$na ne $nb && abs($xa - $xb) < 0.65 && $lo_a < $hi_b + 0.5 && $lo_b < $hi_a + 0.5} {
+                error "m3 of $na at $xa runs into $nb at $xb"
+            }
+        }
+    }
+
+    set ::row_ox 0.0; set ::row_oy 0.0; set ::row_sx 1; set ::row_sy 1; set ::block_ox 0.0; set ::block_sx 1
     foreach link $::links {
         lassign $link net lx
         set ys {}
         foreach pt $::points($net) { lappend ys [lindex $pt 1] }
         set ys [lsort -real -unique $ys]
-        set ::row_ox 0.0; set ::row_sx 1; set ::row_sy 1; set ::block_ox 0.0; set ::block_sx 1
         foreach ty $ys { via2 $lx $ty }
         rect metal3 [expr {$lx - 0.17}] [lindex $ys 0] [expr {$lx + 0.17}] [lindex $ys end]
+    }
+    foreach item $::hops {
+        lassign $item net hx ys
+        foreach ty $ys { via2 $hx $ty }
+        rect metal3 [expr {$hx - 0.17}] [tcl::mathfunc::min {*}$ys] [expr {$hx + 0.17}] [tcl::mathfunc::max {*}$ys]
     }
     return $segments
 }
@@ -522,88 +570,154 @@ proc label_at {name layer x y} {
 
 # the core
 
-set bus_vdd 14.6
-set bus_tap 15.2
 set links {}
+set hops {}
+set m3_lines {}
 set extents {}
 set stop_taps {}
 set rail_dummies {}
+set ntaps {}
+set tongues {}
 
 load lapsel_core
 snap internal
 
-# top row, e0 to e3
-set row_ox 0.0
-set row_sx 1
-set row_sy 1
-array set mid_tracks {t0 8 t1 9 t2 8 t3 9 t6 11 ctrl 13 ctrl_b 12 start 12 vbn 7 vbp 9}
-set x 0.0
-set x [latch $x 1 0 t0 7]
-set x [ornand [expr {$x + $well_gap}] e0 t6 ctrl start t0]
-set x [dtc [expr {$x + $block_gap}] t0 t1]
-set x [latch [expr {$x + $well_gap}] 0 1 t1 7]
-set x [inverter [expr {$x + $well_gap}] ctrl_n ctrl_p ctrl ctrl_b vdd]
-set x [ornand [expr {$x + $block_gap}] e2 t6 ctrl_b t1 t2]
-set x [latch [expr {$x + $well_gap}] 0 2 t2 7]
-set x [inverter [expr {$x + $well_gap}] ring_n ring_p t2 t3 vdd]
-set x [latch [expr {$x + $well_gap}] 0 3 t3 7]
-set width $x
+# Ring rows are 9.05 um from vss to the shared vdd rail at y 0, latch rows 11.23 um from
+# vss to vdd_tap. Positions below are global x in um.
+set ring_h 9.05
+set latch_h 11.23
 
-# bottom row, e4 to e6, turned about the vss rail
-set row_ox $width
-set row_sx -1
-set row_sy -1
-array unset mid_tracks
-array set mid_tracks {t3 9 t4 8 t5 9 t6 8}
-set x 0.0
-set x [inverter $x ring_n ring_p t3 t4 vdd]
-set x [latch [expr {$x + $well_gap}] 0 4 t4 7]
-set x [inverter [expr {$x + $well_gap}] ring_n ring_p t4 t5 vdd]
-set x [latch [expr {$x + $well_gap}] 0 5 t5 7]
-set x [inverter [expr {$x + $well_gap}] ring_n ring_p t5 t6 vdd]
-set t6_return [gx [expr {$x + 0.5}]]
-set x [latch [expr {$x + $well_gap}] 0 6 t6 7]
+# top ring row, e0 to e3, growing down from its vss rail
+row_begin ring $ring_h -1 3 2.0
+array set mid_tracks {t0 0 t2 0 start 1 vbn 1 t1 1 ctrl 2 vbp 2 ctrl_b 2 t6 3 t3 3}
+ornand 0.0 e0 t6 ctrl start t0
+dtc 4.04 t0 t1
+ornand 13.39 e2 t6 ctrl_b t1 t2
+set mid_tracks(ctrl) 3
+inverter 17.43 ctrl_n ctrl_p ctrl ctrl_b vdd
+inverter 19.6 ring_n ring_p t2 t3 vdd
+foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
 
-set row_ox 0.0
-set row_sx 1
-set row_sy 1
-set block_ox 0.0
-set block_sx 1
+# bottom ring row, e4 to e6 from right to left, growing up to the same vdd rail
+row_begin ring -$ring_h 1 3 2.0
+array set mid_tracks {t4 0 t5 1 t3 3 t6 3}
+inverter 19.6 ring_n ring_p t3 t4 vdd 1
+inverter 18.06 ring_n ring_p t4 t5 vdd 1
+inverter 8.27 ring_n ring_p t5 t6 vdd 1
+foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 
-# ring links between the rows: t3 past the right end, t6 up to e0 and e2
-lappend links [list t3 [expr {$width + 0.5}]]
-lappend links [list t6 $t6_return]
+# tap latches, input ends toward their nodes
+row_begin latch_top $ring_h 1 8 1.68
+latch -5.59 1 0 t0 8
+latch 4.2 1 1 t1 8
+latch 13.99 0 2 t2 8
+latch 23.78 0 3 t3 8
+set latch_y(top) [track_y 0]
 
+row_begin latch_bottom -$ring_h -1 8 1.68
+latch -0.28 1 6 t6 8
+latch 9.51 1 5 t5 8
+latch 19.3 0 4 t4 8
+set latch_y(bottom) [track_y 0]
+
+set row_ox 0.0; set row_oy 0.0; set row_sx 1; set row_sy 1; set block_ox 0.0; set block_sx 1
+
+# ring hops: each node straight up or down to its latch, t3 round the turn, ctrl under
+# the top row along the vdd rail
+hop t0 [lindex $latch_in(0) 0] [list $ring_y(top,0) $latch_y(top)]
+hop t1 12.24 [list $ring_y(top,1) $latch_y(top)]
+hop t2 14.6 [list $ring_y(top,0) $latch_y(top)]
+hop t3 [lindex $latch_in(3) 0] [list $ring_y(top,3) $latch_y(top)]
+hop t3 20.22 [list $ring_y(top,3) $ring_y(bottom,3)]
+hop t4 19.75 [list $ring_y(bottom,0) $latch_y(bottom)]
+hop t5 17.5 [list $ring_y(bottom,1) $latch_y(bottom)]
+hop ctrl 2.39 [list $ring_y(top,2) 0.0]
+hop ctrl 17.52 [list $ring_y(top,3) 0.0]
+
+# t6 returns from e6 and latch 6 to e0 and e2 in one hop
+hop t6 [lindex $latch_in(6) 0] [list $latch_y(bottom) $ring_y(bottom,3) $ring_y(top,3)]
+
+# rails span the block; stop spine on the left, supply straps on the right
+set xs {}
+foreach extent $extents { lappend xs {*}$extent }
+set left [expr {[tcl::mathfunc::min {*}$xs] - 1.5}]
+set right [expr {[tcl::mathfunc::max {*}$xs] + 2.5}]
+set spine_x [expr {$left + 0.5}]
+set vss_x [expr {$right - 1.6}]
+set tap_x [expr {$right - 0.6}]
+set tap_y [expr {$ring_h + $latch_h}]
+
+lappend m3_lines [list stop $spine_x -$ring_h $ring_h]
+lappend m3_lines [list vss [expr {$vss_x + 0.5}] -$ring_h $ring_h]
+lappend m3_lines [list vdd_tap [expr {$tap_x + 0.5}] -$tap_y $tap_y]
 draw_tracks
 
-# shared vss rail with substrate taps, supply buses and their straps
-set left -2.0
-set right [expr {$width + 2.0}]
-paint_global metal1 $left -0.24 $right 0.24
-for {set tx 0.3} {$tx < $width} {set tx [expr {$tx + 2.3}]} {
-    set clear 1
-    foreach dx $rail_dummies { if {abs($dx - $tx) < 0.8} { set clear 0 } }
-    if {$clear} { ptap $tx 0.0 }
+foreach y [list 0.0 $ring_h -$ring_h $tap_y -$tap_y] {
+    paint_global metal1 $left [expr {$y - 0.24}] $right [expr {$y + 0.24}]
 }
-foreach sy {1 -1} {
-    paint_global metal2 $left [expr {$sy * $bus_vdd - 0.14}] $right [expr {$sy * $bus_vdd + 0.14}]
-    paint_global metal2 $left [expr {$sy * $bus_tap - 0.14}] $right [expr {$sy * $bus_tap + 0.14}]
-}
-foreach {sx by} [list -1.5 $bus_vdd [expr {$width + 1.5}] $bus_tap] {
-    via2 $sx $by
-    via2 $sx [expr {-$by}]
-    rect metal3 [expr {$sx - 0.17}] [expr {-$by}] [expr {$sx + 0.17}] $by
+foreach {x y1 y2} [list $vss_x -$ring_h $ring_h $tap_x -$tap_y $tap_y] {
+    foreach y [list $y1 $y2] {
+        via1 $x $y
+        paint_global metal2 $x [expr {$y - 0.14}] [expr {$x + 0.5}] [expr {$y + 0.14}]
+        via2 [expr {$x + 0.5}] $y
+    }
+    paint_global metal3 [expr {$x + 0.33}] $y1 [expr {$x + 0.67}] $y2
 }
 
-# stop trunk along the vss rail
-set taps [lsort -real $stop_taps]
-paint_global metal2 [expr {$left}] -0.14 [expr {[lindex $taps end] + 0.2}] 0.14
+# stop: spine from the pin, one trunk along each vss rail, equal taps up to the latches
+foreach sy {1 -1} {
+    set tap_xs {}
+    foreach tap $stop_taps {
+        lassign $tap sx ty
+        if {$ty * $sy > 0} { lappend tap_xs $sx }
+    }
+    set y [expr {$sy * $ring_h}]
+    paint_global metal2 [expr {$spine_x - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.2}] [expr {$y + 0.14}]
+    via2 $spine_x $y
+}
+paint_global metal3 [expr {$spine_x - 0.17}] -$ring_h [expr {$spine_x + 0.17}] $ring_h
+
+# substrate and well taps, clear of the dummies' poly pads and of each other
+proc clear_of {x y placed} {
+    foreach item [concat $::rail_dummies $placed] {
+        lassign $item dx dy
+        if {abs($dy - $y) < 0.1 && abs($dx - $x) < 0.8} { return 0 }
+    }
+    return 1
+}
+set placed {}
+foreach y [list $ring_h -$ring_h] {
+    for {set x [expr {$left + 1.2}]} {$x < $right - 2.0} {set x [expr {$x + 2.3}]} {
+        if {[clear_of $x $y $placed]} {
+            ptap $x $y
+            lappend placed [list $x $y]
+        }
+    }
+}
+foreach item [lsort -real -index 0 $ntaps] {
+    lassign $item x y
+    if {[clear_of $x $y $placed]} {
+        ntap $x $y
+        lappend placed [list $x $y]
+    }
+}
+
+# one well for the ring, one for each latch row
+foreach name {ring latch_top latch_bottom} {
+    set box $wells($name)
+    set wx {}
+    set wy {}
+    foreach {x1 x2 y1 y2} $box { lappend wx $x1 $x2; lappend wy $y1 $y2 }
+    paint_global nwell [tcl::mathfunc::min {*}$wx] [tcl::mathfunc::min {*}$wy] \
+        [tcl::mathfunc::max {*}$wx] [tcl::mathfunc::max {*}$wy]
+}
+foreach tongue $tongues { paint_global nwell {*}$tongue }
 
 # labels: ports in the schematic's order, then the ring nodes
 set ports {}
 foreach {name layer lx ly} [list \
         start metal2 [lindex $points(start) 0 0] [lindex $points(start) 0 1] \
-        stop metal2 [expr {$left + 0.3}] 0.0 \
+        stop metal3 $spine_x 0.0 \
         ctrl metal2 [lindex $points(ctrl) 0 0] [lindex $points(ctrl) 0 1] \
         vbp metal2 [lindex $points(vbp) 0 0] [lindex $points(vbp) 0 1] \
         vbn metal2 [lindex $points(vbn) 0 0] [lindex $points(vbn) 0 1]] {
@@ -612,9 +726,9 @@ foreach {name layer lx ly} [list \
 for {set k 0} {$k < 7} {incr k} {
     lappend ports [list q$k metal2 [lindex $points(q$k) 0 0] [lindex $points(q$k) 0 1]]
 }
-lappend ports [list vdd metal2 [expr {$left + 0.3}] $bus_vdd]
-lappend ports [list vdd_tap metal2 [expr {$left + 0.3}] $bus_tap]
-lappend ports [list vss metal1 [expr {$left + 0.3}] 0.0]
+lappend ports [list vdd metal1 [expr {$left + 0.3}] 0.0]
+lappend ports [list vdd_tap metal1 [expr {$left + 0.3}] $tap_y]
+lappend ports [list vss metal1 [expr {$left + 0.3}] -$ring_h]
 set index 1
 foreach port $ports {
     lassign $port name layer lx ly
