@@ -457,10 +457,10 @@ proc latch {x mirror k d stop_index} {
     return [expr {$x + 7 * $pitch + 0.74}]
 }
 
-proc inverter {x n p a y rail {mirror 0}} {
+proc inverter {x n p a y rail {mirror 0} {low ""}} {
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a) $::mid_tracks($y)]]
     block_begin $x $mirror 0.74 $rail $top [lindex $::size($p) 1]
-    column 0.37 [list $n $a vss $y] [list $p $a $rail $y]
+    column 0.37 [list $n $a vss $y] [list $p $a $rail $y] $low
     block_end
     return [expr {$x + 0.74}]
 }
@@ -595,15 +595,15 @@ dtc 4.04 t0 t1
 ornand 13.39 e2 t6 ctrl_b t1 t2
 set mid_tracks(ctrl) 3
 inverter 17.43 ctrl_n ctrl_p ctrl ctrl_b vdd
-inverter 19.6 ring_n ring_p t2 t3 vdd
+inverter 19.6 ring_n ring_p t2 t3 vdd 0 0
 foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
 
 # bottom ring row, e4 to e6 from right to left, growing up to the same vdd rail
 row_begin ring -$ring_h 1 3 2.0
 array set mid_tracks {t4 0 t5 1 t3 3 t6 3}
 inverter 19.6 ring_n ring_p t3 t4 vdd 1
-inverter 18.06 ring_n ring_p t4 t5 vdd 1
-inverter 8.27 ring_n ring_p t5 t6 vdd 1
+inverter 18.06 ring_n ring_p t4 t5 vdd 1 0
+inverter 8.27 ring_n ring_p t5 t6 vdd 1 1
 foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 
 # tap latches, input ends toward their nodes
