@@ -91,16 +91,35 @@ device off the output, so its area can grow.
 
 ## Drawn core
 
-**Extracted ring far slower than the schematic.** The first drawn core (`make layout`) matched
-the schematic, but the core bench on the extracted netlist gave a mean element delay of 228 ps
-at ss_cold and 135 ps at tt, against 149 and 93 ps on the schematic. Every ring node crosses a
-whole tap latch on an m2 track in the channel between the nmos and pmos rows, and each latch
-needs nine tracks there, so the gate poly and drain strips of the loop elements are several um
-long. The extracted wiring is 3 to 5 fF on t0 to t5 and 12.6 fF on t6 (estimate 1.5 and 3 fF),
-and much of it is coupling between neighbouring ring tracks (t1 to t6, 1.6 fF) and to ctrl
-(2.3 fF). Moving t6 one track away from t1 and ctrl is the only change made so far. The floorplan
-must change, so that the loop elements sit together with short poly and the latches hang off
-the ring nodes instead of lying between the elements.
+**Extracted ring far slower than the schematic.** The first drawn core matched the schematic, but
+the core bench on its extracted netlist gave a mean element delay of 134.9 ps at tt, 210.9 at
+ss_hot, 228.1 at ss_cold and 94.0 at ff_cold, against 92.7, 140.3, 148.7 and 64.6 ps on the
+schematic with its wire estimates. The elements and latches alternated along two rows, so every
+ring node crossed a whole latch on an m2 track in a channel nine tracks tall, and t6 returned
+about 40 um. The extracted wiring was 4.65, 4.45, 4.87, 5.28, 3.33, 3.30 and 12.06 fF on t0 to
+t6 (estimates 1.5 fF, 3 fF on t6), much of it coupling between ring tracks (t1 to t6 1.6 fF) and
+to ctrl (2.3 fF).
+
+Fix, second floorplan: the ring is folded into a U, e0 to e3 above and e6 to e4 below, back to
+back on one vdd rail and one well. Latches 0 to 3 sit in a row above and 6 to 4 in a row below,
+each across a vss rail from its node with its input inverter at the near end, and the ring
+nodes take the latch track nearest the rail. ctrl runs to the ctrl inverter (beside e2) along
+the vdd rail, away from the ring tracks, and stop comes from one spine on the left with a trunk
+on each vss rail. The block is 42.2 by 41.8 um. The extracted wiring is now 5.19, 3.39, 4.53,
+3.89, 2.71, 3.24 and 5.56 fF on t0 to t6 and 25.0 fF on stop, and the extracted mean element
+delay is 123.4 ps at tt, 185.3 at ss_hot, 200.1 at ss_cold and 83.8 at ff_cold (`signoff run
+signoff/lapsel_core.toml`). The row still misses at both ss corners. What is left is mostly
+inside the columns. Every gate is contacted in the channel between the nmos and pmos rows, so
+its poly and the drain strips run 2 to 3 um, gate and drain of one element couple (t1 to t2
+0.43 fF, t4 to t5 0.39 fF), and t0 still crosses the DTC beside t6 (0.46 fF). Each latch sits
+one latch width from its neighbour, so three ring nodes within 6 um cannot all have a latch
+straight across, and t0 and t5 carry the extra 8 to 9 um. The next step is shorter columns
+for the ring elements and the latch input, with the n and p devices a track apart.
+
+**Facing latch inputs coupled their hops.** Latches 1 and 2 (and 5 and 4) face each other, and
+with the hops at the input gates t1 and t2 ran side by side on m3 1.2 um apart for 6.6 um, which
+extracted as 0.66 fF (0.68 fF for t4 to t5). Fix: each hop lands at the far end of its node's
+track, about 2.3 um from its partner, which halved that coupling.
 
 **Same-supply wells a grid step apart.** Neighbouring vdd blocks (e0 and the DTC, the ctrl
 inverter and e2) had wells 5 nm apart after rounding, which both decks flag as nwell.2a. Fix:
