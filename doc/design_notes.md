@@ -106,7 +106,7 @@ each across a vss rail from its node with its input inverter at the near end, an
 nodes take the latch track nearest the rail. ctrl runs to the ctrl inverter (beside e2) along
 the vdd rail, away from the ring tracks, and stop comes from one spine on the left with a trunk
 on each vss rail. The block is 42.2 by 41.8 um. The extracted wiring is now 5.19, 3.39, 4.53,
-3.89, 2.71, 3.24 and 5.56 fF on t0 to t6 and 25.0 fF on stop, and the extracted mean element
+3.89, 2.71, 3.24 and 5.56 fF on t0 to t6 and 25.0 fF on stop (`signoff extract`), and the extracted mean element
 delay is 123.4 ps at tt, 185.3 at ss_hot, 200.1 at ss_cold and 83.8 at ff_cold (`signoff run
 signoff/lapsel_core.toml`). The row still misses at both ss corners. What is left is mostly
 inside the columns. Every gate is contacted in the channel between the nmos and pmos rows, so
@@ -119,7 +119,8 @@ for the ring elements and the latch input, with the n and p devices a track apar
 **Facing latch inputs coupled their hops.** Latches 1 and 2 (and 5 and 4) face each other, and
 with the hops at the input gates t1 and t2 ran side by side on m3 1.2 um apart for 6.6 um, which
 extracted as 0.66 fF (0.68 fF for t4 to t5). Fix: each hop lands at the far end of its node's
-track, about 2.3 um from its partner, which halved that coupling.
+track, about 2.3 um from its partner. That left 0.43 and 0.39 fF, most of it between the gate
+and the drain of e2 and of e5.
 
 **Same-supply wells a grid step apart.** Neighbouring vdd blocks (e0 and the DTC, the ctrl
 inverter and e2) had wells 5 nm apart after rounding, which both decks flag as nwell.2a. Fix:
