@@ -14,7 +14,7 @@ vss vss 0 0
 .include $ROOT/cells/lapsel_dac_p.spice
 .include $ROOT/cells/lapsel_dac_n.spice
 .include $ROOT/cells/lapsel_in_buf.spice
-.include $ROOT/benches/codes.inc
+.include $ROOT/benches/codes_buffered.inc
 xden en_src vss vss vdd_drive vdd_drive en sky130_fd_sc_hd__buf_2
 xref en pbias nbias vdd_bias vss lapsel_reference
 xdacp code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 en nbias vbp vdd_bias vss lapsel_dac_p

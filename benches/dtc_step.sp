@@ -12,8 +12,8 @@ vdd_tap vdd_tap 0 {vdd}
 vdd_drive vdd_drive 0 {vdd}
 vss vss 0 0
 
-* codes through kit buffers
-.include $ROOT/benches/codes.inc
+* static codes; 512 runs, so no kit buffers on the code pins
+.include $ROOT/benches/codes_static.inc
 
 * bias, enabled
 xref vdd pbias nbias vdd vss lapsel_reference

@@ -15,7 +15,7 @@ vdd_drive vdd_drive 0 pwl(0 {vdd*(1-ramp)} {t_ramp} {vdd})
 vss vss 0 0
 
 * DAC codes
-.include $ROOT/benches/codes.inc
+.include $ROOT/benches/codes_buffered.inc
 
 * pin drivers: kit buffers
 xdstart start_src vss vss vdd_drive vdd_drive start sky130_fd_sc_hd__buf_2

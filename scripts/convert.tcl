@@ -17,8 +17,10 @@ namespace eval convert {
     variable ring_loops 8
     # slowest measurement-mode pass expected at any corner, for the length of the first run
     variable slowest_pass 1.2e-9
-    # capture search: stop pin to sampling instant, in this range, halved this often
-    variable capture_range {-50e-12 350e-12}
+    # capture search: stop pin to sampling instant, in this range, halved this often.
+    # A slow DTC edge at t1 reaches the latch input inverter's threshold well after
+    # mid-rail, so its capture path can be tens of ps negative.
+    variable capture_range {-250e-12 300e-12}
     variable capture_steps 7
     # stop pulse for a capture: read the tap this long after stop rises, stop low again after
     variable capture_read 0.6e-9
