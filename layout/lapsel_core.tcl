@@ -233,6 +233,7 @@ proc column {x nmos pmos {low ""}} {
                     point $net $tx $ty
                 } else {
                     set block(strip_n_$x) $yc
+                    set ::node_drain($net) [list [gx $tx] [gy $yc]]
                 }
                 continue
             }
@@ -355,7 +356,7 @@ proc hop {net x ys} { lappend ::hops [list $net $x $ys] }
 proc block_end {} {
     global block
     set bottom_y0 [expr {[tcl::mathfunc::min {*}$block(n_bottoms)] - 0.5}]
-    if {$bottom_y0 - 0.5 < 0.75} { error "outer tracks run into the vss rail" }
+    if {[llength $block(outer_stubs)] && $bottom_y0 - 0.5 < 0.75} { error "outer tracks run into the vss rail" }
 
     foreach stub $block(outer_stubs) {
         lassign $stub kind net x y
@@ -415,19 +416,17 @@ proc ptap {x y} {
     cbox mcon $x $y 0.17 0.17
 }
 
-# tap latch: input inverter, transmission gate, keeper, feedback, output, local clock
-proc latch {x mirror k d stop_index} {
+# tap latch: transmission gate, keeper, feedback, output, local clock; dn comes in on its
+# own track from the input inverter, which sits at the ring node
+proc latch {x mirror k dn_index stop_index} {
     global pitch
     set p "l${k}_"
-    # the ring node takes the track nearest the vss rail, so its hop stays short
-    foreach {net index} [list $d 0 ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn 7 ${p}stop $stop_index] {
+    foreach {net index} [list ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index ${p}stop $stop_index] {
         set ::mid_tracks($net) $index
     }
-    block_begin $x $mirror [expr {7 * $pitch + 0.74}] vdd_tap $stop_index 1.68
+    block_begin $x $mirror [expr {6 * $pitch + 0.74}] vdd_tap $stop_index 1.68
     array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
-    column $c [list in_n $d vss ${p}dn] [list in_p $d vdd_tap ${p}dn] 1
-    set c [expr {$c + $pitch}]
     column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
     link ${p}clk [expr {$c + $pitch / 2.0}]
     set c [expr {$c + $pitch}]
@@ -452,9 +451,62 @@ proc latch {x mirror k d stop_index} {
     rect metal3 [expr {$tap_x - 0.17}] 0.0 [expr {$tap_x + 0.17}] [mid $stop_index]
     lappend ::m3_lines [list ${p}stop [gx $tap_x] [gy 0.0] [gy [mid $stop_index]]]
     lappend ::stop_taps [list [gx $tap_x] [gy 0.0]]
-    set ::latch_in($k) [list [gx 0.09] [track_y 0]]
     block_end
-    return [expr {$x + 7 * $pitch + 0.74}]
+    return [expr {$x + 6 * $pitch + 0.74}]
+}
+
+# A latch's input inverter sits across the vss rail from its node's driver, gate contact
+# toward the rail, so the ring node reaches it by a straight m3 hop of about 3 um from the
+# driver's nmos drain. Its pmos sits just above the nmos in a tongue of the latch well.
+proc latch_input {hop_x k dn_index} {
+    global size block
+    set dn l${k}_dn
+    set ::mid_tracks($dn) $dn_index
+    set c 0.37
+    block_begin [expr {$hop_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top 1.68
+    lassign $size(in_n) n_model n_w n_l
+    lassign $size(in_p) p_model p_w p_l
+    set pad_y 0.75
+    set n_bottom [expr {$pad_y + 0.4}]
+    set n_c [expr {$n_bottom + $n_w / 2.0}]
+    set p_bottom [expr {$n_bottom + $n_w + 0.9}]
+    set p_c [expr {$p_bottom + $p_w / 2.0}]
+    place $n_model $n_w $n_l 1 $c $n_c
+    place $p_model $p_w $p_l 1 $c $p_c
+    set sd [expr {$n_l / 2.0 + 0.145}]
+    lappend block(devices) [list n $c [expr {$sd + 0.145}] $n_w] [list p $c [expr {$sd + 0.145}] $p_w]
+    lappend block(n_bottoms) $n_bottom
+
+    # gate: one poly from the pad to the pmos
+    rect poly [expr {$c - $n_l / 2.0}] $pad_y [expr {$c + $n_l / 2.0}] $p_bottom
+    rect poly [expr {$c - $n_l / 2.0}] [expr {$pad_y - 0.135}] [expr {$c + 0.445}] [expr {$pad_y + 0.135}]
+    poly_pad [expr {$c + 0.28}] $pad_y
+    via1 [expr {$c + 0.28}] $pad_y
+    via2 [expr {$c + 0.28}] $pad_y
+    set ::latch_in($k) [list [gx [expr {$c + 0.28}]] [gy $pad_y]]
+
+    # sources to the rails, drains joined up to dn's track
+    rect metal1 [expr {$c - $sd - 0.115}] 0 [expr {$c - $sd + 0.115}] $n_c
+    lappend block(rail_stubs) [list [expr {$c - $sd}] $p_c]
+    set ty [mid $dn_index]
+    rect metal1 [expr {$c + $sd - 0.115}] $n_c [expr {$c + $sd + 0.115}] [expr {max($ty, $p_c)}]
+    via1 [expr {$c + $sd}] $ty
+    point $dn [expr {$c + $sd}] $ty
+    lappend ::tongues [list [gx [expr {$c - 0.92}]] [gy [expr {$p_bottom - 0.35}]] \
+        [gx [expr {$c + 0.62}]] [gy $block(y_pb)]]
+    block_end
+    return [gx 0.74]
+}
+
+# m3 from a ring node's driver drain straight across the vss rail to its latch input
+proc node_tap {net k} {
+    lassign $::node_drain($net) x y
+    lassign $::latch_in($k) lx ly
+    if {abs($lx - $x) > 0.001} { error "latch input $k is off its node $net" }
+    via1 $x $y
+    via2 $x $y
+    rect metal3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] $ly
+    lappend ::m3_lines [list $net $x [expr {min($y, $ly)}] [expr {max($y, $ly)}]]
 }
 
 proc inverter {x n p a y rail {mirror 0} {low ""}} {
@@ -465,10 +517,10 @@ proc inverter {x n p a y rail {mirror 0} {low ""}} {
     return [expr {$x + 0.74}]
 }
 
-proc ornand {x e a1 a2 b y} {
+proc ornand {x e a1 a2 b y {mirror 0}} {
     global pitch
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a1) $::mid_tracks($a2) $::mid_tracks($b) $::mid_tracks($y)]]
-    block_begin $x 0 [expr {2 * $pitch + 0.74}] vdd $top 2.0
+    block_begin $x $mirror [expr {2 * $pitch + 0.74}] vdd $top 2.0
     array set ::outer_tracks [list n,${e}_nb 0 p,${e}_pa 0]
     set c 0.37
     column $c [list ${e}_n $b ${e}_nb $y] [list ${e}_pb $b vdd $y]
@@ -582,60 +634,71 @@ set tongues {}
 load lapsel_core
 snap internal
 
-# Ring rows are 9.05 um from vss to the shared vdd rail at y 0, latch rows 11.23 um from
+# Ring rows are 9.05 um from vss to the shared vdd rail at y 0, latch rows 11.73 um from
 # vss to vdd_tap. Positions below are global x in um.
 set ring_h 9.05
-set latch_h 11.23
+set latch_h 11.73
 
-# top ring row, e0 to e3, growing down from its vss rail
+# top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
+# inverter. Ring nodes that run side by side keep a track between them.
 row_begin ring $ring_h -1 3 2.0
-array set mid_tracks {t0 0 t2 0 start 1 vbn 1 t1 1 ctrl 2 vbp 2 ctrl_b 2 t6 3 t3 3}
-ornand 0.0 e0 t6 ctrl start t0
-dtc 4.04 t0 t1
-ornand 13.39 e2 t6 ctrl_b t1 t2
-set mid_tracks(ctrl) 3
-inverter 17.43 ctrl_n ctrl_p ctrl ctrl_b vdd
-inverter 19.6 ring_n ring_p t2 t3 vdd 0 0
+array set mid_tracks {t1 0 t3 0 start 1 ctrl 1 vbn 1 ctrl_b 1 t0 2 t2 2 vbp 2 t6 3}
+dtc 0.0 t0 t1
+ornand 9.35 e0 t6 ctrl start t0 1
+ornand 14.09 e2 t6 ctrl_b t1 t2
+inverter 18.13 ring_n ring_p t2 t3 vdd
+set mid_tracks(ctrl) 2
+inverter 22.3 ctrl_n ctrl_p ctrl ctrl_b vdd
 foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
 
-# bottom ring row, e4 to e6 from right to left, growing up to the same vdd rail
+# bottom ring row, e4 under e3, then e5 and e6 toward the selectors, 3 um apart to clear
+# the latch inputs' well spacing
 row_begin ring -$ring_h 1 3 2.0
 array set mid_tracks {t4 0 t5 1 t3 3 t6 3}
-inverter 19.6 ring_n ring_p t3 t4 vdd 1
-inverter 18.06 ring_n ring_p t4 t5 vdd 1 0
-inverter 8.27 ring_n ring_p t5 t6 vdd 1 1
+inverter 18.13 ring_n ring_p t3 t4 vdd 1
+inverter 15.13 ring_n ring_p t4 t5 vdd 1 0
+inverter 12.13 ring_n ring_p t5 t6 vdd 1 1
 foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 
-# tap latches, input ends toward their nodes
-row_begin latch_top $ring_h 1 8 1.68
-latch -5.59 1 0 t0 8
-latch 4.2 1 1 t1 8
-latch 13.99 0 2 t2 8
-latch 23.78 0 3 t3 8
-set latch_y(top) [track_y 0]
+# latch inputs under their nodes' drivers; a dn that passes over another latch or input
+# takes track 9
+proc drain_x {net} { return [lindex $::node_drain($net) 0] }
+row_begin latch_top $ring_h 1 9 1.68
+latch_input [drain_x t1] 1 7
+latch_input [drain_x t0] 0 9
+latch_input [drain_x t2] 2 7
+set end [latch_input [drain_x t3] 3 9]
+set start [expr {[drain_x t1] - 0.65 - 1.0}]
+latch [expr {$start - 2 * 7.64 - 1.0}] 1 0 9 8
+latch [expr {$start - 7.64}] 1 1 7 8
+latch [expr {$end + 1.0}] 0 2 7 8
+latch [expr {$end + 2.0 + 7.64}] 0 3 9 8
 
-row_begin latch_bottom -$ring_h -1 8 1.68
-latch -0.28 1 6 t6 8
-latch 9.51 1 5 t5 8
-latch 19.3 0 4 t4 8
-set latch_y(bottom) [track_y 0]
+row_begin latch_bottom -$ring_h -1 9 1.68
+latch_input [drain_x t6] 6 9
+latch_input [drain_x t5] 5 7
+set end [latch_input [drain_x t4] 4 7]
+set start [expr {[drain_x t6] - 0.65 - 1.0}]
+latch [expr {$start - 2 * 7.64 - 1.0}] 1 6 9 8
+latch [expr {$start - 7.64}] 1 5 7 8
+latch [expr {$end + 1.0}] 0 4 7 8
 
 set row_ox 0.0; set row_oy 0.0; set row_sx 1; set row_sy 1; set block_ox 0.0; set block_sx 1
 
-# ring hops: each node straight up or down to its latch, t3 round the turn, ctrl under
-# the top row along the vdd rail
-hop t0 [lindex $latch_in(0) 0] [list $ring_y(top,0) $latch_y(top)]
-hop t1 12.24 [list $ring_y(top,1) $latch_y(top)]
-hop t2 14.6 [list $ring_y(top,0) $latch_y(top)]
-hop t3 [lindex $latch_in(3) 0] [list $ring_y(top,3) $latch_y(top)]
-hop t3 20.22 [list $ring_y(top,3) $ring_y(bottom,3)]
-hop t4 19.75 [list $ring_y(bottom,0) $latch_y(bottom)]
-hop t5 17.5 [list $ring_y(bottom,1) $latch_y(bottom)]
-hop ctrl 2.39 [list $ring_y(top,2) 0.0]
-hop ctrl 17.52 [list $ring_y(top,3) 0.0]
+# ring taps, t3 round the turn, ctrl along the vdd rail under the bottom row's outer tracks
+node_tap t0 0
+node_tap t1 1
+node_tap t2 2
+node_tap t3 3
+node_tap t4 4
+node_tap t5 5
+node_tap t6 6
+hop t3 19.3 [list $ring_y(top,0) $ring_y(bottom,3)]
+hop ctrl 9.6 [list $ring_y(top,1) -0.6]
+hop ctrl 22.0 [list $ring_y(top,2) -0.6]
 
-# t6 returns from e6 and latch 6 to e0 and e2 in one hop
-hop t6 [lindex $latch_in(6) 0] [list $latch_y(bottom) $ring_y(bottom,3) $ring_y(top,3)]
+# t6 returns from e6 to e0 and e2 in one hop
+hop t6 12.6 [list $ring_y(bottom,3) $ring_y(top,3)]
 
 # rails span the block; stop spine on the left, supply straps on the right
 set xs {}
