@@ -61,8 +61,9 @@ proc gx {x} { return [expr {$::row_ox + $::row_sx * ($::block_ox + $::block_sx *
 proc gy {y} { return [expr {$::row_oy + $::row_sy * $y}] }
 
 # one row of blocks: name, vss rail at y0, growing up (1) or down (-1), tracks and height
-proc row_begin {name y0 sy top wmax} {
+proc row_begin {name y0 sy top wmax {n_track ""}} {
     set ::row_name $name
+    set ::row_n_track $n_track
     set ::row_ox 0.0
     set ::row_sx 1
     set ::row_oy $y0
@@ -168,12 +169,14 @@ proc column {x nmos pmos {low ""}} {
         }
     }
     set lowest [tcl::mathfunc::min {*}$used]
+    if {$::row_n_track ne ""} { set lowest $::row_n_track }
     set y_nt [expr {[mid $lowest] - 0.65}]
     set y_pb $block(y_pb)
     set gate_x [expr {$x - 0.28}]
 
     # A low pmos sits just above the given track, so that a gate on a low track needs only
     # a short poly; its well reaches down to it in a tongue one column wide.
+    if {$low eq "gate"} { set low [lindex [tracks_of [lindex $nmos 1]] 0] }
     if {$low ne ""} {
         set y_pb [expr {[mid $low] + 0.65}]
         lappend ::tongues [list [gx [expr {$x - 0.92}]] [gy [expr {$y_pb - 0.35}]] \
@@ -523,11 +526,11 @@ proc ornand {x e a1 a2 b y {mirror 0}} {
     block_begin $x $mirror [expr {2 * $pitch + 0.74}] vdd $top 2.0
     array set ::outer_tracks [list n,${e}_nb 0 p,${e}_pa 0]
     set c 0.37
-    column $c [list ${e}_n $b ${e}_nb $y] [list ${e}_pb $b vdd $y]
+    column $c [list ${e}_n $b ${e}_nb $y] [list ${e}_pb $b vdd $y] gate
     set c [expr {$c + $pitch}]
-    column $c [list ${e}_n $a1 vss ${e}_nb] [list ${e}_pa $a1 vdd ${e}_pa]
+    column $c [list ${e}_n $a1 vss ${e}_nb] [list ${e}_pa $a1 vdd ${e}_pa] gate
     set c [expr {$c + $pitch}]
-    column $c [list ${e}_n $a2 vss ${e}_nb] [list ${e}_pa $a2 ${e}_pa $y]
+    column $c [list ${e}_n $a2 vss ${e}_nb] [list ${e}_pa $a2 ${e}_pa $y] gate
     block_end
     return [expr {$x + 2 * $pitch + 0.74}]
 }
@@ -542,7 +545,7 @@ proc dtc {x a y} {
     array set ::outer_tracks [list n,e1_sn 0 p,e1_sp 0]
     starve_array n $half e1_sn vbn
     starve_array p $half e1_sp vbp
-    column $sw [list dtc_nw $a e1_sn $y] [list dtc_pw $a e1_sp $y]
+    column $sw [list dtc_nw $a e1_sn $y] [list dtc_pw $a e1_sp $y] gate
     block_end
     return [expr {$x + $sw + 0.37}]
 }
@@ -576,7 +579,7 @@ proc draw_tracks {} {
             lassign $span($key) lo hi
             foreach other $segments {
                 lassign $other onet okey olo ohi
-                if {abs($okey - $key) < 0.45 && $lo < $ohi + 0.6 && $olo < $hi + 0.6} {
+                if {abs($okey - $key) < 0.45 && $lo < $ohi + 0.48 && $olo < $hi + 0.48} {
                     error "tracks of $net and $onet overlap at y $key"
                 }
             }
@@ -641,23 +644,23 @@ set latch_h 11.73
 
 # top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
 # inverter. Ring nodes that run side by side keep a track between them.
-row_begin ring $ring_h -1 3 2.0
-array set mid_tracks {t1 0 t3 0 start 1 ctrl 1 vbn 1 ctrl_b 1 t0 2 t2 2 vbp 2 t6 3}
+row_begin ring $ring_h -1 3 2.0 0
+array set mid_tracks {t1 0 t2 0 t3 0 start 1 ctrl 1 vbn 1 ctrl_b 1 t0 2 vbp 2 t6 3}
 dtc 0.0 t0 t1
 ornand 9.35 e0 t6 ctrl start t0 1
 ornand 14.09 e2 t6 ctrl_b t1 t2
-inverter 18.13 ring_n ring_p t2 t3 vdd
+inverter 18.13 ring_n ring_p t2 t3 vdd 0 gate
 set mid_tracks(ctrl) 2
 inverter 22.3 ctrl_n ctrl_p ctrl ctrl_b vdd
 foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
 
 # bottom ring row, e4 under e3, then e5 and e6 toward the selectors, 3 um apart to clear
 # the latch inputs' well spacing
-row_begin ring -$ring_h 1 3 2.0
-array set mid_tracks {t4 0 t5 1 t3 3 t6 3}
-inverter 18.13 ring_n ring_p t3 t4 vdd 1
-inverter 15.13 ring_n ring_p t4 t5 vdd 1 0
-inverter 12.13 ring_n ring_p t5 t6 vdd 1 1
+row_begin ring -$ring_h 1 3 2.0 0
+array set mid_tracks {t3 0 t4 0 t5 0 t6 3}
+inverter 18.13 ring_n ring_p t3 t4 vdd 1 gate
+inverter 15.13 ring_n ring_p t4 t5 vdd 1 gate
+inverter 12.13 ring_n ring_p t5 t6 vdd 1 gate
 foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 
 # latch inputs under their nodes' drivers; a dn that passes over another latch or input
@@ -693,7 +696,7 @@ node_tap t3 3
 node_tap t4 4
 node_tap t5 5
 node_tap t6 6
-hop t3 19.3 [list $ring_y(top,0) $ring_y(bottom,3)]
+hop t3 19.3 [list $ring_y(top,0) $ring_y(bottom,0)]
 hop ctrl 9.6 [list $ring_y(top,1) -0.6]
 hop ctrl 22.0 [list $ring_y(top,2) -0.6]
 
@@ -774,7 +777,23 @@ foreach name {ring latch_top latch_bottom} {
     paint_global nwell [tcl::mathfunc::min {*}$wx] [tcl::mathfunc::min {*}$wy] \
         [tcl::mathfunc::max {*}$wx] [tcl::mathfunc::max {*}$wy]
 }
-foreach tongue $tongues { paint_global nwell {*}$tongue }
+# tongues closer than the well spacing are bridged where both reach
+set boxes {}
+foreach tongue $tongues {
+    lassign $tongue x1 y1 x2 y2
+    lappend boxes [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+foreach box $boxes {
+    paint_global nwell {*}$box
+    lassign $box ax1 ay1 ax2 ay2
+    foreach other $boxes {
+        lassign $other bx1 by1 bx2 by2
+        set gap [expr {$bx1 - $ax2}]
+        if {$gap > 0 && $gap < 1.3 && $ay1 < $by2 && $by1 < $ay2} {
+            paint_global nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+        }
+    }
+}
 
 # labels: ports in the schematic's order, then the ring nodes
 set ports {}
