@@ -61,9 +61,10 @@ proc gx {x} { return [expr {$::row_ox + $::row_sx * ($::block_ox + $::block_sx *
 proc gy {y} { return [expr {$::row_oy + $::row_sy * $y}] }
 
 # one row of blocks: name, vss rail at y0, growing up (1) or down (-1), tracks and height
-proc row_begin {name y0 sy top wmax {n_track ""}} {
+proc row_begin {name y0 sy top wmax {n_track ""} {base 3.3}} {
     set ::row_name $name
     set ::row_n_track $n_track
+    set ::mid_base $base
     set ::row_ox 0.0
     set ::row_sx 1
     set ::row_oy $y0
@@ -354,12 +355,25 @@ proc block_begin {x mirror width rail top_index wmax_p} {
 proc link {net x} { lappend ::links [list $net [gx $x]] }
 
 # m3 hop of a net at global x through the global ys, with a via on the net's track at each
-proc hop {net x ys} { lappend ::hops [list $net $x $ys] }
+proc hop {net x ys {layer metal3}} { lappend ::hops [list $net $x $ys $layer] }
+
+proc via3 {x y} {
+    cbox via3 $x $y 0.32 0.32
+    cbox metal3 $x $y 0.5 0.5
+    cbox metal4 $x $y 0.34 0.34
+}
 
 proc block_end {} {
     global block
     set bottom_y0 [expr {[tcl::mathfunc::min {*}$block(n_bottoms)] - 0.5}]
-    if {[llength $block(outer_stubs)] && $bottom_y0 - 0.5 < 0.75} { error "outer tracks run into the vss rail" }
+    set deepest 0
+    foreach stub $block(outer_stubs) {
+        lassign $stub kind net
+        if {$kind eq "n"} { set deepest [expr {max($deepest, $::outer_tracks(n,$net))}] }
+    }
+    if {[llength $block(outer_stubs)] && $bottom_y0 - 0.5 * $deepest < 0.75} {
+        error "outer tracks run into the vss rail"
+    }
 
     foreach stub $block(outer_stubs) {
         lassign $stub kind net x y
@@ -447,26 +461,27 @@ proc latch {x mirror k dn_index stop_index} {
     set c [expr {$c + $pitch}]
     column $c [list clk2_n ${p}clkb vss ${p}clk] [list clk2_p ${p}clkb vdd_tap ${p}clk]
 
-    # stop tap from the trunk on the vss rail
+    # stop tap from the trunk on the vdd_tap rail, away from the ring nodes' taps
+    set ry $::block(rail_y)
     point ${p}stop $tap_x [mid $stop_index]
     via2 $tap_x [mid $stop_index]
-    via2 $tap_x 0.0
-    rect metal3 [expr {$tap_x - 0.17}] 0.0 [expr {$tap_x + 0.17}] [mid $stop_index]
-    lappend ::m3_lines [list ${p}stop [gx $tap_x] [gy 0.0] [gy [mid $stop_index]]]
-    lappend ::stop_taps [list [gx $tap_x] [gy 0.0]]
+    via2 $tap_x $ry
+    rect metal3 [expr {$tap_x - 0.17}] $ry [expr {$tap_x + 0.17}] [mid $stop_index]
+    lappend ::m3_lines [list ${p}stop [gx $tap_x] [gy $ry] [gy [mid $stop_index]]]
+    lappend ::stop_taps [list [gx $tap_x] [gy $ry]]
     block_end
     return [expr {$x + 6 * $pitch + 0.74}]
 }
 
 # A latch's input inverter sits across the vss rail from its node's driver, gate contact
-# toward the rail, so the ring node reaches it by a straight m3 hop of about 3 um from the
-# driver's nmos drain. Its pmos sits just above the nmos in a tongue of the latch well.
-proc latch_input {hop_x k dn_index} {
+# toward the rail, so the ring node reaches it by an m3 hop of about 3 um from the driver's
+# nmos drain. Its pmos sits just above the nmos in a tongue of the latch well.
+proc latch_input {pad_x k dn_index} {
     global size block
     set dn l${k}_dn
     set ::mid_tracks($dn) $dn_index
     set c 0.37
-    block_begin [expr {$hop_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top 1.68
+    block_begin [expr {$pad_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top 1.68
     lassign $size(in_n) n_model n_w n_l
     lassign $size(in_p) p_model p_w p_l
     set pad_y 0.75
@@ -501,15 +516,30 @@ proc latch_input {hop_x k dn_index} {
     return [gx 0.74]
 }
 
-# m3 from a ring node's driver drain straight across the vss rail to its latch input
+# m3 from a ring node's driver drain across the vss rail to its latch input, with a short
+# jog where the input had to move for the well spacing
 proc node_tap {net k} {
     lassign $::node_drain($net) x y
     lassign $::latch_in($k) lx ly
-    if {abs($lx - $x) > 0.001} { error "latch input $k is off its node $net" }
+    if {abs($lx - $x) > 0.6} { error "latch input $k is too far from its node $net" }
     via1 $x $y
     via2 $x $y
     rect metal3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] $ly
+    rect metal3 $x [expr {$ly - 0.17}] $lx [expr {$ly + 0.17}]
     lappend ::m3_lines [list $net $x [expr {min($y, $ly)}] [expr {max($y, $ly)}]]
+}
+
+# latch input pads at their nodes' drains, left to right; two inputs nearer than the well
+# spacing allows are drawn at 1.5 um, where their tongues merge
+proc input_pads {drains} {
+    set pads {}
+    set last ""
+    foreach x $drains {
+        if {$last ne "" && $x - $last < 2.81} { set x [expr {$last + 1.5}] }
+        lappend pads $x
+        set last $x
+    }
+    return $pads
 }
 
 proc inverter {x n p a y rail {mirror 0} {low ""}} {
@@ -562,9 +592,11 @@ proc draw_tracks {} {
         lappend ::m3_lines [list $net $lx [lindex $ys 0] [lindex $ys end]]
     }
     foreach item $::hops {
-        lassign $item net hx ys
+        lassign $item net hx ys layer
         foreach ty $ys { lappend ::points($net) [list $hx $ty] }
-        lappend ::m3_lines [list $net $hx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        if {$layer eq "metal3"} {
+            lappend ::m3_lines [list $net $hx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        }
     }
     foreach net [array names ::points] {
         array unset span
@@ -609,9 +641,12 @@ proc draw_tracks {} {
         rect metal3 [expr {$lx - 0.17}] [lindex $ys 0] [expr {$lx + 0.17}] [lindex $ys end]
     }
     foreach item $::hops {
-        lassign $item net hx ys
-        foreach ty $ys { via2 $hx $ty }
-        rect metal3 [expr {$hx - 0.17}] [tcl::mathfunc::min {*}$ys] [expr {$hx + 0.17}] [tcl::mathfunc::max {*}$ys]
+        lassign $item net hx ys layer
+        foreach ty $ys {
+            via2 $hx $ty
+            if {$layer eq "metal4"} { via3 $hx $ty }
+        }
+        rect $layer [expr {$hx - 0.17}] [tcl::mathfunc::min {*}$ys] [expr {$hx + 0.17}] [tcl::mathfunc::max {*}$ys]
     }
     return $segments
 }
@@ -637,58 +672,67 @@ set tongues {}
 load lapsel_core
 snap internal
 
-# Ring rows are 9.05 um from vss to the shared vdd rail at y 0, latch rows 11.73 um from
-# vss to vdd_tap. Positions below are global x in um.
-set ring_h 9.05
+# Ring rows are 8.55 um from vss to the shared vdd rail at y 0, their tracks 0.5 um nearer
+# the vss rail than the latches' since they need one outer nmos track only. Latch rows are
+# 11.73 um from vss to vdd_tap. Positions below are global x in um.
+set ring_base 2.8
+set ring_h 8.55
 set latch_h 11.73
 
 # top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
-# inverter. Ring nodes that run side by side keep a track between them.
-row_begin ring $ring_h -1 3 2.0 0
-array set mid_tracks {t1 0 t2 0 t3 0 start 1 ctrl 1 vbn 1 ctrl_b 1 t0 2 vbp 2 t6 3}
-dtc 0.0 t0 t1
-ornand 9.35 e0 t6 ctrl start t0 1
-ornand 14.09 e2 t6 ctrl_b t1 t2
-inverter 18.13 ring_n ring_p t2 t3 vdd 0 gate
+# inverter. Ring nodes that run side by side keep a track between them. e2 stands off e0
+# so that the latch inputs of t0 and t2 clear the well spacing.
+set gap 0.45
+row_begin ring $ring_h -1 3 2.0 0 $ring_base
+array set mid_tracks {t1 0 t2 0 start 1 ctrl 1 vbn 1 ctrl_b 1 t0 2 vbp 2 t3 3 t6 3}
+set x [dtc 0.0 t0 t1]
+set x [ornand [expr {$x + $gap}] e0 t6 ctrl start t0 1]
+set x [ornand [expr {$x + 1.65}] e2 t6 ctrl_b t1 t2]
+set e3_x [expr {$x + $gap}]
+set x [inverter $e3_x ring_n ring_p t2 t3 vdd 0 gate]
 set mid_tracks(ctrl) 2
-inverter 22.3 ctrl_n ctrl_p ctrl ctrl_b vdd
+set ctrl_x [expr {$x + 3.0}]
+inverter $ctrl_x ctrl_n ctrl_p ctrl ctrl_b vdd
 foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
 
-# bottom ring row, e4 under e3, then e5 and e6 toward the selectors, 3 um apart to clear
-# the latch inputs' well spacing
-row_begin ring -$ring_h 1 3 2.0 0
+# bottom ring row, e4 under e3, then e5 and e6 toward the selectors, 3 um apart so that
+# their latch taps do not couple
+row_begin ring -$ring_h 1 3 2.0 0 $ring_base
 array set mid_tracks {t3 0 t4 0 t5 0 t6 3}
-inverter 18.13 ring_n ring_p t3 t4 vdd 1 gate
-inverter 15.13 ring_n ring_p t4 t5 vdd 1 gate
-inverter 12.13 ring_n ring_p t5 t6 vdd 1 gate
+inverter $e3_x ring_n ring_p t3 t4 vdd 1 gate
+inverter [expr {$e3_x - 3.0}] ring_n ring_p t4 t5 vdd 1 gate
+inverter [expr {$e3_x - 6.0}] ring_n ring_p t5 t6 vdd 1 gate
 foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 
 # latch inputs under their nodes' drivers; a dn that passes over another latch or input
 # takes track 9
 proc drain_x {net} { return [lindex $::node_drain($net) 0] }
 row_begin latch_top $ring_h 1 9 1.68
-latch_input [drain_x t1] 1 7
-latch_input [drain_x t0] 0 9
-latch_input [drain_x t2] 2 7
-set end [latch_input [drain_x t3] 3 9]
-set start [expr {[drain_x t1] - 0.65 - 1.0}]
+lassign [input_pads [list [drain_x t1] [drain_x t0] [drain_x t2] [drain_x t3]]] pad1 pad0 pad2 pad3
+latch_input $pad1 1 7
+latch_input $pad0 0 9
+latch_input $pad2 2 7
+set end [latch_input $pad3 3 9]
+set start [expr {$pad1 - 0.65 - 1.0}]
 latch [expr {$start - 2 * 7.64 - 1.0}] 1 0 9 8
 latch [expr {$start - 7.64}] 1 1 7 8
 latch [expr {$end + 1.0}] 0 2 7 8
 latch [expr {$end + 2.0 + 7.64}] 0 3 9 8
 
 row_begin latch_bottom -$ring_h -1 9 1.68
-latch_input [drain_x t6] 6 9
-latch_input [drain_x t5] 5 7
-set end [latch_input [drain_x t4] 4 7]
-set start [expr {[drain_x t6] - 0.65 - 1.0}]
+lassign [input_pads [list [drain_x t6] [drain_x t5] [drain_x t4]]] pad6 pad5 pad4
+latch_input $pad6 6 9
+latch_input $pad5 5 7
+set end [latch_input $pad4 4 7]
+set start [expr {$pad6 - 0.65 - 1.0}]
 latch [expr {$start - 2 * 7.64 - 1.0}] 1 6 9 8
 latch [expr {$start - 7.64}] 1 5 7 8
 latch [expr {$end + 1.0}] 0 4 7 8
 
 set row_ox 0.0; set row_oy 0.0; set row_sx 1; set row_sy 1; set block_ox 0.0; set block_sx 1
 
-# ring taps, t3 round the turn, ctrl along the vdd rail under the bottom row's outer tracks
+# ring taps, t3 round the turn beside e3, ctrl along the vdd rail under the bottom row's
+# outer tracks, its hops 3 um or more from the ring's turns
 node_tap t0 0
 node_tap t1 1
 node_tap t2 2
@@ -696,12 +740,12 @@ node_tap t3 3
 node_tap t4 4
 node_tap t5 5
 node_tap t6 6
-hop t3 19.3 [list $ring_y(top,0) $ring_y(bottom,0)]
-hop ctrl 9.6 [list $ring_y(top,1) -0.6]
-hop ctrl 22.0 [list $ring_y(top,2) -0.6]
+hop t3 [expr {[drain_x t3] + 0.5}] [list $ring_y(top,3) $ring_y(bottom,0)] metal4
+hop ctrl [lindex $points(ctrl) 0 0] [list $ring_y(top,1) -0.6]
+hop ctrl [expr {$ctrl_x + 0.9}] [list $ring_y(top,2) -0.6]
 
 # t6 returns from e6 to e0 and e2 in one hop
-hop t6 12.6 [list $ring_y(bottom,3) $ring_y(top,3)]
+hop t6 [expr {[drain_x t6] + 0.5}] [list $ring_y(bottom,3) $ring_y(top,3)] metal4
 
 # rails span the block; stop spine on the left, supply straps on the right
 set xs {}
@@ -713,7 +757,7 @@ set vss_x [expr {$right - 1.6}]
 set tap_x [expr {$right - 0.6}]
 set tap_y [expr {$ring_h + $latch_h}]
 
-lappend m3_lines [list stop $spine_x -$ring_h $ring_h]
+lappend m3_lines [list stop $spine_x -$tap_y $tap_y]
 lappend m3_lines [list vss [expr {$vss_x + 0.5}] -$ring_h $ring_h]
 lappend m3_lines [list vdd_tap [expr {$tap_x + 0.5}] -$tap_y $tap_y]
 draw_tracks
@@ -730,24 +774,24 @@ foreach {x y1 y2} [list $vss_x -$ring_h $ring_h $tap_x -$tap_y $tap_y] {
     paint_global metal3 [expr {$x + 0.33}] $y1 [expr {$x + 0.67}] $y2
 }
 
-# stop: spine from the pin, one trunk along each vss rail, equal taps up to the latches
+# stop: spine from the pin, one trunk along each vdd_tap rail, equal taps down to the latches
 foreach sy {1 -1} {
     set tap_xs {}
     foreach tap $stop_taps {
         lassign $tap sx ty
         if {$ty * $sy > 0} { lappend tap_xs $sx }
     }
-    set y [expr {$sy * $ring_h}]
+    set y [expr {$sy * $tap_y}]
     paint_global metal2 [expr {$spine_x - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.2}] [expr {$y + 0.14}]
     via2 $spine_x $y
 }
-paint_global metal3 [expr {$spine_x - 0.17}] -$ring_h [expr {$spine_x + 0.17}] $ring_h
+paint_global metal3 [expr {$spine_x - 0.17}] -$tap_y [expr {$spine_x + 0.17}] $tap_y
 
 # substrate and well taps, clear of the dummies' poly pads and of each other
 proc clear_of {x y placed} {
     foreach item [concat $::rail_dummies $placed] {
         lassign $item dx dy
-        if {abs($dy - $y) < 0.1 && abs($dx - $x) < 0.8} { return 0 }
+        if {abs($dy - $y) < 0.1 && abs($dx - $x) < 1.1} { return 0 }
     }
     return 1
 }
