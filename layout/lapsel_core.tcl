@@ -684,13 +684,13 @@ set latch_h 11.73
 # so that the latch inputs of t0 and t2 clear the well spacing.
 set gap 0.45
 row_begin ring $ring_h -1 3 2.0 0 $ring_base
-array set mid_tracks {t1 0 t2 0 start 1 ctrl 1 vbn 1 ctrl_b 1 t0 2 vbp 2 t3 3 t6 3}
+array set mid_tracks {t1 0 t2 0 start 1 ctrl 1 vbn 1 t0 2 vbp 2 ctrl_b 2 t3 3 t6 3}
 set x [dtc 0.0 t0 t1]
 set x [ornand [expr {$x + $gap}] e0 t6 ctrl start t0 1]
 set x [ornand [expr {$x + 1.65}] e2 t6 ctrl_b t1 t2]
 set e3_x [expr {$x + $gap}]
 set x [inverter $e3_x ring_n ring_p t2 t3 vdd 0 gate]
-set mid_tracks(ctrl) 2
+set mid_tracks(ctrl) 3
 set ctrl_x [expr {$x + 3.0}]
 inverter $ctrl_x ctrl_n ctrl_p ctrl ctrl_b vdd
 foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
@@ -742,7 +742,7 @@ node_tap t5 5
 node_tap t6 6
 hop t3 [expr {[drain_x t3] + 0.5}] [list $ring_y(top,3) $ring_y(bottom,0)] metal4
 hop ctrl [lindex $points(ctrl) 0 0] [list $ring_y(top,1) -0.6]
-hop ctrl [expr {$ctrl_x + 0.9}] [list $ring_y(top,2) -0.6]
+hop ctrl [expr {$ctrl_x + 0.9}] [list $ring_y(top,3) -0.6]
 
 # t6 returns from e6 to e0 and e2 in one hop
 hop t6 [expr {[drain_x t6] + 0.5}] [list $ring_y(bottom,3) $ring_y(top,3)] metal4
