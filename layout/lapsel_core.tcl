@@ -529,13 +529,12 @@ proc node_tap {net k} {
     lappend ::m3_lines [list $net $x [expr {min($y, $ly)}] [expr {max($y, $ly)}]]
 }
 
-# latch input pads at their nodes' drains, left to right; two inputs nearer than the well
-# spacing allows are drawn at 1.5 um, where their tongues merge
+# latch input pads at their nodes' drains, left to right, at least 1.5 um apart
 proc input_pads {drains} {
     set pads {}
     set last ""
     foreach x $drains {
-        if {$last ne "" && $x - $last < 2.81} { set x [expr {$last + 1.5}] }
+        if {$last ne "" && $x - $last < 1.5} { set x [expr {$last + 1.5}] }
         lappend pads $x
         set last $x
     }
@@ -681,7 +680,7 @@ set latch_h 11.73
 
 # top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
 # inverter. Ring nodes that run side by side keep a track between them. e2 stands off e0
-# so that the latch inputs of t0 and t2 clear the well spacing.
+# so that t6 can cross the fold 2 um or more from ctrl's hop.
 set gap 0.45
 row_begin ring $ring_h -1 3 2.0 0 $ring_base
 array set mid_tracks {t1 0 t2 0 start 1 ctrl 1 vbn 1 t0 2 vbp 2 ctrl_b 2 t3 3 t6 3}

@@ -116,6 +116,67 @@ one latch width from its neighbour, so three ring nodes within 6 um cannot all h
 straight across, and t0 and t5 carry the extra 8 to 9 um. The next step is shorter columns
 for the ring elements and the latch input, with the n and p devices a track apart.
 
+**Latch hops and tall columns still a third of the ring's load.** With the folded floorplan the
+extracted wiring was about as large as the elements' own loads. Three things cost most. Every
+latch hop ran about 7 um of m3 and then an m2 run inside the latch row to the input gate. Every
+column had its gate poly and drain strip 2 to 3 um long across a four-track channel. The fold
+crossings of t3 and t6 ran about 11 um of m3 over the pmos rows, the vdd rail and the well. In
+an early version of the new layout, a Magic extraction with the t3 crossing left out had 1.9 fF
+less on t3.
+
+Fix, third layout:
+
+- Each latch's input inverter is its own column in the latch row, straight across the vss rail
+  from the driver of its node, with the gate contacted on the rail side and the pmos in a tongue
+  of the latch well. The node reaches it by an m3 tap of about 2.5 um from the driver's nmos
+  drain, and dn carries the run to the latch body on track 7 (track 9 where it passes over
+  another latch).
+- Ring columns are short. Every nmos sits on one line next to the lowest track and each pmos
+  just above its gate's track, and well tongues closer than the well spacing are bridged. The
+  gates of e2 (t1), e3 and e4 to e6 are on the lowest track.
+- The top row is DTC, e0 (mirrored), e2, e3 and the ctrl inverter, so t0 no longer crosses the
+  DTC. e4 sits under e3, and e5 and e6 are 3 um apart so that their taps do not couple.
+- The ring rows are 0.5 um lower (ring tracks from 2.8 um), stop's trunks run on the vdd_tap
+  rails away from the ring taps, t3 and t6 cross the fold on m4, and ctrl's hops to the vdd rail
+  are 2 um or more from the crossings.
+
+The block is 48.8 by 41.8 um. Extracted wiring in fF (`signoff extract signoff/lapsel_core.toml
+lapsel_core`, sum of each node's capacitors):
+
+| node | t0 | t1 | t2 | t3 | t4 | t5 | t6 | stop |
+|---|---|---|---|---|---|---|---|---|
+| folded floorplan | 5.19 | 3.39 | 4.53 | 3.89 | 2.71 | 3.24 | 5.56 | 25.0 |
+| third layout | 3.66 | 3.16 | 3.30 | 3.23 | 2.14 | 2.10 | 4.50 | 25.6 |
+
+Mean element delay in ps on the extracted core (`signoff run signoff/lapsel_core.toml`, core
+bench), with the schematic figures of the first entry above:
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| schematic | 92.7 | 140.3 | 148.7 | 64.6 |
+| folded floorplan | 123.4 | 185.3 | 200.1 | 83.8 |
+| third layout | 113.7 | 172.9 | 189.6 | 77.9 |
+
+The row still misses 150 ps at both ss corners. At ss_cold e1 alone takes 363 ps, since its
+starved output charges t1, and e2 takes 237 ps on t1's slow edge. What is left on each node is
+mostly the latch tap with the input inverter's gate, about 0.9 fF (a Magic extraction with the
+tap of t0 or t1 left out), and on t6 the two a1 gates on the top track with the m4 crossing. t0 and t1 couple by
+0.67 fF, most of it the DTC switch's gate poly beside its own drain strip and the two tracks
+over e0. ctrl_b couples to t2 by 0.25 fF in e2's a2 column.
+
+**Parallel ring hops coupled.** In the first cut of the third layout the taps of t0 and t1 ran
+side by side on m3 1.5 um apart, and a Magic extraction without the t1 tap had 0.44 fF less
+between t0 and t1. The same held for the bottom row with e4 to e6 at 1.5 um (t4 to t5 0.34 fF
+against 0.22 fF at 3 um). Fix: taps of neighbouring nodes are 3 um apart, and no m3 of ctrl runs within 2 um of a
+fold crossing.
+
+**Well taps too close after the blocks moved together.** With 0.45 um between blocks, two n-taps
+on the vdd rail from neighbouring blocks landed 1.035 um apart, and their implants broke nsdm.1
+(0.38 um). Fix: taps on a rail keep 1.1 um between centres.
+
+**Via3 pads under the minimum m3 area.** The m4 crossings first used 0.38 um m3 pads under
+via3, which both decks flag (met3.6, 0.24 um2). Fix: 0.5 um pads.
+
 **Facing latch inputs coupled their hops.** Latches 1 and 2 (and 5 and 4) face each other, and
 with the hops at the input gates t1 and t2 ran side by side on m3 1.2 um apart for 6.6 um, which
 extracted as 0.66 fF (0.68 fF for t4 to t5). Fix: each hop lands at the far end of its node's
