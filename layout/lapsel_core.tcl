@@ -484,10 +484,10 @@ proc latch_input {pad_x k dn_index} {
     block_begin [expr {$pad_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top 1.68
     lassign $size(in_n) n_model n_w n_l
     lassign $size(in_p) p_model p_w p_l
-    set pad_y 0.75
+    set pad_y 0.65
     set n_bottom [expr {$pad_y + 0.4}]
     set n_c [expr {$n_bottom + $n_w / 2.0}]
-    set p_bottom [expr {$n_bottom + $n_w + 0.9}]
+    set p_bottom [expr {$n_bottom + $n_w + 0.72}]
     set p_c [expr {$p_bottom + $p_w / 2.0}]
     place $n_model $n_w $n_l 1 $c $n_c
     place $p_model $p_w $p_l 1 $c $p_c
@@ -686,7 +686,7 @@ row_begin ring $ring_h -1 3 2.0 0 $ring_base
 array set mid_tracks {t1 0 t2 0 start 1 ctrl 1 vbn 1 t0 2 vbp 2 ctrl_b 2 t3 3 t6 3}
 set x [dtc 0.0 t0 t1]
 set x [ornand [expr {$x + $gap}] e0 t6 ctrl start t0 1]
-set x [ornand [expr {$x + 1.65}] e2 t6 ctrl_b t1 t2]
+set x [ornand [expr {$x + $gap}] e2 t6 ctrl_b t1 t2]
 set e3_x [expr {$x + $gap}]
 set x [inverter $e3_x ring_n ring_p t2 t3 vdd 0 gate]
 set mid_tracks(ctrl) 3
@@ -699,8 +699,8 @@ foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
 row_begin ring -$ring_h 1 3 2.0 0 $ring_base
 array set mid_tracks {t3 0 t4 0 t5 0 t6 3}
 inverter $e3_x ring_n ring_p t3 t4 vdd 1 gate
-inverter [expr {$e3_x - 3.0}] ring_n ring_p t4 t5 vdd 1 gate
-inverter [expr {$e3_x - 6.0}] ring_n ring_p t5 t6 vdd 1 gate
+inverter [expr {$e3_x - 2.5}] ring_n ring_p t4 t5 vdd 1 gate
+inverter [expr {$e3_x - 5.0}] ring_n ring_p t5 t6 vdd 1 gate
 foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 
 # latch inputs under their nodes' drivers; a dn that passes over another latch or input
@@ -744,7 +744,7 @@ hop ctrl [lindex $points(ctrl) 0 0] [list $ring_y(top,1) -0.6]
 hop ctrl [expr {$ctrl_x + 0.9}] [list $ring_y(top,3) -0.6]
 
 # t6 returns from e6 to e0 and e2 in one hop
-hop t6 [expr {[drain_x t6] + 0.5}] [list $ring_y(bottom,3) $ring_y(top,3)] metal4
+hop t6 [expr {max([drain_x t6] + 0.5, [lindex $points(ctrl) 0 0] + 2.5)}] [list $ring_y(bottom,3) $ring_y(top,3)] metal4
 
 # rails span the block; stop spine on the left, supply straps on the right
 set xs {}
