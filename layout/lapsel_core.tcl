@@ -2,9 +2,10 @@
 #
 # Devices come from the kit's generators, one subcell for each size. Everything else is
 # painted here: per block a row of columns (nmos under pmos), gate contacts and m2 tracks
-# in the channel between them, m3 for vertical hops. The ring is folded into a U: e0 to e3
-# on top, e6 to e4 below, back to back on one vdd rail. Latches 0 to 3 sit above the ring
-# and 6 to 4 below it, each across a vss rail from its own node.
+# in the channel between them, m3 for vertical hops. The ring is folded into a U: the DTC,
+# e0, e2 and e3 on top, e6 to e4 below, back to back on one vdd rail, with t3 and t6
+# crossing on m4. Latches 0 to 3 sit above the ring and 6 to 4 below it, across a vss rail,
+# each with its input inverter straight across from its node's driver.
 
 # device sizes: model w l fingers
 array set size {
@@ -45,7 +46,6 @@ cd $out_dir
 set grid 0.005
 set pitch 1.15
 set track_pitch 0.5
-set mid_base 3.3
 
 proc u {x} { return [expr {int(round($x / $::grid))}] }
 
@@ -337,17 +337,16 @@ proc starve_array {kind x node bias} {
 
 # blocks
 
-proc block_begin {x mirror width rail top_index wmax_p} {
+proc block_begin {x mirror width rail top_index} {
     global block
     array unset block
     set ::block_sx [expr {$mirror ? -1 : 1}]
     set ::block_ox [expr {$mirror ? $x + $width : $x}]
     set block(rail) $rail
     set top_index [expr {max($top_index, $::row_top)}]
-    set wmax_p [expr {max($wmax_p, $::row_wmax)}]
     set block(y_pb) [expr {[mid $top_index] + 0.65}]
-    set block(rail_y) [expr {$block(y_pb) + $wmax_p + 1.6}]
-    set block(top_y0) [expr {$block(y_pb) + $wmax_p + 0.5}]
+    set block(rail_y) [expr {$block(y_pb) + $::row_wmax + 1.6}]
+    set block(top_y0) [expr {$block(y_pb) + $::row_wmax + 0.5}]
     foreach key {devices n_bottoms p_tops rail_stubs outer_stubs dummy_x links taps} { set block($key) {} }
     array unset ::outer_tracks
 }
@@ -441,7 +440,7 @@ proc latch {x mirror k dn_index stop_index} {
     foreach {net index} [list ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index ${p}stop $stop_index] {
         set ::mid_tracks($net) $index
     }
-    block_begin $x $mirror [expr {6 * $pitch + 0.74}] vdd_tap $stop_index 1.68
+    block_begin $x $mirror [expr {6 * $pitch + 0.74}] vdd_tap $stop_index
     array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
     column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
@@ -481,7 +480,7 @@ proc latch_input {pad_x k dn_index} {
     set dn l${k}_dn
     set ::mid_tracks($dn) $dn_index
     set c 0.37
-    block_begin [expr {$pad_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top 1.68
+    block_begin [expr {$pad_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top
     lassign $size(in_n) n_model n_w n_l
     lassign $size(in_p) p_model p_w p_l
     set pad_y 0.65
@@ -543,7 +542,7 @@ proc input_pads {drains} {
 
 proc inverter {x n p a y rail {mirror 0} {low ""}} {
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a) $::mid_tracks($y)]]
-    block_begin $x $mirror 0.74 $rail $top [lindex $::size($p) 1]
+    block_begin $x $mirror 0.74 $rail $top
     column 0.37 [list $n $a vss $y] [list $p $a $rail $y] $low
     block_end
     return [expr {$x + 0.74}]
@@ -552,7 +551,7 @@ proc inverter {x n p a y rail {mirror 0} {low ""}} {
 proc ornand {x e a1 a2 b y {mirror 0}} {
     global pitch
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a1) $::mid_tracks($a2) $::mid_tracks($b) $::mid_tracks($y)]]
-    block_begin $x $mirror [expr {2 * $pitch + 0.74}] vdd $top 2.0
+    block_begin $x $mirror [expr {2 * $pitch + 0.74}] vdd $top
     array set ::outer_tracks [list n,${e}_nb 0 p,${e}_pa 0]
     set c 0.37
     column $c [list ${e}_n $b ${e}_nb $y] [list ${e}_pb $b vdd $y] gate
@@ -570,7 +569,7 @@ proc dtc {x a y} {
     set half [expr {($units + 2) * ($l + 0.29) / 2.0 + 0.145}]
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a) $::mid_tracks($y) $::mid_tracks(vbp)]]
     set sw [expr {2 * $half + 1.0 + 0.37}]
-    block_begin $x 0 [expr {$sw + 0.37}] vdd $top 1.68
+    block_begin $x 0 [expr {$sw + 0.37}] vdd $top
     array set ::outer_tracks [list n,e1_sn 0 p,e1_sp 0]
     starve_array n $half e1_sn vbn
     starve_array p $half e1_sp vbp
@@ -671,18 +670,27 @@ set tongues {}
 load lapsel_core
 snap internal
 
-# Ring rows are 8.55 um from vss to the shared vdd rail at y 0, their tracks 0.5 um nearer
-# the vss rail than the latches' since they need one outer nmos track only. Latch rows are
-# 11.73 um from vss to vdd_tap. Positions below are global x in um.
+# Row heights follow the widest pmos of each row. Ring tracks start 0.5 um nearer the vss
+# rail than the latches', since the ring needs one outer nmos track only. Positions below
+# are global x in um.
+proc widest {keys} {
+    set w 0.0
+    foreach key $keys { set w [expr {max($w, [lindex $::size($key) 1])}] }
+    return $w
+}
 set ring_base 2.8
-set ring_h 8.55
-set latch_h 11.73
+set ring_wmax [widest {ring_p e0_pb e0_pa e2_pb e2_pa dtc_pw ctrl_p}]
+set ring_wmax [expr {max($ring_wmax, [lindex $starve(p) 1])}]
+set ring_h [expr {$ring_base + 3 * $track_pitch + 0.65 + $ring_wmax + 1.6}]
+set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p}]
+set latch_h [expr {3.3 + 9 * $track_pitch + 0.65 + $latch_wmax + 1.6}]
+set latch_w [expr {6 * $pitch + 0.74}]
 
 # top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
 # inverter. Ring nodes that run side by side keep a track between them. e2 stands off e0
 # so that t6 can cross the fold 2 um or more from ctrl's hop.
 set gap 0.45
-row_begin ring $ring_h -1 3 2.0 0 $ring_base
+row_begin ring $ring_h -1 3 $ring_wmax 0 $ring_base
 array set mid_tracks {t1 0 t2 0 start 1 ctrl 1 vbn 1 t0 2 vbp 2 ctrl_b 2 t3 3 t6 3}
 set x [dtc 0.0 t0 t1]
 set x [ornand [expr {$x + $gap}] e0 t6 ctrl start t0 1]
@@ -696,7 +704,7 @@ foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
 
 # bottom ring row, e4 under e3, then e5 and e6 toward the selectors, 3 um apart so that
 # their latch taps do not couple
-row_begin ring -$ring_h 1 3 2.0 0 $ring_base
+row_begin ring -$ring_h 1 3 $ring_wmax 0 $ring_base
 array set mid_tracks {t3 0 t4 0 t5 0 t6 3}
 inverter $e3_x ring_n ring_p t3 t4 vdd 1 gate
 inverter [expr {$e3_x - 2.5}] ring_n ring_p t4 t5 vdd 1 gate
@@ -706,26 +714,26 @@ foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 # latch inputs under their nodes' drivers; a dn that passes over another latch or input
 # takes track 9
 proc drain_x {net} { return [lindex $::node_drain($net) 0] }
-row_begin latch_top $ring_h 1 9 1.68
+row_begin latch_top $ring_h 1 9 $latch_wmax
 lassign [input_pads [list [drain_x t1] [drain_x t0] [drain_x t2] [drain_x t3]]] pad1 pad0 pad2 pad3
 latch_input $pad1 1 7
 latch_input $pad0 0 9
 latch_input $pad2 2 7
 set end [latch_input $pad3 3 9]
 set start [expr {$pad1 - 0.65 - 1.0}]
-latch [expr {$start - 2 * 7.64 - 1.0}] 1 0 9 8
-latch [expr {$start - 7.64}] 1 1 7 8
+latch [expr {$start - 2 * $latch_w - 1.0}] 1 0 9 8
+latch [expr {$start - $latch_w}] 1 1 7 8
 latch [expr {$end + 1.0}] 0 2 7 8
-latch [expr {$end + 2.0 + 7.64}] 0 3 9 8
+latch [expr {$end + 2.0 + $latch_w}] 0 3 9 8
 
-row_begin latch_bottom -$ring_h -1 9 1.68
+row_begin latch_bottom -$ring_h -1 9 $latch_wmax
 lassign [input_pads [list [drain_x t6] [drain_x t5] [drain_x t4]]] pad6 pad5 pad4
 latch_input $pad6 6 9
 latch_input $pad5 5 7
 set end [latch_input $pad4 4 7]
 set start [expr {$pad6 - 0.65 - 1.0}]
-latch [expr {$start - 2 * 7.64 - 1.0}] 1 6 9 8
-latch [expr {$start - 7.64}] 1 5 7 8
+latch [expr {$start - 2 * $latch_w - 1.0}] 1 6 9 8
+latch [expr {$start - $latch_w}] 1 5 7 8
 latch [expr {$end + 1.0}] 0 4 7 8
 
 set row_ox 0.0; set row_oy 0.0; set row_sx 1; set row_sy 1; set block_ox 0.0; set block_sx 1
