@@ -135,18 +135,19 @@ Fix, third layout:
   just above its gate's track, and well tongues closer than the well spacing are bridged. The
   gates of e2 (t1), e3 and e4 to e6 are on the lowest track.
 - The top row is DTC, e0 (mirrored), e2, e3 and the ctrl inverter, so t0 no longer crosses the
-  DTC. e4 sits under e3, and e5 and e6 are 3 um apart so that their taps do not couple.
+  DTC. e4 sits under e3, with e5 and e6 2.5 um apart so that their taps couple little.
 - The ring rows are 0.5 um lower (ring tracks from 2.8 um), stop's trunks run on the vdd_tap
   rails away from the ring taps, t3 and t6 cross the fold on m4, and ctrl's hops to the vdd rail
-  are 2 um or more from the crossings.
+  are 2.5 um or more from the crossings.
+- Row heights follow the widest pmos in the `size` table, so a resize stays a one-line edit.
 
-The block is 48.8 by 41.8 um. Extracted wiring in fF (`signoff extract signoff/lapsel_core.toml
+The block is 47.6 by 41.8 um. Extracted wiring in fF (`signoff extract signoff/lapsel_core.toml
 lapsel_core`, sum of each node's capacitors):
 
 | node | t0 | t1 | t2 | t3 | t4 | t5 | t6 | stop |
 |---|---|---|---|---|---|---|---|---|
 | folded floorplan | 5.19 | 3.39 | 4.53 | 3.89 | 2.71 | 3.24 | 5.56 | 25.0 |
-| third layout | 3.66 | 3.16 | 3.30 | 3.23 | 2.14 | 2.10 | 4.50 | 25.6 |
+| third layout | 3.68 | 3.04 | 3.34 | 3.20 | 2.08 | 2.06 | 4.42 | 25.3 |
 
 Mean element delay in ps on the extracted core (`signoff run signoff/lapsel_core.toml`, core
 bench), with the schematic figures of the first entry above:
@@ -155,10 +156,11 @@ bench), with the schematic figures of the first entry above:
 |---|---|---|---|---|
 | schematic | 92.7 | 140.3 | 148.7 | 64.6 |
 | folded floorplan | 123.4 | 185.3 | 200.1 | 83.8 |
-| third layout | 113.7 | 172.9 | 189.6 | 77.9 |
+| third layout | 113.6 | 171.7 | 188.5 | 77.3 |
 
-The row still misses 150 ps at both ss corners. At ss_cold e1 alone takes 363 ps, since its
-starved output charges t1, and e2 takes 237 ps on t1's slow edge. What is left on each node is
+The row still misses 150 ps at both ss corners. At ss_cold e1 alone takes 357 ps, since its
+starved output charges t1, and e2 takes 238 ps on t1's slow edge. Between runs of this layout
+e1 moved by about 30 ps for each 0.4 fF on t1, so t1 is the node to work on first. What is left on each node is
 mostly the latch tap with the input inverter's gate, about 0.9 fF (a Magic extraction with the
 tap of t0 or t1 left out), and on t6 the two a1 gates on the top track with the m4 crossing. t0 and t1 couple by
 0.67 fF, most of it the DTC switch's gate poly beside its own drain strip and the two tracks
