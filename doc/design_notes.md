@@ -159,8 +159,9 @@ bench), with the schematic figures of the first entry above:
 | third layout | 113.6 | 171.7 | 188.5 | 77.3 |
 
 The row still misses 150 ps at both ss corners. At ss_cold e1 alone takes 357 ps, since its
-starved output charges t1, and e2 takes 238 ps on t1's slow edge. Between runs of this layout
-e1 moved by about 30 ps for each 0.4 fF on t1, so t1 is the node to work on first. What is left on each node is
+starved output charges t1, and e2 takes 238 ps on t1's slow edge. Between two versions of this
+layout, 0.38 fF less on t1 (3.60 to 3.22 fF) took 28 ps off e1 at ss_cold (403 to 376 ps, both
+`signoff run`), so t1 is the node to work on first. What is left on each node is
 mostly the latch tap with the input inverter's gate, about 0.9 fF (a Magic extraction with the
 tap of t0 or t1 left out), and on t6 the two a1 gates on the top track with the m4 crossing. t0 and t1 couple by
 0.67 fF, most of it the DTC switch's gate poly beside its own drain strip and the two tracks
