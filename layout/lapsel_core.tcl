@@ -473,7 +473,7 @@ proc latch {x mirror k dn_index stop_index} {
 }
 
 # A latch's input inverter sits across the vss rail from its node's driver, gate contact
-# toward the rail, so the ring node reaches it by an m3 hop of about 3 um from the driver's
+# toward the rail, so the ring node reaches it by an m3 hop of about 2.5 um from the driver's
 # nmos drain. Its pmos sits just above the nmos in a tongue of the latch well.
 proc latch_input {pad_x k dn_index} {
     global size block
@@ -481,15 +481,15 @@ proc latch_input {pad_x k dn_index} {
     set ::mid_tracks($dn) $dn_index
     set c 0.37
     block_begin [expr {$pad_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top
-    lassign $size(in_n) n_model n_w n_l
-    lassign $size(in_p) p_model p_w p_l
+    lassign $size(in_n) n_model n_w n_l n_nf
+    lassign $size(in_p) p_model p_w p_l p_nf
     set pad_y 0.65
     set n_bottom [expr {$pad_y + 0.4}]
     set n_c [expr {$n_bottom + $n_w / 2.0}]
     set p_bottom [expr {$n_bottom + $n_w + 0.72}]
     set p_c [expr {$p_bottom + $p_w / 2.0}]
-    place $n_model $n_w $n_l 1 $c $n_c
-    place $p_model $p_w $p_l 1 $c $p_c
+    place $n_model $n_w $n_l $n_nf $c $n_c
+    place $p_model $p_w $p_l $p_nf $c $p_c
     set sd [expr {$n_l / 2.0 + 0.145}]
     lappend block(devices) [list n $c [expr {$sd + 0.145}] $n_w] [list p $c [expr {$sd + 0.145}] $p_w]
     lappend block(n_bottoms) $n_bottom
@@ -516,7 +516,7 @@ proc latch_input {pad_x k dn_index} {
 }
 
 # m3 from a ring node's driver drain across the vss rail to its latch input, with a short
-# jog where the input had to move for the well spacing
+# jog where two inputs would stand closer than 1.5 um
 proc node_tap {net k} {
     lassign $::node_drain($net) x y
     lassign $::latch_in($k) lx ly
