@@ -2,9 +2,10 @@
 #
 # Devices come from the kit's generators, one subcell for each size. Everything else is
 # painted here: per block a row of columns (nmos under pmos), gate contacts and m2 tracks
-# in the channel between them, m3 for vertical hops. The ring is folded into a U: e0 to e3
-# on top, e6 to e4 below, back to back on one vdd rail. Latches 0 to 3 sit above the ring
-# and 6 to 4 below it, each across a vss rail from its own node.
+# in the channel between them, m3 for vertical hops. The ring is folded into a U: the DTC,
+# e0, e2 and e3 on top, e6 to e4 below, back to back on one vdd rail, with t3 and t6
+# crossing on m4. Latches 0 to 3 sit above the ring and 6 to 4 below it, across a vss rail,
+# each with its input inverter straight across from its node's driver.
 
 # device sizes: model w l fingers
 array set size {
@@ -45,7 +46,6 @@ cd $out_dir
 set grid 0.005
 set pitch 1.15
 set track_pitch 0.5
-set mid_base 3.3
 
 proc u {x} { return [expr {int(round($x / $::grid))}] }
 
@@ -61,8 +61,10 @@ proc gx {x} { return [expr {$::row_ox + $::row_sx * ($::block_ox + $::block_sx *
 proc gy {y} { return [expr {$::row_oy + $::row_sy * $y}] }
 
 # one row of blocks: name, vss rail at y0, growing up (1) or down (-1), tracks and height
-proc row_begin {name y0 sy top wmax} {
+proc row_begin {name y0 sy top wmax {n_track ""} {base 3.3}} {
     set ::row_name $name
+    set ::row_n_track $n_track
+    set ::mid_base $base
     set ::row_ox 0.0
     set ::row_sx 1
     set ::row_oy $y0
@@ -168,12 +170,14 @@ proc column {x nmos pmos {low ""}} {
         }
     }
     set lowest [tcl::mathfunc::min {*}$used]
+    if {$::row_n_track ne ""} { set lowest $::row_n_track }
     set y_nt [expr {[mid $lowest] - 0.65}]
     set y_pb $block(y_pb)
     set gate_x [expr {$x - 0.28}]
 
     # A low pmos sits just above the given track, so that a gate on a low track needs only
     # a short poly; its well reaches down to it in a tongue one column wide.
+    if {$low eq "gate"} { set low [lindex [tracks_of [lindex $nmos 1]] 0] }
     if {$low ne ""} {
         set y_pb [expr {[mid $low] + 0.65}]
         lappend ::tongues [list [gx [expr {$x - 0.92}]] [gy [expr {$y_pb - 0.35}]] \
@@ -233,6 +237,7 @@ proc column {x nmos pmos {low ""}} {
                     point $net $tx $ty
                 } else {
                     set block(strip_n_$x) $yc
+                    set ::node_drain($net) [list [gx $tx] [gy $yc]]
                 }
                 continue
             }
@@ -332,17 +337,16 @@ proc starve_array {kind x node bias} {
 
 # blocks
 
-proc block_begin {x mirror width rail top_index wmax_p} {
+proc block_begin {x mirror width rail top_index} {
     global block
     array unset block
     set ::block_sx [expr {$mirror ? -1 : 1}]
     set ::block_ox [expr {$mirror ? $x + $width : $x}]
     set block(rail) $rail
     set top_index [expr {max($top_index, $::row_top)}]
-    set wmax_p [expr {max($wmax_p, $::row_wmax)}]
     set block(y_pb) [expr {[mid $top_index] + 0.65}]
-    set block(rail_y) [expr {$block(y_pb) + $wmax_p + 1.6}]
-    set block(top_y0) [expr {$block(y_pb) + $wmax_p + 0.5}]
+    set block(rail_y) [expr {$block(y_pb) + $::row_wmax + 1.6}]
+    set block(top_y0) [expr {$block(y_pb) + $::row_wmax + 0.5}]
     foreach key {devices n_bottoms p_tops rail_stubs outer_stubs dummy_x links taps} { set block($key) {} }
     array unset ::outer_tracks
 }
@@ -350,12 +354,25 @@ proc block_begin {x mirror width rail top_index wmax_p} {
 proc link {net x} { lappend ::links [list $net [gx $x]] }
 
 # m3 hop of a net at global x through the global ys, with a via on the net's track at each
-proc hop {net x ys} { lappend ::hops [list $net $x $ys] }
+proc hop {net x ys {layer metal3}} { lappend ::hops [list $net $x $ys $layer] }
+
+proc via3 {x y} {
+    cbox via3 $x $y 0.32 0.32
+    cbox metal3 $x $y 0.5 0.5
+    cbox metal4 $x $y 0.34 0.34
+}
 
 proc block_end {} {
     global block
     set bottom_y0 [expr {[tcl::mathfunc::min {*}$block(n_bottoms)] - 0.5}]
-    if {$bottom_y0 - 0.5 < 0.75} { error "outer tracks run into the vss rail" }
+    set deepest 0
+    foreach stub $block(outer_stubs) {
+        lassign $stub kind net
+        if {$kind eq "n"} { set deepest [expr {max($deepest, $::outer_tracks(n,$net))}] }
+    }
+    if {[llength $block(outer_stubs)] && $bottom_y0 - 0.5 * $deepest < 0.75} {
+        error "outer tracks run into the vss rail"
+    }
 
     foreach stub $block(outer_stubs) {
         lassign $stub kind net x y
@@ -415,19 +432,17 @@ proc ptap {x y} {
     cbox mcon $x $y 0.17 0.17
 }
 
-# tap latch: input inverter, transmission gate, keeper, feedback, output, local clock
-proc latch {x mirror k d stop_index} {
+# tap latch: transmission gate, keeper, feedback, output, local clock; dn comes in on its
+# own track from the input inverter, which sits at the ring node
+proc latch {x mirror k dn_index stop_index} {
     global pitch
     set p "l${k}_"
-    # the ring node takes the track nearest the vss rail, so its hop stays short
-    foreach {net index} [list $d 0 ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn 7 ${p}stop $stop_index] {
+    foreach {net index} [list ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index ${p}stop $stop_index] {
         set ::mid_tracks($net) $index
     }
-    block_begin $x $mirror [expr {7 * $pitch + 0.74}] vdd_tap $stop_index 1.68
+    block_begin $x $mirror [expr {6 * $pitch + 0.74}] vdd_tap $stop_index
     array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
-    column $c [list in_n $d vss ${p}dn] [list in_p $d vdd_tap ${p}dn] 1
-    set c [expr {$c + $pitch}]
     column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
     link ${p}clk [expr {$c + $pitch / 2.0}]
     set c [expr {$c + $pitch}]
@@ -445,37 +460,105 @@ proc latch {x mirror k d stop_index} {
     set c [expr {$c + $pitch}]
     column $c [list clk2_n ${p}clkb vss ${p}clk] [list clk2_p ${p}clkb vdd_tap ${p}clk]
 
-    # stop tap from the trunk on the vss rail
+    # stop tap from the trunk on the vdd_tap rail, away from the ring nodes' taps
+    set ry $::block(rail_y)
     point ${p}stop $tap_x [mid $stop_index]
     via2 $tap_x [mid $stop_index]
-    via2 $tap_x 0.0
-    rect metal3 [expr {$tap_x - 0.17}] 0.0 [expr {$tap_x + 0.17}] [mid $stop_index]
-    lappend ::m3_lines [list ${p}stop [gx $tap_x] [gy 0.0] [gy [mid $stop_index]]]
-    lappend ::stop_taps [list [gx $tap_x] [gy 0.0]]
-    set ::latch_in($k) [list [gx 0.09] [track_y 0]]
+    via2 $tap_x $ry
+    rect metal3 [expr {$tap_x - 0.17}] $ry [expr {$tap_x + 0.17}] [mid $stop_index]
+    lappend ::m3_lines [list ${p}stop [gx $tap_x] [gy $ry] [gy [mid $stop_index]]]
+    lappend ::stop_taps [list [gx $tap_x] [gy $ry]]
     block_end
-    return [expr {$x + 7 * $pitch + 0.74}]
+    return [expr {$x + 6 * $pitch + 0.74}]
+}
+
+# A latch's input inverter sits across the vss rail from its node's driver, gate contact
+# toward the rail, so the ring node reaches it by an m3 hop of about 2.5 um from the driver's
+# nmos drain. Its pmos sits just above the nmos in a tongue of the latch well.
+proc latch_input {pad_x k dn_index} {
+    global size block
+    set dn l${k}_dn
+    set ::mid_tracks($dn) $dn_index
+    set c 0.37
+    block_begin [expr {$pad_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top
+    lassign $size(in_n) n_model n_w n_l n_nf
+    lassign $size(in_p) p_model p_w p_l p_nf
+    set pad_y 0.65
+    set n_bottom [expr {$pad_y + 0.4}]
+    set n_c [expr {$n_bottom + $n_w / 2.0}]
+    set p_bottom [expr {$n_bottom + $n_w + 0.72}]
+    set p_c [expr {$p_bottom + $p_w / 2.0}]
+    place $n_model $n_w $n_l $n_nf $c $n_c
+    place $p_model $p_w $p_l $p_nf $c $p_c
+    set sd [expr {$n_l / 2.0 + 0.145}]
+    lappend block(devices) [list n $c [expr {$sd + 0.145}] $n_w] [list p $c [expr {$sd + 0.145}] $p_w]
+    lappend block(n_bottoms) $n_bottom
+
+    # gate: one poly from the pad to the pmos
+    rect poly [expr {$c - $n_l / 2.0}] $pad_y [expr {$c + $n_l / 2.0}] $p_bottom
+    rect poly [expr {$c - $n_l / 2.0}] [expr {$pad_y - 0.135}] [expr {$c + 0.445}] [expr {$pad_y + 0.135}]
+    poly_pad [expr {$c + 0.28}] $pad_y
+    via1 [expr {$c + 0.28}] $pad_y
+    via2 [expr {$c + 0.28}] $pad_y
+    set ::latch_in($k) [list [gx [expr {$c + 0.28}]] [gy $pad_y]]
+
+    # sources to the rails, drains joined up to dn's track
+    rect metal1 [expr {$c - $sd - 0.115}] 0 [expr {$c - $sd + 0.115}] $n_c
+    lappend block(rail_stubs) [list [expr {$c - $sd}] $p_c]
+    set ty [mid $dn_index]
+    rect metal1 [expr {$c + $sd - 0.115}] $n_c [expr {$c + $sd + 0.115}] [expr {max($ty, $p_c)}]
+    via1 [expr {$c + $sd}] $ty
+    point $dn [expr {$c + $sd}] $ty
+    lappend ::tongues [list [gx [expr {$c - 0.92}]] [gy [expr {$p_bottom - 0.35}]] \
+        [gx [expr {$c + 0.62}]] [gy $block(y_pb)]]
+    block_end
+    return [gx 0.74]
+}
+
+# m3 from a ring node's driver drain across the vss rail to its latch input, with a short
+# jog where two inputs would stand closer than 1.5 um
+proc node_tap {net k} {
+    lassign $::node_drain($net) x y
+    lassign $::latch_in($k) lx ly
+    if {abs($lx - $x) > 0.6} { error "latch input $k is too far from its node $net" }
+    via1 $x $y
+    via2 $x $y
+    rect metal3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] $ly
+    rect metal3 $x [expr {$ly - 0.17}] $lx [expr {$ly + 0.17}]
+    lappend ::m3_lines [list $net $x [expr {min($y, $ly)}] [expr {max($y, $ly)}]]
+}
+
+# latch input pads at their nodes' drains, left to right, at least 1.5 um apart
+proc input_pads {drains} {
+    set pads {}
+    set last ""
+    foreach x $drains {
+        if {$last ne "" && $x - $last < 1.5} { set x [expr {$last + 1.5}] }
+        lappend pads $x
+        set last $x
+    }
+    return $pads
 }
 
 proc inverter {x n p a y rail {mirror 0} {low ""}} {
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a) $::mid_tracks($y)]]
-    block_begin $x $mirror 0.74 $rail $top [lindex $::size($p) 1]
+    block_begin $x $mirror 0.74 $rail $top
     column 0.37 [list $n $a vss $y] [list $p $a $rail $y] $low
     block_end
     return [expr {$x + 0.74}]
 }
 
-proc ornand {x e a1 a2 b y} {
+proc ornand {x e a1 a2 b y {mirror 0}} {
     global pitch
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a1) $::mid_tracks($a2) $::mid_tracks($b) $::mid_tracks($y)]]
-    block_begin $x 0 [expr {2 * $pitch + 0.74}] vdd $top 2.0
+    block_begin $x $mirror [expr {2 * $pitch + 0.74}] vdd $top
     array set ::outer_tracks [list n,${e}_nb 0 p,${e}_pa 0]
     set c 0.37
-    column $c [list ${e}_n $b ${e}_nb $y] [list ${e}_pb $b vdd $y]
+    column $c [list ${e}_n $b ${e}_nb $y] [list ${e}_pb $b vdd $y] gate
     set c [expr {$c + $pitch}]
-    column $c [list ${e}_n $a1 vss ${e}_nb] [list ${e}_pa $a1 vdd ${e}_pa]
+    column $c [list ${e}_n $a1 vss ${e}_nb] [list ${e}_pa $a1 vdd ${e}_pa] gate
     set c [expr {$c + $pitch}]
-    column $c [list ${e}_n $a2 vss ${e}_nb] [list ${e}_pa $a2 ${e}_pa $y]
+    column $c [list ${e}_n $a2 vss ${e}_nb] [list ${e}_pa $a2 ${e}_pa $y] gate
     block_end
     return [expr {$x + 2 * $pitch + 0.74}]
 }
@@ -486,11 +569,11 @@ proc dtc {x a y} {
     set half [expr {($units + 2) * ($l + 0.29) / 2.0 + 0.145}]
     set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a) $::mid_tracks($y) $::mid_tracks(vbp)]]
     set sw [expr {2 * $half + 1.0 + 0.37}]
-    block_begin $x 0 [expr {$sw + 0.37}] vdd $top 1.68
+    block_begin $x 0 [expr {$sw + 0.37}] vdd $top
     array set ::outer_tracks [list n,e1_sn 0 p,e1_sp 0]
     starve_array n $half e1_sn vbn
     starve_array p $half e1_sp vbp
-    column $sw [list dtc_nw $a e1_sn $y] [list dtc_pw $a e1_sp $y]
+    column $sw [list dtc_nw $a e1_sn $y] [list dtc_pw $a e1_sp $y] gate
     block_end
     return [expr {$x + $sw + 0.37}]
 }
@@ -507,9 +590,11 @@ proc draw_tracks {} {
         lappend ::m3_lines [list $net $lx [lindex $ys 0] [lindex $ys end]]
     }
     foreach item $::hops {
-        lassign $item net hx ys
+        lassign $item net hx ys layer
         foreach ty $ys { lappend ::points($net) [list $hx $ty] }
-        lappend ::m3_lines [list $net $hx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        if {$layer eq "metal3"} {
+            lappend ::m3_lines [list $net $hx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        }
     }
     foreach net [array names ::points] {
         array unset span
@@ -524,7 +609,7 @@ proc draw_tracks {} {
             lassign $span($key) lo hi
             foreach other $segments {
                 lassign $other onet okey olo ohi
-                if {abs($okey - $key) < 0.45 && $lo < $ohi + 0.6 && $olo < $hi + 0.6} {
+                if {abs($okey - $key) < 0.45 && $lo < $ohi + 0.48 && $olo < $hi + 0.48} {
                     error "tracks of $net and $onet overlap at y $key"
                 }
             }
@@ -554,9 +639,12 @@ proc draw_tracks {} {
         rect metal3 [expr {$lx - 0.17}] [lindex $ys 0] [expr {$lx + 0.17}] [lindex $ys end]
     }
     foreach item $::hops {
-        lassign $item net hx ys
-        foreach ty $ys { via2 $hx $ty }
-        rect metal3 [expr {$hx - 0.17}] [tcl::mathfunc::min {*}$ys] [expr {$hx + 0.17}] [tcl::mathfunc::max {*}$ys]
+        lassign $item net hx ys layer
+        foreach ty $ys {
+            via2 $hx $ty
+            if {$layer eq "metal4"} { via3 $hx $ty }
+        }
+        rect $layer [expr {$hx - 0.17}] [tcl::mathfunc::min {*}$ys] [expr {$hx + 0.17}] [tcl::mathfunc::max {*}$ys]
     }
     return $segments
 }
@@ -582,60 +670,89 @@ set tongues {}
 load lapsel_core
 snap internal
 
-# Ring rows are 9.05 um from vss to the shared vdd rail at y 0, latch rows 11.23 um from
-# vss to vdd_tap. Positions below are global x in um.
-set ring_h 9.05
-set latch_h 11.23
+# Row heights follow the widest pmos of each row. Ring tracks start 0.5 um nearer the vss
+# rail than the latches', since the ring needs one outer nmos track only. Positions below
+# are global x in um.
+proc widest {keys} {
+    set w 0.0
+    foreach key $keys { set w [expr {max($w, [lindex $::size($key) 1])}] }
+    return $w
+}
+set ring_base 2.8
+set ring_wmax [widest {ring_p e0_pb e0_pa e2_pb e2_pa dtc_pw ctrl_p}]
+set ring_wmax [expr {max($ring_wmax, [lindex $starve(p) 1])}]
+set ring_h [expr {$ring_base + 3 * $track_pitch + 0.65 + $ring_wmax + 1.6}]
+set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p}]
+set latch_h [expr {3.3 + 9 * $track_pitch + 0.65 + $latch_wmax + 1.6}]
+set latch_w [expr {6 * $pitch + 0.74}]
 
-# top ring row, e0 to e3, growing down from its vss rail
-row_begin ring $ring_h -1 3 2.0
-array set mid_tracks {t0 0 t2 0 start 1 vbn 1 t1 1 ctrl 2 vbp 2 ctrl_b 2 t6 3 t3 3}
-ornand 0.0 e0 t6 ctrl start t0
-dtc 4.04 t0 t1
-ornand 13.39 e2 t6 ctrl_b t1 t2
+# top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
+# inverter. Ring nodes that run side by side keep a track between them. e2 stands off e0
+# so that t6 can cross the fold 2 um or more from ctrl's hop.
+set gap 0.45
+row_begin ring $ring_h -1 3 $ring_wmax 0 $ring_base
+array set mid_tracks {t1 0 t2 0 start 1 ctrl 1 vbn 1 t0 2 vbp 2 ctrl_b 2 t3 3 t6 3}
+set x [dtc 0.0 t0 t1]
+set x [ornand [expr {$x + $gap}] e0 t6 ctrl start t0 1]
+set x [ornand [expr {$x + $gap}] e2 t6 ctrl_b t1 t2]
+set e3_x [expr {$x + $gap}]
+set x [inverter $e3_x ring_n ring_p t2 t3 vdd 0 gate]
 set mid_tracks(ctrl) 3
-inverter 17.43 ctrl_n ctrl_p ctrl ctrl_b vdd
-inverter 19.6 ring_n ring_p t2 t3 vdd 0 0
+set ctrl_x [expr {$x + 3.0}]
+inverter $ctrl_x ctrl_n ctrl_p ctrl ctrl_b vdd
 foreach k {0 1 2 3} { set ring_y(top,$k) [track_y $k] }
 
-# bottom ring row, e4 to e6 from right to left, growing up to the same vdd rail
-row_begin ring -$ring_h 1 3 2.0
-array set mid_tracks {t4 0 t5 1 t3 3 t6 3}
-inverter 19.6 ring_n ring_p t3 t4 vdd 1
-inverter 18.06 ring_n ring_p t4 t5 vdd 1 0
-inverter 8.27 ring_n ring_p t5 t6 vdd 1 1
+# bottom ring row, e4 under e3, then e5 and e6 toward the selectors, 3 um apart so that
+# their latch taps do not couple
+row_begin ring -$ring_h 1 3 $ring_wmax 0 $ring_base
+array set mid_tracks {t3 0 t4 0 t5 0 t6 3}
+inverter $e3_x ring_n ring_p t3 t4 vdd 1 gate
+inverter [expr {$e3_x - 2.5}] ring_n ring_p t4 t5 vdd 1 gate
+inverter [expr {$e3_x - 5.0}] ring_n ring_p t5 t6 vdd 1 gate
 foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 
-# tap latches, input ends toward their nodes
-row_begin latch_top $ring_h 1 8 1.68
-latch -5.59 1 0 t0 8
-latch 4.2 1 1 t1 8
-latch 13.99 0 2 t2 8
-latch 23.78 0 3 t3 8
-set latch_y(top) [track_y 0]
+# latch inputs under their nodes' drivers; a dn that passes over another latch or input
+# takes track 9
+proc drain_x {net} { return [lindex $::node_drain($net) 0] }
+row_begin latch_top $ring_h 1 9 $latch_wmax
+lassign [input_pads [list [drain_x t1] [drain_x t0] [drain_x t2] [drain_x t3]]] pad1 pad0 pad2 pad3
+latch_input $pad1 1 7
+latch_input $pad0 0 9
+latch_input $pad2 2 7
+set end [latch_input $pad3 3 9]
+set start [expr {$pad1 - 0.65 - 1.0}]
+latch [expr {$start - 2 * $latch_w - 1.0}] 1 0 9 8
+latch [expr {$start - $latch_w}] 1 1 7 8
+latch [expr {$end + 1.0}] 0 2 7 8
+latch [expr {$end + 2.0 + $latch_w}] 0 3 9 8
 
-row_begin latch_bottom -$ring_h -1 8 1.68
-latch -0.28 1 6 t6 8
-latch 9.51 1 5 t5 8
-latch 19.3 0 4 t4 8
-set latch_y(bottom) [track_y 0]
+row_begin latch_bottom -$ring_h -1 9 $latch_wmax
+lassign [input_pads [list [drain_x t6] [drain_x t5] [drain_x t4]]] pad6 pad5 pad4
+latch_input $pad6 6 9
+latch_input $pad5 5 7
+set end [latch_input $pad4 4 7]
+set start [expr {$pad6 - 0.65 - 1.0}]
+latch [expr {$start - 2 * $latch_w - 1.0}] 1 6 9 8
+latch [expr {$start - $latch_w}] 1 5 7 8
+latch [expr {$end + 1.0}] 0 4 7 8
 
 set row_ox 0.0; set row_oy 0.0; set row_sx 1; set row_sy 1; set block_ox 0.0; set block_sx 1
 
-# ring hops: each node straight up or down to its latch, t3 round the turn, ctrl under
-# the top row along the vdd rail
-hop t0 [lindex $latch_in(0) 0] [list $ring_y(top,0) $latch_y(top)]
-hop t1 12.24 [list $ring_y(top,1) $latch_y(top)]
-hop t2 14.6 [list $ring_y(top,0) $latch_y(top)]
-hop t3 [lindex $latch_in(3) 0] [list $ring_y(top,3) $latch_y(top)]
-hop t3 20.22 [list $ring_y(top,3) $ring_y(bottom,3)]
-hop t4 19.75 [list $ring_y(bottom,0) $latch_y(bottom)]
-hop t5 17.5 [list $ring_y(bottom,1) $latch_y(bottom)]
-hop ctrl 2.39 [list $ring_y(top,2) 0.0]
-hop ctrl 17.52 [list $ring_y(top,3) 0.0]
+# ring taps, t3 round the turn beside e3, ctrl along the vdd rail under the bottom row's
+# outer tracks, its hops 3 um or more from the ring's turns
+node_tap t0 0
+node_tap t1 1
+node_tap t2 2
+node_tap t3 3
+node_tap t4 4
+node_tap t5 5
+node_tap t6 6
+hop t3 [expr {[drain_x t3] + 0.5}] [list $ring_y(top,3) $ring_y(bottom,0)] metal4
+hop ctrl [lindex $points(ctrl) 0 0] [list $ring_y(top,1) -0.6]
+hop ctrl [expr {$ctrl_x + 0.9}] [list $ring_y(top,3) -0.6]
 
-# t6 returns from e6 and latch 6 to e0 and e2 in one hop
-hop t6 [lindex $latch_in(6) 0] [list $latch_y(bottom) $ring_y(bottom,3) $ring_y(top,3)]
+# t6 returns from e6 to e0 and e2 in one hop
+hop t6 [expr {max([drain_x t6] + 0.5, [lindex $points(ctrl) 0 0] + 2.5)}] [list $ring_y(bottom,3) $ring_y(top,3)] metal4
 
 # rails span the block; stop spine on the left, supply straps on the right
 set xs {}
@@ -647,7 +764,7 @@ set vss_x [expr {$right - 1.6}]
 set tap_x [expr {$right - 0.6}]
 set tap_y [expr {$ring_h + $latch_h}]
 
-lappend m3_lines [list stop $spine_x -$ring_h $ring_h]
+lappend m3_lines [list stop $spine_x -$tap_y $tap_y]
 lappend m3_lines [list vss [expr {$vss_x + 0.5}] -$ring_h $ring_h]
 lappend m3_lines [list vdd_tap [expr {$tap_x + 0.5}] -$tap_y $tap_y]
 draw_tracks
@@ -664,24 +781,24 @@ foreach {x y1 y2} [list $vss_x -$ring_h $ring_h $tap_x -$tap_y $tap_y] {
     paint_global metal3 [expr {$x + 0.33}] $y1 [expr {$x + 0.67}] $y2
 }
 
-# stop: spine from the pin, one trunk along each vss rail, equal taps up to the latches
+# stop: spine from the pin, one trunk along each vdd_tap rail, equal taps down to the latches
 foreach sy {1 -1} {
     set tap_xs {}
     foreach tap $stop_taps {
         lassign $tap sx ty
         if {$ty * $sy > 0} { lappend tap_xs $sx }
     }
-    set y [expr {$sy * $ring_h}]
+    set y [expr {$sy * $tap_y}]
     paint_global metal2 [expr {$spine_x - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.2}] [expr {$y + 0.14}]
     via2 $spine_x $y
 }
-paint_global metal3 [expr {$spine_x - 0.17}] -$ring_h [expr {$spine_x + 0.17}] $ring_h
+paint_global metal3 [expr {$spine_x - 0.17}] -$tap_y [expr {$spine_x + 0.17}] $tap_y
 
 # substrate and well taps, clear of the dummies' poly pads and of each other
 proc clear_of {x y placed} {
     foreach item [concat $::rail_dummies $placed] {
         lassign $item dx dy
-        if {abs($dy - $y) < 0.1 && abs($dx - $x) < 0.8} { return 0 }
+        if {abs($dy - $y) < 0.1 && abs($dx - $x) < 1.1} { return 0 }
     }
     return 1
 }
@@ -711,7 +828,23 @@ foreach name {ring latch_top latch_bottom} {
     paint_global nwell [tcl::mathfunc::min {*}$wx] [tcl::mathfunc::min {*}$wy] \
         [tcl::mathfunc::max {*}$wx] [tcl::mathfunc::max {*}$wy]
 }
-foreach tongue $tongues { paint_global nwell {*}$tongue }
+# tongues closer than the well spacing are bridged where both reach
+set boxes {}
+foreach tongue $tongues {
+    lassign $tongue x1 y1 x2 y2
+    lappend boxes [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+foreach box $boxes {
+    paint_global nwell {*}$box
+    lassign $box ax1 ay1 ax2 ay2
+    foreach other $boxes {
+        lassign $other bx1 by1 bx2 by2
+        set gap [expr {$bx1 - $ax2}]
+        if {$gap > 0 && $gap < 1.3 && $ay1 < $by2 && $by1 < $ay2} {
+            paint_global nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+        }
+    }
+}
 
 # labels: ports in the schematic's order, then the ring nodes
 set ports {}
