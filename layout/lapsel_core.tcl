@@ -9,14 +9,14 @@
 
 # device sizes: model w l fingers
 array set size {
-    ring_n    {nfet_01v8 0.42 0.16 1}
-    ring_p    {pfet_01v8_hvt 1.0 0.16 1}
+    ring_n    {nfet_01v8 0.63 0.15 1}
+    ring_p    {pfet_01v8_hvt 1.5 0.15 1}
     e0_n      {nfet_01v8 0.84 0.15 1}
-    e0_pb     {pfet_01v8_hvt 1.0 0.15 1}
+    e0_pb     {pfet_01v8_hvt 2.0 0.15 1}
     e0_pa     {pfet_01v8_hvt 2.0 0.15 1}
-    e2_n      {nfet_01v8 0.84 0.16 1}
-    e2_pb     {pfet_01v8_hvt 1.0 0.16 1}
-    e2_pa     {pfet_01v8_hvt 2.0 0.16 1}
+    e2_n      {nfet_01v8 1.1 0.15 1}
+    e2_pb     {pfet_01v8_hvt 1.3 0.15 1}
+    e2_pa     {pfet_01v8_hvt 2.6 0.15 1}
     dtc_nw    {nfet_01v8 0.84 0.15 1}
     dtc_pw    {pfet_01v8_hvt 1.68 0.15 1}
     ctrl_n    {nfet_01v8 0.42 0.15 1}
@@ -678,7 +678,8 @@ proc widest {keys} {
     foreach key $keys { set w [expr {max($w, [lindex $::size($key) 1])}] }
     return $w
 }
-set ring_base 2.8
+# a ring nmos wider than 0.84 um pushes the tracks up by its extra width
+set ring_base [expr {2.8 + max(0.0, [widest {ring_n e0_n e2_n dtc_nw ctrl_n}] - 0.84)}]
 set ring_wmax [widest {ring_p e0_pb e0_pa e2_pb e2_pa dtc_pw ctrl_p}]
 set ring_wmax [expr {max($ring_wmax, [lindex $starve(p) 1])}]
 set ring_h [expr {$ring_base + 3 * $track_pitch + 0.65 + $ring_wmax + 1.6}]
