@@ -39,8 +39,8 @@ xdacn cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 en pbias vbn vdd_dacn vss lapsel_dac_n
 xdacp cp0 cp1 cp2 cp3 cp4 cp5 cp6 cp7 en nbias vbp vdd_dacp vss lapsel_dac_p
 
 * DTC starve gates as loads
-xstn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * wire to the DTC, estimated
 cwn vbn vss 5f
 cwp vbp vss 5f

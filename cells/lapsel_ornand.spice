@@ -6,8 +6,8 @@
 xnb y b nb vss sky130_fd_pr__nfet_01v8 w=0.84 l={lg} ad=0.2436 as=0.1 pd=2.26 ps=0.5
 xna1 nb a1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l={lg} ad=0.1 as=0.2436 pd=0.5 ps=2.26
 xna2 nb a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l={lg} ad=0.1 as=0.2436 pd=0.5 ps=2.26
-* pull-up: b alone matches the inverter, a1-a2 stack doubled
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0 l={lg} ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up: b wide for e0's rising output, a1-a2 stack doubled
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.5 l={lg} ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpa1 pa a1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l={lg} ad=0.2 as=0.58 pd=0.4 ps=4.58
 xpa2 y a2 pa vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l={lg} ad=0.58 as=0.2 pd=4.58 ps=0.4
 .ends lapsel_ornand
