@@ -40,7 +40,7 @@ xdacp cp0 cp1 cp2 cp3 cp4 cp5 cp6 cp7 en nbias vbp vdd_dacp vss lapsel_dac_p
 
 * DTC starve gates as loads
 xstn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 m=6 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * wire to the DTC, estimated
 cwn vbn vss 5f
 cwp vbp vss 5f
