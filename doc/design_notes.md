@@ -3,8 +3,9 @@
 Failures met while designing the first cut, each with its cause and the fix taken. A figure
 named with a bench comes from `signoff sim` of that bench on the schematic, one corner a run.
 The model and sizing figures without a bench name come from small exploratory ngspice decks
-that are not kept in the project: plain DC decks for the kit's devices, and a core deck with the
-DTC biased from ideal current sources before the DACs existed.
+that are not kept in the project: plain DC decks for the kit's devices, a core deck with the
+DTC biased from ideal current sources before the DACs existed, and a copy of the `dtc_range`
+deck without the counter, which reproduces the bench's figures.
 
 ## Kit models
 
@@ -30,6 +31,16 @@ a 1.33 ns measurement loop at tt, which would put the mean element delay past 15
 Fix: L = 0.16 on the loop elements (0.87 ns at tt, 1.36 ns at ss_hot, 1.39 ns at ss_cold in
 the `ring` bench), and e0 at L = 0.15.
 
+**Mean element delay too close to its limit.** At 148.7 ps at ss_cold on the schematic, the
+mean left nothing for the wire capacitance of the drawn core, while the loop (1355 ps at ss_hot,
+1395 ps at ss_cold) was 10% longer than the counter needs. Making the loop inverters at
+L = 0.15 gained only 2% (1368 ps at ss_cold), so the inverters were widened instead: at
+1.2/0.5 the loop fell to 1262 ps at ss_cold, which would put ss_hot under the counter's 1240 ps.
+Fix: 1.15/0.48 (1250 ps at ss_hot, 1299 ps at ss_cold), and e0's B pull-up at 1.5 um (e0 76 ps
+at ss_cold, was 94). The mean is now 138.0 ps at ss_cold and 126.6 ps at ss_hot (`ring`), still
+above the 135 ps that leaves room for the drawn core's wires, because the DTC at code 128
+(241 ps at ss_cold) carries most of the excess.
+
 ## DTC and bias
 
 **Rising and falling ranges far apart.** With both starve devices at 2.5 times the DAC current
@@ -44,6 +55,27 @@ the mean element delay and the mean itself 153 ps, while the rising-input ratio 
 The ring's delay follows the mean of its nmos and pmos drive, so each DAC master now carries the
 sum of an nmos-tracking and a pmos-tracking current. With that, the ratios at the four corners
 lie between 1.38 and 2.37 and the ss_cold mean element delay is 148.7 ps (`dtc_range` and `ring`).
+
+**Falling-input range over temperature.** With pmos starve and diode units of 1.0/0.35 the
+falling ratio was 2.37 at ss_cold and 1.15 at ff, 1.62 V, 125 C. Hot, the unit sat deep in weak
+inversion (Vsg of the dac_p diode 0.22 V at code 0 at ff, 1.62 V, 125 C), and the range shrank
+against the ring's delay. Fix: units of 0.5/1.0, which raise Vsg to 0.6 to 1.15 V over the
+corners, and 60% nmos-tracking current in the dac_p master. With eight units in the starve
+device the falling ratio was 1.49 at tt, 1.49 at ss_hot and 1.67 at ss_cold, but 1.105 at ff_cold
+(`dtc_range`), where the unit current rises faster with vdd than the ring's drive. A diode of
+eight units under a starve device of fifteen made it worse (0.56 at ff_cold, exploratory deck),
+because vbp then sits too close to vdd for the fast codes. The starve device now holds seven
+units: 1.88 at tt, 1.86 at ss_hot, 1.97 at ss_cold and 1.47 at ff_cold (`dtc_range`). The
+code_n side uses the same long unit, 0.5/1.0, six against four.
+
+**Rising-input range depends on where the ring is.** In measurement mode the ring keeps running
+while the DTC output falls, and e2's B input (t1) sees e2's own output and inner node move
+whenever t6 changes. The starved output cannot take back that charge quickly, so a t6 edge
+inside the DTC's fall adds up to 70 ps at tt. Moving start's falling edge in the copy of the
+`dtc_range` deck by 350 ps moved the tt rising ratio from 1.42 to 1.95 with the first-cut circuit. Each
+change to the ring's period therefore moves the rising ratio at every corner, by up to a third,
+so the rising ratio in the table is the circuit's range plus a phase term. The falling input is
+measured with the ring at rest and has no such term.
 
 ## Tap latch
 
@@ -83,8 +115,12 @@ one: in the run with the nmos starve device at 1.75 times the DAC current, the n
    nominal rising range fell to 11 to 43 ps at every corner, because the starve device's larger
    drain node shares its charge with the output and the edge no longer waits for the starve
    current. Reverted.
-3. nmos starve at 1.5 times the DAC current (nominal ratio 1.42 at tt): see the mismatch row in
-   the README's results.
-
-Next to try: a cascode between the switch and the starve device, which keeps the large starve
-device off the output, so its area can grow.
+3. nmos starve at 1.5 times the DAC current (nominal ratio 1.42 at tt): 1.186 at sample 20, 1 of
+   30 samples under 1.2 (`dtc_range`, tt, 30 samples).
+4. A cascode between the switch and the starve device, nfet_01v8_lvt 1.0/0.15 with its gate on
+   vbn, over starve units of 0.5/1.0. The lvt device needs almost the starve device's own Vgs at
+   this current (0.78 against 0.80 V at ss_cold), so the starve drain stayed at 47 mV, the starve
+   device ran in triode and the rising delay at code_n 0 grew to 1227 ps at ss_cold (exploratory
+   deck). A cascode that leaves 0.15 V needs an lvt device 4 um wide, whose drain node is as large
+   as the one it shields. The pmos side has no lower-Vt flavour to cascode with. Dropped.
+5. Starve and diode units of 0.5/1.0 (twice the area), still six against four.
