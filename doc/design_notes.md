@@ -67,6 +67,9 @@ eight units under a starve device of fifteen made it worse (0.56 at ff_cold, exp
 because vbp then sits too close to vdd for the fast codes. The starve device now holds seven
 units: 1.88 at tt, 1.86 at ss_hot, 1.97 at ss_cold and 1.47 at ff_cold (`dtc_range`). The
 code_n side uses the same long unit, 0.5/1.0, six against four.
+The long unit needs about 0.35 V more Vsg, so vbp sits lower and dac_p's code-255 current is
+2.82 times its code-0 current at ff_cold (`bias`, ratio_p), against 3 for the DAC law. No row
+holds this yet; a wider lvt unit would give the sinks their headroom back.
 
 **Rising-input range depends on where the ring is.** In measurement mode the ring keeps running
 while the DTC output falls, and e2's B input (t1) sees e2's own output and inner node move
@@ -123,4 +126,9 @@ one: in the run with the nmos starve device at 1.75 times the DAC current, the n
    device ran in triode and the rising delay at code_n 0 grew to 1227 ps at ss_cold (exploratory
    deck). A cascode that leaves 0.15 V needs an lvt device 4 um wide, whose drain node is as large
    as the one it shields. The pmos side has no lower-Vt flavour to cascode with. Dropped.
-5. Starve and diode units of 0.5/1.0 (twice the area), still six against four.
+5. Starve and diode units of 0.5/1.0 (twice the area), still six against four: 1.343 at sample 16,
+   30 samples from 1.34 to 2.19 around a nominal 1.82 (`dtc_range`, tt, 30 samples). The falling
+   side, with seven 0.5/1.0 pmos units against four, reads 1.67 to 2.04.
+   The spread did not shrink (sigma 0.24, against 0.15 in attempt 3); the worst sample clears
+   the row because the nominal ratio is higher, and part of the spread is the ring-phase term
+   described under DTC and bias.
