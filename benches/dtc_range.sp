@@ -26,32 +26,37 @@ let loop = (t2_last - t2_first)/3
 let mean = (e0_rise + e0_fall + e1_rise + e1_fall + loop)/14
 set mean_s = "$&mean"
 
-* rising DTC input: code_n 0 and 255
-alterparam t_stop_ring=5n
+* rising DTC input: code_n 0 and 255, in full-loop mode as in the calibration, where the
+* input rises as the edge returns through t6 (in measurement mode it would rise at a phase
+* of the running loop that e2's B input feels)
+alterparam t_stop_ring=7n
+alterparam ctrl=0
 alterparam code_n=0
 reset
-tran 1p 7n 0 5p
+tran 1p 8n 0 5p
 let half = v(vdd)[0]/2
 meas tran rise_slow trig v(xdut.xcore.t0) val=$&half rise=1 targ v(xdut.xcore.t1) val=$&half fall=1
 set rise_slow_s = "$&rise_slow"
 alterparam code_n=255
 reset
-tran 1p 7n 0 5p
+tran 1p 8n 0 5p
 let half = v(vdd)[0]/2
 meas tran rise_fast trig v(xdut.xcore.t0) val=$&half rise=1 targ v(xdut.xcore.t1) val=$&half fall=1
 set rise_fast_s = "$&rise_fast"
 alterparam code_n=128
 
-* falling DTC input: code_p 0 and 255
+* falling DTC input: code_p 0 and 255, the first pass in measurement mode
+alterparam t_stop_ring=5n
+alterparam ctrl=1
 alterparam code_p=0
 reset
-tran 1p 7n 0 5p
+tran 1p 8n 0 5p
 let half = v(vdd)[0]/2
 meas tran fall_slow trig v(xdut.xcore.t0) val=$&half fall=1 targ v(xdut.xcore.t1) val=$&half rise=1
 set fall_slow_s = "$&fall_slow"
 alterparam code_p=255
 reset
-tran 1p 7n 0 5p
+tran 1p 8n 0 5p
 let half = v(vdd)[0]/2
 meas tran fall_fast trig v(xdut.xcore.t0) val=$&half fall=1 targ v(xdut.xcore.t1) val=$&half rise=1
 set fall_fast_s = "$&fall_fast"

@@ -1,7 +1,7 @@
 * Lapsel DTC step: every code of each DAC, DTC in place in the core
-* One short run a code. The code_p sweep takes the falling DTC input from start rising; the
-* code_n sweep lets start fall again once t1 is up, for the rising input.
-.param code_p=128 code_n=128 t_fall=0.8n
+* One short run a code, full-loop mode as in the calibration: start rising gives the falling
+* DTC input (code_p sweep); the edge's return through t6 gives the rising input (code_n sweep).
+.param code_p=128 code_n=128
 
 * the core, a level above the leaf blocks
 .include $ROOT/cells/lapsel_core.spice
@@ -20,12 +20,12 @@ xref vdd pbias nbias vdd vss lapsel_reference
 xdacp code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 code_p6 code_p7 vdd nbias vbp vdd vss lapsel_dac_p
 xdacn code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 code_n6 code_n7 vdd pbias vbn vdd vss lapsel_dac_n
 
-* core in measurement mode, latches transparent
-vstart start_src 0 pwl(0 0 0.1n 0 0.15n {vdd} {t_fall} {vdd} {t_fall+50p} 0)
+* core in full-loop mode, latches transparent
+vstart start_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
 xdstart start_src vss vss vdd_drive vdd_drive start sky130_fd_sc_hd__buf_2
 xbstart start start_i vdd vss lapsel_in_buf
 xbstop vss stop_i vdd vss lapsel_in_buf
-xbctrl vdd ctrl_i vdd vss lapsel_in_buf
+xbctrl vss ctrl_i vdd vss lapsel_in_buf
 xcore start_i stop_i ctrl_i vbp vbn q0 q1 q2 q3 q4 q5 q6 vdd vdd_tap vss lapsel_core
 
 * tap loads
@@ -36,7 +36,7 @@ xlq3 q3 vss vss vdd_drive vdd_drive q3_b sky130_fd_sc_hd__inv_1
 xlq4 q4 vss vss vdd_drive vdd_drive q4_b sky130_fd_sc_hd__inv_1
 xlq5 q5 vss vss vdd_drive vdd_drive q5_b sky130_fd_sc_hd__inv_1
 xlq6 q6 vss vss vdd_drive vdd_drive q6_b sky130_fd_sc_hd__inv_1
-.tran 1p 0.9n 0 5p
+.tran 1p 1.1n 0 5p
 
 .control
 set num_threads=1
@@ -49,7 +49,7 @@ set code = 0
 repeat 256
   alterparam code_n = $code
   reset
-  tran 1p 1.6n 0 5p
+  tran 1p 2.2n 0 5p
   let half = v(vdd)[0]/2
   meas tran d trig v(xcore.t0) val=$&half rise=1 targ v(xcore.t1) val=$&half fall=1
   if $code = 0
@@ -70,13 +70,12 @@ repeat 256
 end
 alterparam code_n = 128
 
-* code_p sweep at code_n 128: falling DTC input, start stays high
-alterparam t_fall = 2n
+* code_p sweep at code_n 128: falling DTC input
 set code = 0
 repeat 256
   alterparam code_p = $code
   reset
-  tran 1p 0.9n 0 5p
+  tran 1p 1.1n 0 5p
   let half = v(vdd)[0]/2
   meas tran d trig v(xcore.t0) val=$&half fall=1 targ v(xcore.t1) val=$&half rise=1
   if $code = 0

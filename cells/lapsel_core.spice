@@ -1,9 +1,9 @@
 * Lapsel core: ring e0 to e6, seven tap latches, ctrl inverter
 .subckt lapsel_core start stop ctrl vbp vbn q0 q1 q2 q3 q4 q5 q6 vdd vdd_tap vss
 * ring
-xe0 t6 ctrl start t0 vdd vss lapsel_ornand lg=0.15 wn=0.84 wpb=2.0 wpa=2.0
+xe0 t6 ctrl start t0 vdd vss lapsel_ornand lg=0.15 wn=0.84 wpb=3.0 wpa=2.0
 xe1 t0 t1 vbp vbn vdd vss lapsel_dtc_inv
-xe2 t6 ctrl_b t1 t2 vdd vss lapsel_ornand lg=0.15 wn=1.1 wpb=1.3 wpa=2.6
+xe2 t6 ctrl_b t1 t2 vdd vss lapsel_ornand lg=0.15 wn=1.1 wpb=0.6 wpa=2.6
 xe3 t2 t3 vdd vss lapsel_ring_inv
 xe4 t3 t4 vdd vss lapsel_ring_inv
 xe5 t4 t5 vdd vss lapsel_ring_inv

@@ -9,13 +9,13 @@
 
 # device sizes: model w l fingers
 array set size {
-    ring_n    {nfet_01v8 0.63 0.15 1}
-    ring_p    {pfet_01v8_hvt 1.5 0.15 1}
+    ring_n    {nfet_01v8 0.65 0.15 1}
+    ring_p    {pfet_01v8_hvt 1.55 0.15 1}
     e0_n      {nfet_01v8 0.84 0.15 1}
-    e0_pb     {pfet_01v8_hvt 2.0 0.15 1}
+    e0_pb     {pfet_01v8_hvt 3.0 0.15 1}
     e0_pa     {pfet_01v8_hvt 2.0 0.15 1}
     e2_n      {nfet_01v8 1.1 0.15 1}
-    e2_pb     {pfet_01v8_hvt 1.3 0.15 1}
+    e2_pb     {pfet_01v8_hvt 0.6 0.15 1}
     e2_pa     {pfet_01v8_hvt 2.6 0.15 1}
     dtc_nw    {nfet_01v8 0.84 0.15 1}
     dtc_pw    {pfet_01v8_hvt 1.68 0.15 1}
@@ -34,8 +34,8 @@ array set size {
 }
 # DTC starve arrays: unit fingers as in the DAC diodes, one dummy at each end
 array set starve {
-    n {nfet_01v8 0.5 0.5 6}
-    p {pfet_01v8_lvt 1.0 0.35 6}
+    n {nfet_01v8 0.5 1.0 6}
+    p {pfet_01v8_lvt 0.5 1.0 6}
 }
 
 set out_dir build/layout
@@ -298,10 +298,12 @@ proc starve_array {kind x node bias} {
     set half [expr {$nf * $step / 2.0 + 0.145}]
     lappend block(devices) [list $kind $x $half $w]
 
-    # strips: ends and every other one on the rail
+    # strips: every other one on the rail; each end strip on its neighbour's net, so the
+    # dummies are shorted for an odd count of units too
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x + ($k - $nf / 2.0) * $step}]
-        if {$k == 0 || $k == $nf || $k % 2 == 1} {
+        set j [expr {$k == $nf ? $k - 1 : $k}]
+        if {$j == 0 || $j % 2 == 1} {
             terminal $kind $rail $sx $yc left
         } else {
             terminal $kind $node $sx $yc left
