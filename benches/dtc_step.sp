@@ -43,17 +43,23 @@ set num_threads=1
 save v(vdd) v(xcore.t0) v(xcore.t1)
 set worst_rise = 0
 set worst_fall = 0
+set rise_end = 3n
+set fall_end = 1.5n
 
 * code_n sweep at code_p 128: rising DTC input
 set code = 0
 repeat 256
   alterparam code_n = $code
   reset
-  tran 1p 2.2n 0 5p
+  tran 1p $rise_end 0 5p
   let half = v(vdd)[0]/2
   meas tran d trig v(xcore.t0) val=$&half rise=1 targ v(xcore.t1) val=$&half fall=1
   if $code = 0
     set rise_code0 = "$&d"
+    * code 0 is the slowest, so later runs stop 150 ps after its edge
+    meas tran edge when v(xcore.t1)=$&half fall=1
+    let next_end = edge + 150e-12
+    set rise_end = "$&next_end"
   else
     let step = abs(d - $previous)*1e12
     if step > $worst_rise
@@ -75,11 +81,14 @@ set code = 0
 repeat 256
   alterparam code_p = $code
   reset
-  tran 1p 1.1n 0 5p
+  tran 1p $fall_end 0 5p
   let half = v(vdd)[0]/2
   meas tran d trig v(xcore.t0) val=$&half fall=1 targ v(xcore.t1) val=$&half rise=1
   if $code = 0
     set fall_code0 = "$&d"
+    meas tran edge when v(xcore.t1)=$&half rise=1
+    let next_end = edge + 150e-12
+    set fall_end = "$&next_end"
   else
     let step = abs(d - $previous)*1e12
     if step > $worst_fall

@@ -16,7 +16,7 @@ xpu pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * pmos-tracking current, 4 uA at tt, into the dac_p master
 * At W = 0.42 the hvt model fails its check at ss for most L above 7, so the device is 1 um wide.
 xlp nbias en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at tt
-xmp nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=228 mult=228 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 228 dac_p units: 44 nA each from 10 uA
+xmp nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=220 mult=220 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 220 dac_p units: 45 nA each from 10 uA
 xpd nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds nbias at vss while en is low
 
 * replica of the nmos-tracking current, added to nbias

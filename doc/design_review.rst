@@ -88,6 +88,64 @@ says so here.
      - The slow Liberty corner was timed at 1.60 V, 100 C against ss_hot's 1.62 V, 125 C.
      - Each Liberty corner is timed 3% below the shortest ring period of its paired corner.
      - ``convert.clock_margin_ps`` at every corner, against ``rtl/lapsel_counter_clock.tcl``.
+   * - DR11
+     - serious
+     - The counter's first stage as dfrtn_1 with an inverter from Q to D needs 1.35 ns (ss, 100 C)
+       and 1.52 ns (ss, -40 C) with the 5% derate, longer than the ring periods it counts.
+     - Synthesis steers every stage to dfrbp_1 with Q_N on D; stage 0 takes latched t6 through a
+       clock inverter and stages 1 to 5 take the previous stage's Q_N.
+     - ``make counter-sta`` (``doc/runs/counter_sta.txt``), pre-route, at the periods of
+       ``rtl/lapsel_counter_clock.tcl``. The routed flow's slack rows are pending with the flow.
+   * - DR12
+     - serious
+     - The mean element delay was 148.7 ps at ss_cold on the schematic, with nothing left for the
+       drawn core's wiring.
+     - Ring, e0, e2 and the DTC loads re-sized on the extracted core, with the loop held at the
+       counter's period.
+     - ``ring`` at every corner on the extracted core: XXRING. The 142.5 ps aim is missed at
+       ss_cold; the 150 ps limit is met.
+   * - DR13
+     - serious
+     - The falling-input ratio spanned 1.15 to 2.37 over corners and crossings, and the rising
+       one read 1.186 in one mismatch sample.
+     - Long starve and diode units (0.5/1.0), the dac_p master mixing more nmos-tracking current,
+       unit currents set on the extracted core, and the rising range taken in full-loop mode,
+       where the input rises at the loop phase it has in use.
+     - ``dtc_range`` at every corner and over 30 samples at tt, ``dtc_step`` at every corner,
+       the crossing ff 1.62 V 125 C (``doc/runs/crossings.txt``): XXRANGE.
+   * - DR14
+     - moderate
+     - Block delays from an unrolled chain made long conversions drift.
+     - Block delays and capture paths are measured in place on the top with the extracted core:
+       each arc is the mean of its passes over eight passes of the free-running ring, and each
+       capture path is found by bisection with stop pulses against the running ring.
+     - ``convert_long_meas`` and ``convert_long_full`` at every corner; ``make range-sweep``:
+       XXRANGESWEEP.
+   * - DR15
+     - serious
+     - The DTC window: M = (e0 + d0 + L)/(7 - 0.75 r) caps r near 2.0 at ss_cold.
+     - As DR13; with L at the counter's floor the budget is set by d0 on t1's load.
+     - As DR13, and ``doc/design_notes.md`` (re-centred on the extracted core).
+   * - DR16
+     - serious
+     - Calibrated delays are effective delays, each bound by two capture paths.
+     - To be built with the model: ``model.cal_error_ps`` against the effective delays.
+     - Model bench, pending.
+   * - DR17
+     - moderate
+     - Section 3.4.1 divisors depend on m as well as N.
+     - Rule written into the ``model`` entry of ``signoff/pending``.
+     - Calibration tests at m = 1 and 2 for odd and even N, pending with the model.
+   * - DR18
+     - moderate
+     - A 31 to 32 carry settles 8.0 to 8.3 ns after stop at ss_cold.
+     - Count is read 10 ns after stop.
+     - ``convert`` reads at 10 ns; ``make carry-sweep CORNER=ss_cold``: XXCARRY.
+   * - DR19
+     - moderate
+     - A linear search for each boundary costs 1.4 million conversions a corner.
+     - Bisection on the 5.2 ps grid.
+     - Model bench time per corner, pending with the model.
    * - R1
      - serious
      - No settling time after en rises or a code changes; a bench that starts from an operating
@@ -154,3 +212,57 @@ devices off, estimated tracking within 12% of the ring at every corner).
        an nwell, which Magic extracts as one node and LVS reports as a short.
      - Taken into the layout plan: separate nwells, or latch bodies on vdd.
      - Core LVS, when drawn (``core_layout`` in ``signoff/pending``).
+
+Review of the drawn core's changes
+----------------------------------
+
+Six changes were reviewed by a reviewer who had no part in them and who read only the
+specification and the plan: the counter mapped to dfrbp_1 with stages 1 to 5 clocked from the
+previous Q_N, the rising DTC range taken in full-loop mode, capture paths found in place by
+bisection in full-loop mode, block delays averaged over the free-running ring's passes, the DTC's
+long units with unit currents set by the reference's mirror ratios, and count read 10 ns after
+stop. The reviewer found the full-loop rising range, the averaged block delays (the once-a-conversion
+arcs are single passes) and the 10 ns read sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 34 24 24
+
+   * - change
+     - severity
+     - failing case
+     - outcome
+     - test or run
+   * - counter
+     - serious
+     - At ss_hot the ring's 1.172 ns period less 3% leaves about 5 ps over the 1.13 ns toggle
+       loop before routing; stage 0's Q_N also drives stage 1's clock pin, and routing adds
+       more than 5 ps.
+     - Not mended in this step. The routed slack decides it in the counter's flow; the mend
+       asked for is stage 1 clocked from stage 0's Q through a clock inverter, or a slower loop
+       at ss_hot (0.18 ps of mean delay at ss_cold for each ps of loop).
+     - ``make counter-sta`` now; ``counter_flow`` rows, pending.
+   * - captures
+     - moderate
+     - Capture paths are found in full-loop mode only, while t2's edges in measurement mode come
+       through other arcs, so latch 2's path can differ by mode. t1's falling capture scales
+       with the starve current and may leave a fixed search window at slow codes.
+     - Kept for this step: the convert rows and the range sweep check the prediction in both
+       modes at code 128. The search window was widened to -350 ps, and a result at a bound
+       fails the bench.
+     - ``convert`` at every corner; ``make range-sweep``.
+   * - DTC
+     - serious
+     - The falling ratio spans 1.32 (ff_cold) to 2.16 (ss_cold) and the rising one reaches 1.43
+       at ff_cold; with the usual mismatch loss ff_cold would fall near 1.1, while mismatch runs
+       only at tt.
+     - The specification's rows hold at every corner and over the tt samples. The plan's 1.45
+       to 2.0 window is not met at ff_cold; a dac_p reference of its own that tracks the ring's
+       hvt pmos drive is the mend asked for, left to a later step.
+     - ``dtc_range`` at every corner and 30 samples at tt.
+   * - DTC
+     - minor
+     - M = 144 ps at ss_cold is over the 142.5 ps aim.
+     - As above; the limit of 150 ps is met.
+     - ``ring`` at ss_cold.
+

@@ -20,7 +20,7 @@ namespace eval convert {
     # capture search: stop pin to sampling instant, in this range, halved this often.
     # A slow DTC edge at t1 reaches the latch input inverter's threshold well after
     # mid-rail, so its capture path can be tens of ps negative.
-    variable capture_range {-250e-12 300e-12}
+    variable capture_range {-350e-12 300e-12}
     variable capture_steps 7
     # stop pulse for a capture: read the tap this long after stop rises, stop low again after
     variable capture_read 0.6e-9
@@ -421,9 +421,9 @@ proc convert::characterise {} {
     }
     dict set figures ring_period $shortest
 
-    # A full pass is about 7/5 of a measurement pass, more with the DTC in it.
+    # A full pass takes the DTC and e2's B arc every time, up to 2.4 measurement passes at ss_cold.
     set pass [expr {([dict get $times [crossing_name t6 fall $periods]] - [dict get $times [crossing_name t6 fall 1]]) / (2.0 * ($periods - 1))}]
-    set end [expr {$start_time + ($ring_loops + 1) * $pass * 2.0}]
+    set end [expr {$start_time + ($ring_loops + 1) * $pass * 3.2}]
     lassign [ring_run full $end] P times
     set full [arc_delays full $P $times]
     # the first fall of t0 comes through e0's B input, so the period skips it

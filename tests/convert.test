@@ -215,7 +215,7 @@ test capture-outside {an offset outside the bracket leaves it} -body {
 test capture-schedule {one pulse a target, aimed at its bracket middle, slots wide enough for any aim} -body {
     set times [ring_times full 28 [dict get $delays full]]
     set period [expr {[dict get $times c_t0_f2] - [dict get $times c_t0_f1]}]
-    set brackets [dict create t0.fall {0 100e-12} t3.rise {20e-12 60e-12} t6.fall {-250e-12 300e-12}]
+    set brackets [dict create t0.fall {0 100e-12} t3.rise {20e-12 60e-12} t6.fall {-350e-12 300e-12}]
     set pulses [convert::capture_schedule $brackets $times $period 80e-12]
     set gaps {}
     set previous {}
@@ -231,7 +231,7 @@ test capture-schedule {one pulse a target, aimed at its bracket middle, slots wi
     }]
     list [lsort [lmap pulse $pulses {dict get $pulse target}]] $gaps \
         [lsort -integer $aims] $crossings [expr {[dict get [lindex $pulses 0] source] >= 4e-9}]
-} -result {{t0.fall t3.rise t6.fall} {1 1} {25 40 50} {1 1 1} 1}
+} -result {{t0.fall t3.rise t6.fall} {1 1} {-25 40 50} {1 1 1} 1}
 
 test capture-aim-moves-source {a narrower bracket moves the pulse, not the crossing} -body {
     set pulse [dict create target t2.rise crossing 10e-9 source 0]

@@ -9,9 +9,11 @@ moves in steps far finer than a tester's clock. That is what lets a tester calib
 element to a few picoseconds, as in R. Cui and K. Namba, "A Calibration Technique for DVMC with
 Delay Time Controllable Inverter" (Sections 3.2 to 3.4).
 
-This is the first cut: every analog block is transistors, simulated as schematic with estimated
-wire loads. The core is not drawn yet, and the real-number model, calibration and the counter's
-own benches and flow are still to come (see `signoff/pending`).
+Every analog block is transistors. The core (ring, selectors, tap latches and ctrl inverter) is
+drawn by one Magic script from the kit's device generators, and every bench simulates its
+extracted netlist (capacitance only) in place; the input buffers, reference and DACs are
+schematic. The real-number model, the calibration, the counter's own benches and flow and the
+datasheet are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -36,19 +38,34 @@ both modes.
 | block | file | what it is |
 |---|---|---|
 | in_buf | `cells/lapsel_in_buf.spice` | two inverters, on start, stop and ctrl |
-| ornand | `cells/lapsel_ornand.spice` | OAI21 selector, e0 (L 0.15) and e2 (L 0.16) |
-| dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, lvt pmos and nmos starve devices |
+| ornand | `cells/lapsel_ornand.spice` | OAI21 selector, e0 (strong B pull-up) and e2 (small B pull-up, to keep t1 light) |
+| dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
 | tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
-| reference | `cells/lapsel_reference.spice` | Iu = 40 nA at tt from long devices with gates at a rail |
+| reference | `cells/lapsel_reference.spice` | unit currents (about 35 nA for dac_n, 45 nA for dac_p at tt) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
-| core | `cells/lapsel_core.spice` | ring, latches, ctrl inverter, wire estimates |
+| core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, latches, ctrl inverter; drawn and extracted |
 | counter | `rtl/lapsel_counter.sv` | six toggle stages, falling edges of latched t6 |
 | lapsel | `cells/lapsel.spice` | the top |
 
-The counter is synthesised to sky130_fd_sc_hd by `scripts/counter_netlist.tcl`, and its netlist
-of kit cells (`cells/lapsel_counter.spice`, generated, checked against a fresh build in CI) is
-simulated inside the top.
+The counter is synthesised to sky130_fd_sc_hd by `scripts/counter_netlist.tcl` (every stage a
+dfrbp_1 with Q_N on D, stage 0 clocked through a clock inverter, stages 1 to 5 from the previous
+Q_N), and its netlist of kit cells (`cells/lapsel_counter.spice`, generated, checked against a
+fresh build in CI) is simulated inside the top.
+
+## Layout
+
+![core layout](doc/lapsel_core_layout.png)
+
+`make layout` runs `layout/lapsel_core.tcl` in Magic and writes the core into `build/layout`.
+The ring is folded into a U so that t6 returns in one short hop: the DTC, e0, e2 and e3 on top,
+e6 to e4 below, back to back on one vdd rail and one well. Latches 0 to 3 sit above and 6 to 4
+below, each across a vss rail from its node with its input inverter nearest the node, in wells
+of their own on vdd_tap. stop comes from one spine with equal taps to the seven latches, and the
+DTC's starve devices are arrays of the DAC diodes' unit with a dummy at each end. Device sizes
+sit in the `size` and `starve` tables at the top of the script and must follow the cells.
+`signoff/lapsel_core.toml` holds DRC, LVS, one row on the core alone and the planted layout
+fault; `make layout-plot` redraws the picture.
 
 ## Ports
 
@@ -63,7 +80,7 @@ simulated inside the top.
 | en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
 | clear | input | 1 clears the counter; release it after stop is low and the ring rests, one ring period before start |
 | tap[6:0] | output | latched t0..t6 |
-| count[5:0] | output | falling edges of latched t6; valid 8 ns after stop |
+| count[5:0] | output | falling edges of latched t6; valid 10 ns after stop |
 
 A conversion is: set ctrl, en and the codes; lower stop and start; pulse clear; raise start;
 raise stop after the interval; read tap and count. `scripts/decode.tcl` turns taps and count into

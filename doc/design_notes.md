@@ -41,6 +41,12 @@ at ss_cold, was 94). The mean is now 138.0 ps at ss_cold and 126.6 ps at ss_hot 
 above the 135 ps that leaves room for the drawn core's wires, because the DTC at code 128
 (241 ps at ss_cold) carries most of the excess.
 
+**e2's B pull-up kept small.** e2's B input is t1, and every femtofarad on t1 adds to both the
+DTC's intrinsic delay and its range. The B pull-up only acts when t1 falls, which happens in
+full-loop mode only, so it is 0.6 um. In full-loop mode e2's B arc is therefore slow (about
+680 ps at ss_cold, `convert` block delays on the extracted core). The measurement loop takes e2
+through its A1 input, and the full-loop conversions predict the slow arc like any other.
+
 ## DTC and bias
 
 **Rising and falling ranges far apart.** With both starve devices at 2.5 times the DAC current
@@ -79,6 +85,40 @@ inside the DTC's fall adds up to 70 ps at tt. Moving start's falling edge in the
 change to the ring's period therefore moves the rising ratio at every corner, by up to a third,
 so the rising ratio in the table is the circuit's range plus a phase term. The falling input is
 measured with the ring at rest and has no such term.
+
+**Re-centred on the extracted core.** With the third layout and the schematic re-centre above,
+the extracted ring ran at 154.4 ps at ss_cold (`ring`, extracted), with the DTC at code 128
+taking 352 ps and its ranges at 1.57 (rise) and 2.57 (fall) times the mean. The budget, with
+the loop held at the counter's 1.25 ns, is M = (e0 + d0 + L)/(7 - 0.75 r), and d0 (the DTC delay
+with its starve devices fully on) had grown to about 112 ps on t1's drawn load. Widening the DTC
+switches to 2.4/1.2 made it worse (e1 358 ps at ss_cold), because their drains add to t1 as much
+as they take from d0. What worked was taking load off t1: e2's B pull-up, which only acts when t1
+falls and never in the measurement loop, went from 1.3 to 0.6 um, and e1 fell from 327 to 269 ps
+at ss_cold. The unit currents were then set again by the reference's mirror ratios (dac_n 230,
+dac_p 220 units, about 35 and 45 nA at tt), e0's B pull-up went to 3.0 um (e0 76 ps at ss_cold),
+and the loop inverters to 1.55/0.65 at L = 0.15, which puts the measurement loop at 1172 ps at
+ss_hot and 1256 ps at ss_cold, just above the counter's 1165 and 1250 ps. Extracted figures
+(`ring` and `dtc_range`, one corner a run):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| mean element delay, ps | 87.3 | 129.9 | 144.2 | 63.6 |
+| loop period, ps | 799 | 1172 | 1256 | 596 |
+| range over mean, rise / fall | 1.58 / 1.79 | 1.47 / 1.87 | 1.79 / 2.16 | 1.43 / 1.32 |
+
+Those figures are with 228 dac_p units. The largest falling step at ss_cold then read 3.86 ps
+between codes 0 and 1 (a short `dtc_step` run over the first codes), too close to 4 ps, while
+212 units took the falling ratio at ff_cold to 1.189, under 1.2 (`dtc_range`). With 220 units
+the falling ratio is 1.25 at ff_cold and 2.09 at ss_cold, the mean 143.5 ps at ss_cold. The mean
+misses the 142.5 ps aim but meets the 150 ps limit. The falling ratio spreads by 1.67 times from
+ff_cold to ss_cold, so it leaves the 1.45 to 2.0 window at both ends; a dac_p reference that
+tracks the ring's hvt pmos drive on its own is the way to narrow it.
+
+**Wider pmos starve arrays did not match.** With seven pmos starve units the dummy at the
+array's node end sat between sp and vdd. With the end strip moved onto its neighbour's net, that
+dummy had source and drain on sp but its gate on vdd, and LVS still counted it as a second
+device. Eight units shorted sp to vdd in the drawing (`signoff extract`). Fix: six units, an
+even count as on the nmos side, with the dac_p unit current raised to keep the range.
 
 ## Tap latch
 
@@ -126,6 +166,23 @@ control variables, and the threshold is taken again after every run.
 
 **dtc_step windows too short.** With 1.5 ns a run the slow codes at ss did not finish their edge.
 Fix: one edge a run (start rises for the code_p sweep and falls for the code_n sweep) in 1.8 ns.
+
+**A slow DTC edge is captured before its mid-rail crossing.** The first in-place capture search,
+over -50 to 450 ps, ended on its lower bound for t1's falling edge at tt (`convert`, extracted).
+t1 falls slowly through the starve device, and the latch's input inverter switches well after
+t1 passes mid-rail, so the latch decides about 100 ps before the mid-rail crossing reaches
+the stop pin's time. Fix: the search runs over -350 to 300 ps, and a result at a bound fails.
+
+**Block-delay run too short in full-loop mode.** The full-loop run was sized at twice a
+measurement pass, but with the DTC and e2's B arc in every pass a full pass takes 2.4
+measurement passes at ss_cold, and the run ended before the eighth pass (`convert`, ss_cold).
+Fix: 3.2 measurement passes a pass.
+
+**The step sweep was too slow in place.** With the whole core in place, each of the 512 runs took
+2.5 to 4 s at tt, about 25 minutes a corner. The 16 kit buffers on the code pins were a quarter
+of the devices, and every run simulated past the slowest code's edge. Fix: static code pins
+through 1 kOhm (the codes never move in a run), and each sweep stops 150 ps after the edge of
+its code 0, the slowest code.
 
 ## DTC range under mismatch
 
