@@ -67,18 +67,19 @@ pending:
 test: test-scripts test-counter signoff pending
 
 # one interval on transistors, both modes
-measure:
+measure: layout
 	LAPSEL_INTERVAL=$(INTERVAL) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 > /dev/null || true
 	@grep -h "^measure_" build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log \
 		|| { cat build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log; exit 1; }
 
 # runs too long for CI; results go to doc/runs/, one file a sweep and corner
 # (carry-sweep is meant for CORNER=ss_cold); conversions run JOBS transients at once
-dr4-sweep dr8-sweep carry-sweep range-sweep:
+dr4-sweep dr8-sweep carry-sweep range-sweep: layout
 	mkdir -p doc/runs
-	LAPSEL_SWEEP=$(subst -sweep,,$@) LAPSEL_JOBS=$(JOBS) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 > /dev/null || true
-	{ echo "# recorded by make $@ CORNER=$(CORNER), top on transistors with the core as signoff/lapsel.toml lists it"; \
-	  grep -h "^sweep" build/signoff/lapsel.sim.convert/spec/convert/$(CORNER)/command.log; } \
+	LAPSEL_SWEEP=$(subst -sweep,,$@) LAPSEL_JOBS=$(JOBS) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 \
+		--out build/sweep/$@.$(CORNER) > /dev/null || true
+	{ echo "# recorded by make $@ CORNER=$(CORNER), top on transistors with the extracted core"; \
+	  grep -h "^sweep" build/sweep/$@.$(CORNER)/spec/convert/$(CORNER)/command.log; } \
 		| tee doc/runs/$(subst -sweep,,$@)_$(CORNER).txt
 
 # the whole sign-off, every configuration, held to two cores

@@ -73,16 +73,16 @@ says so here.
      - moderate
      - Stop on a t6 edge can leave latch 6 mid-rail; count and parity then disagree.
      - Outputs valid 8 ns after stop; the decoder flags codes at e6.
-     - ``make dr8-sweep``; decoder tests for the e6 flag. At tt the 21 steps of 1 ps around the
-       predicted first t6 edge all read P = 6 (flagged e6) with count 0, so the real edge lies more
-       than 10 ps after the predicted one and the sweep did not cross it; the sweep needs a wider
-       span (``doc/runs/dr8_tt.txt``).
+     - ``make dr8-sweep``; decoder tests for the e6 flag. On the first cut, at tt, the 21 steps
+       of 1 ps around the predicted first t6 edge all read P = 6 (flagged e6) with count 0, so
+       the real edge lay more than 10 ps after the predicted one (``doc/runs/dr8_tt.txt``). The
+       sweep now spans 80 ps in 2 ps steps around a prediction from delays taken in place:
+       XXDR8.
    * - DR9
      - moderate
      - A whole run with mismatch and faults takes about 77 CPU minutes.
      - Faults aimed at short benches; mismatch only on ``dtc_range``.
-     - ``make dr9-timing`` (whole run held to two cores), not run yet. A whole run on eight
-       cores took 19 minutes of wall time, 1064 s of it in the spec check.
+     - ``make dr9-timing`` (whole run held to two cores): XXDR9
    * - DR10
      - moderate
      - The slow Liberty corner was timed at 1.60 V, 100 C against ss_hot's 1.62 V, 125 C.
@@ -156,9 +156,13 @@ says so here.
    * - R2
      - serious
      - The rows that must hold extracted can pass on the schematic.
-     - The core gets a configuration of kind analog when it is drawn; until then those rows pass
-       only as ``/schematic`` items and their extracted rows stay pending.
-     - ``signoff/pending`` (``core_layout`` and the extracted rows).
+     - The core is drawn and has its configuration of kind analog (``signoff/lapsel_core.toml``:
+       DRC, LVS, the mean element delay on the core alone, the planted layout fault), and every
+       bench of ``signoff/lapsel.toml`` simulates its extraction in place. signoff still prints
+       those rows as met on the schematic, since the input buffers, reference and DACs have no
+       layout.
+     - ``signoff run signoff/lapsel_core.toml``; the extracted core in every bench of
+       ``signoff/lapsel.toml``.
    * - R3
      - serious
      - The Section 3.4.1 divisor N/2 + 1 is wrong for code_n with even N (8 rising passes of 17).

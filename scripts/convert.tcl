@@ -19,9 +19,9 @@ namespace eval convert {
     variable slowest_pass 1.2e-9
     # capture search: stop pin to sampling instant, in this range, halved this often.
     # A slow DTC edge at t1 reaches the latch input inverter's threshold well after
-    # mid-rail, so its capture path can be tens of ps negative.
-    variable capture_range {-350e-12 300e-12}
-    variable capture_steps 7
+    # mid-rail, so its capture path can be hundreds of ps negative (below -350 ps at ss_cold).
+    variable capture_range {-700e-12 300e-12}
+    variable capture_steps 8
     # stop pulse for a capture: read the tap this long after stop rises, stop low again after
     variable capture_read 0.6e-9
     variable capture_high 0.7e-9

@@ -129,17 +129,22 @@ ff_cold.
 
 ## Use
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with read_slang, tclsh with
-tcllib, and `signoff`, the sign-off tool installed on the machine. Only a run whose last line is
-SIGNOFF PASS is signed off; this first cut ends SIGNOFF OPEN, with every open item listed in
-`signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with read_slang, tclsh
+with tcllib, OpenSTA for the counter's timing run, and `signoff`, the sign-off tool installed on
+the machine. Only a run whose last line is SIGNOFF PASS is signed off; this step ends SIGNOFF
+OPEN, with every open item listed in `signoff/pending`.
 
 ```
-make test                      # Tcl tests, counter build and check, signoff run, pending list
+make test                      # Tcl tests, counter build and check, layout, signoff runs, pending list
+make layout                    # the core, drawn by Magic into build/layout
 make measure INTERVAL=800p     # one interval at tt on transistors: code and predicted interval
+make counter-sta               # the counter's pre-route timing at three Liberty corners
 ```
 
-Longer runs, kept out of CI, record their output in `doc/runs/`: `make dr4-sweep` and
-`make dr8-sweep` step stop by 1 ps across a code boundary and across a t6 edge, and
-`make dr9-timing` runs the whole sign-off on two cores. `doc/design_review.rst` has the review's
-cases and where each is covered, and `doc/design_notes.md` the failures met on the way.
+Longer runs, kept out of CI, record their output in `doc/runs/`. `make range-sweep` converts 20
+intervals a mode spread over the counter's range at tt and prints each code error.
+`make carry-sweep CORNER=ss_cold` steps stop by 1 ps across the 32nd fall of t6, where the count
+goes from 31 to 32. `make dr4-sweep` steps stop by 1 ps across a code boundary near 800 ps and
+`make dr8-sweep` by 2 ps across the first t6 edge. `make dr9-timing` runs the whole sign-off on
+two cores. `doc/design_review.rst` has the review's cases and where each is covered, and
+`doc/design_notes.md` the failures met on the way.

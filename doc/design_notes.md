@@ -120,6 +120,13 @@ dummy had source and drain on sp but its gate on vdd, and LVS still counted it a
 device. Eight units shorted sp to vdd in the drawing (`signoff extract`). Fix: six units, an
 even count as on the nmos side, with the dac_p unit current raised to keep the range.
 
+**Power over the limit on the extracted core.** The power bench read 0.895 mW at tt on the
+drawn core (the clean-clone sign-off run), against 0.600 mW on the first cut's schematic: latches
+389 uW (207 before), ring and buffers 245 uW (156), counter 138 uW, reference and DACs 122 uW.
+The latch input inverters sit at the ring nodes and drive dn about 10 um to the latch bodies,
+dn and the latch nodes behind it toggle every ring period, and the re-centred ring runs at
+1.25 GHz at tt. Not mended in this step; the row is listed in `signoff/pending`.
+
 ## Tap latch
 
 **Capture skew wider than an element.** A clocked-inverter input with the hold loop driving the
@@ -171,7 +178,9 @@ Fix: one edge a run (start rises for the code_p sweep and falls for the code_n s
 over -50 to 450 ps, ended on its lower bound for t1's falling edge at tt (`convert`, extracted).
 t1 falls slowly through the starve device, and the latch's input inverter switches well after
 t1 passes mid-rail, so the latch decides about 100 ps before the mid-rail crossing reaches
-the stop pin's time. Fix: the search runs over -350 to 300 ps, and a result at a bound fails.
+the stop pin's time. Fix: the search runs over -350 to 300 ps, and a result at a bound fails. At ss_cold the same
+edge was still not taken 351 ps before stop (the clean-clone sign-off run, `convert`,
+ss_cold), so the range is now -700 to 300 ps in eight halvings (3.9 ps).
 
 **Block-delay run too short in full-loop mode.** The full-loop run was sized at twice a
 measurement pass, but with the DTC and e2's B arc in every pass a full pass takes 2.4
