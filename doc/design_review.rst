@@ -77,12 +77,12 @@ says so here.
        of 1 ps around the predicted first t6 edge all read P = 6 (flagged e6) with count 0, so
        the real edge lay more than 10 ps after the predicted one (``doc/runs/dr8_tt.txt``). The
        sweep now spans 80 ps in 2 ps steps around a prediction from delays taken in place:
-       XXDR8.
+       not run again in this step.
    * - DR9
      - moderate
      - A whole run with mismatch and faults takes about 77 CPU minutes.
      - Faults aimed at short benches; mismatch only on ``dtc_range``.
-     - ``make dr9-timing`` (whole run held to two cores): XXDR9
+     - ``make dr9-timing`` (whole run held to two cores): not run. The spec check alone took 2322 s on eight cores in the clean-clone run, so a whole run held to two cores would take about two and a half hours
    * - DR10
      - moderate
      - The slow Liberty corner was timed at 1.60 V, 100 C against ss_hot's 1.62 V, 125 C.
@@ -102,7 +102,7 @@ says so here.
        drawn core's wiring.
      - Ring, e0, e2 and the DTC loads re-sized on the extracted core, with the loop held at the
        counter's period.
-     - ``ring`` at every corner on the extracted core: XXRING. The 142.5 ps aim is missed at
+     - ``ring`` at every corner on the extracted core: 87.1 (tt), 129.6 (ss_hot), 143.5 (ss_cold) and 63.4 ps (ff_cold), with the loop at 1172 and 1256 ps at ss_hot and ss_cold (clean-clone sign-off run). The 142.5 ps aim is missed at
        ss_cold; the 150 ps limit is met.
    * - DR13
      - serious
@@ -112,7 +112,7 @@ says so here.
        unit currents set on the extracted core, and the rising range taken in full-loop mode,
        where the input rises at the loop phase it has in use.
      - ``dtc_range`` at every corner and over 30 samples at tt, ``dtc_step`` at every corner,
-       the crossing ff 1.62 V 125 C (``doc/runs/crossings.txt``): XXRANGE.
+       the crossing ff 1.62 V 125 C (``doc/runs/crossings.txt``): ratios rise / fall 1.59 / 1.72 (tt), 1.48 / 1.80 (ss_hot), 1.80 / 2.09 (ss_cold), 1.44 / 1.25 (ff_cold); worst of 30 samples 1.32 rising (sample 16) and 1.53 falling (sample 7); largest step 3.19 ps rising and 3.71 ps falling at ss_cold (clean-clone sign-off run); 1.71 / 1.65 at the crossing, before the last change of the dac_p current.
    * - DR14
      - moderate
      - Block delays from an unrolled chain made long conversions drift.
@@ -120,7 +120,7 @@ says so here.
        each arc is the mean of its passes over eight passes of the free-running ring, and each
        capture path is found by bisection with stop pulses against the running ring.
      - ``convert_long_meas`` and ``convert_long_full`` at every corner; ``make range-sweep``:
-       XXRANGESWEEP.
+       not run in this step. It needs about 90 CPU minutes at tt, and the machine's time went to the sign-off runs. In the clean-clone run the 16-loop conversions read 0 elements off in full-loop mode at tt, ss_hot and ff_cold, and 1 element off in measurement mode at tt and ss_hot, where the boundary is decided by latch 2 (see the capture review below).
    * - DR15
      - serious
      - The DTC window: M = (e0 + d0 + L)/(7 - 0.75 r) caps r near 2.0 at ss_cold.
@@ -140,7 +140,7 @@ says so here.
      - moderate
      - A 31 to 32 carry settles 8.0 to 8.3 ns after stop at ss_cold.
      - Count is read 10 ns after stop.
-     - ``convert`` reads at 10 ns; ``make carry-sweep CORNER=ss_cold``: XXCARRY.
+     - ``convert`` reads at 10 ns; ``make carry-sweep CORNER=ss_cold``: not run in this step, for the same reason.
    * - DR19
      - moderate
      - A linear search for each boundary costs 1.4 million conversions a corner.

@@ -89,43 +89,43 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 
 ## Results
 
-All figures are from `bash .ci/run` in a clean clone, whose `signoff run signoff/lapsel.toml`
-simulates the schematic (estimated wire loads, no layout). Worst over tt, ss_hot, ss_cold and
-ff_cold unless a corner is named; mismatch is 30 fixed-seed samples at tt.
+All figures are from `bash .ci/run` in a clean clone, whose `signoff run` simulates the top with
+the extracted core in place (input buffers, reference and DACs schematic; signoff prints the
+rows as met on the schematic for that reason). Worst over tt, ss_hot, ss_cold and ff_cold unless
+a corner is named; mismatch is 30 fixed-seed samples at tt. RESULTS_RUN
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| mean element delay, measurement mode, codes 128 | at most 150 ps | 148.7 ps (tt 92.7) | ss_cold | met |
-| DTC range over mean, rising input (code_n) | at least 1.2 | 1.38 | ff_cold | met |
-| DTC range over mean, falling input (code_p) | at least 1.2 | 1.40 | ss_hot | met |
-| rising range, mismatch | at least 1.2 | 1.19, 1 of 30 under | tt sample 20 | missed, pending |
-| falling range, mismatch | at least 1.2 | 1.40 | tt sample 23 | met |
-| largest DTC step, rising input | at most 4 ps | 2.81 ps | ss_cold | met |
-| largest DTC step, falling input | at most 4 ps | 4.11 ps | ss_cold | missed, pending |
-| code at 800 ps, typical, both modes | exact | 0 elements off | tt | met |
-| code at 800 ps, both modes | within 1 element | 0 | all corners | met |
-| code near 16 loops, measurement mode | within 1 element | 0 | all corners | met |
-| code near 16 loops, full-loop mode | within 1 element | 1 | all corners | met |
-| ring starts on the first start edge | 0 missed modes | 0 | all corners | met |
-| counter clock margin | at least 0 ps | 18.6 ps | ff_cold | met |
-| average power, ring running, codes 128 | at most 0.8 mW | 0.600 mW | tt | met |
-| bias settling after en (project row) | at most 1000 ns | 266 ns | ss_cold | met |
-| bias settling after a code step (project row) | at most 500 ns | 146 ns | ss_hot | met |
+| mean element delay, measurement mode, codes 128 (extracted) | at most 150 ps | 143.5 ps (tt 87.1) | ss_cold | met |
+| DTC range over mean, rising input (code_n) | at least 1.2 | 1.44 | ff_cold | met |
+| DTC range over mean, falling input (code_p) | at least 1.2 | 1.25 | ff_cold | met |
+| rising range, mismatch | at least 1.2 | 1.32 | tt sample 16 | met |
+| falling range, mismatch | at least 1.2 | 1.53 | tt sample 7 | met |
+| largest DTC step, rising input | at most 4 ps | 3.19 ps | ss_cold | met |
+| largest DTC step, falling input | at most 4 ps | 3.71 ps | ss_cold | met |
+CONVERT_ROWS| average power, ring running, codes 128 | at most 0.8 mW | 0.895 mW | tt | missed, pending |
+| bias settling after en (project row) | at most 1000 ns | 329 ns | ss_cold | met |
+| bias settling after a code step (project row) | at most 500 ns | 133 ns | ss_hot | met |
 | ring rests after en and start fall (project row) | 0 moving nodes | 0 | all corners | met |
+| ring comes up at rest after a supply ramp with en low (project row) | 0 wrong nodes | 0 | all corners | met |
+| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | CORE_ROW | ss_cold | met |
 | model, agreement and counter rows | | not built yet | | pending |
 
-Per corner, from the same run (ring, dtc_range and convert benches):
+Per corner, from the same run (ring and dtc_range benches):
 
-| corner | mean element delay | loop period | range ratio rise / fall | shortest ring period |
-|---|---|---|---|---|
-| tt | 92.7 ps | 866 ps | 1.42 / 1.61 | 866 ps |
-| ss_hot | 140.3 ps | 1355 ps | 1.84 / 1.40 | 1355 ps |
-| ss_cold | 148.7 ps | 1395 ps | 1.72 / 2.37 | 1394 ps |
-| ff_cold | 64.6 ps | 604 ps | 1.38 / 1.44 | 604 ps |
+| corner | mean element delay | loop period | range ratio rise / fall |
+|---|---|---|---|
+| tt | 87.1 ps | 799 ps | 1.59 / 1.72 |
+| ss_hot | 129.6 ps | 1172 ps | 1.48 / 1.80 |
+| ss_cold | 143.5 ps | 1256 ps | 1.80 / 2.09 |
+| ff_cold | 63.4 ps | 596 ps | 1.44 / 1.25 |
 
-Power at tt splits as ring and buffers 156 uW, latches 207 uW, counter 115 uW, reference and
-DACs 121 uW. The unit current is 42.5 nA at tt and 24.8, 24.7 and 76.7 nA at ss_hot, ss_cold and
-ff_cold.
+The mean element delay misses the plan's aim of 142.5 ps at ss_cold by 1 ps, and the falling
+ratio leaves the plan's window of 1.45 to 2.0 at ff_cold and ss_cold (see `doc/design_notes.md`).
+Power at tt splits as ring and buffers 245 uW, latches 389 uW, counter 138 uW, reference and
+DACs 122 uW; the unit current is 35.7 nA (dac_n) and 46.6 nA (dac_p) at tt. The counter's
+pre-route slack at the periods of `rtl/lapsel_counter_clock.tcl` is 5 ps (ss_100C_1v60), 6 ps
+(ss_n40C_1v60) and 227 ps (ff_n40C_1v95), `make counter-sta` (`doc/runs/counter_sta.txt`).
 
 ## Use
 
