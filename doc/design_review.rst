@@ -43,11 +43,12 @@ says so here.
      - serious
      - Prediction from ring elements alone reads the typical code one high, because the latches
        sample 20 to 45 ps after the stop pin.
-     - The start path and each latch's capture path (per data edge) are measured on their own and
-       enter the prediction.
+     - The start path and each latch's capture path (per data edge) are measured in place on the
+       top with the drawn core and enter the prediction.
      - ``convert`` (``capture_*`` lines); ``make dr4-sweep`` steps stop by 1 ps across the boundary
-       of the measurement-mode element nearest 800 ps. At tt the code changed 8.7 ps after the
-       predicted boundary, under a quarter element (``doc/runs/dr4_tt.txt``).
+       of the measurement-mode element nearest 800 ps. On the first cut, at tt, the code changed
+       8.7 ps after the predicted boundary, under a quarter element (``doc/runs/dr4_tt.txt``); not
+       run again on the drawn core.
    * - DR5
      - serious
      - A full-loop conversion that ends with latch 6 at 0, then clear and stop falling, clocks the

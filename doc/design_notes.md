@@ -193,6 +193,13 @@ of the devices, and every run simulated past the slowest code's edge. Fix: stati
 through 1 kOhm (the codes never move in a run), and each sweep stops 150 ps after the edge of
 its code 0, the slowest code.
 
+**Planted DTC fault no longer reached the simulation.** The planted circuit fault tied the DTC's
+nmos starve gate to vbp in `cells/lapsel_dtc_inv.spice`. Once the core was drawn, every bench
+simulated its extraction, so the patched schematic changed nothing and the fault went uncaught
+(the first clean-clone sign-off run: no item of dtc_range_rise went from pass to fail). Fix: the
+planted circuit fault now sits in dac_n, which is simulated as schematic (bit 7's switch gate on
+vdd, so the top half of code_n adds no current).
+
 ## DTC range under mismatch
 
 The rising-input range (code_n) spreads far more over the 30 mismatch samples than the falling
