@@ -113,7 +113,7 @@ says so here.
        unit currents set on the extracted core, and the rising range taken in full-loop mode,
        where the input rises at the loop phase it has in use.
      - ``dtc_range`` at every corner and over 30 samples at tt, ``dtc_step`` at every corner,
-       the crossing ff 1.62 V 125 C (``doc/runs/crossings.txt``): ratios rise / fall 1.59 / 1.72 (tt), 1.48 / 1.80 (ss_hot), 1.80 / 2.09 (ss_cold), 1.44 / 1.25 (ff_cold); worst of 30 samples 1.32 rising (sample 16) and 1.53 falling (sample 7); largest step 3.19 ps rising and 3.71 ps falling at ss_cold (clean-clone sign-off run); 1.71 / 1.65 at the crossing, before the last change of the dac_p current.
+       the crossing ff 1.62 V 125 C (``doc/runs/crossings.txt``): ratios rise / fall 1.59 / 1.72 (tt), 1.48 / 1.80 (ss_hot), 1.80 / 2.09 (ss_cold), 1.44 / 1.25 (ff_cold); worst of 30 samples 1.32 rising (sample 16) and 1.53 falling (sample 7); largest step 3.19 ps rising and 3.71 ps falling at ss_cold (clean-clone sign-off run); 1.74 / 1.58 at the crossing ff 1.62 V 125 C.
    * - DR14
      - moderate
      - Block delays from an unrolled chain made long conversions drift.
