@@ -92,7 +92,9 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 All figures are from `bash .ci/run` in a clean clone, whose `signoff run` simulates the top with
 the extracted core in place (input buffers, reference and DACs schematic; signoff prints the
 rows as met on the schematic for that reason). Worst over tt, ss_hot, ss_cold and ff_cold unless
-a corner is named; mismatch is 30 fixed-seed samples at tt. RESULTS_RUN
+a corner is named; mismatch is 30 fixed-seed samples at tt. The run is the clean-clone run at commit 8fe4dd8; the commits after it
+change documents and `signoff/pending` only. At ss_hot the convert bench stopped on an ngspice
+time-step failure in its capture search, so its rows have no figure there.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
@@ -103,12 +105,18 @@ a corner is named; mismatch is 30 fixed-seed samples at tt. RESULTS_RUN
 | falling range, mismatch | at least 1.2 | 1.53 | tt sample 7 | met |
 | largest DTC step, rising input | at most 4 ps | 3.19 ps | ss_cold | met |
 | largest DTC step, falling input | at most 4 ps | 3.71 ps | ss_cold | met |
-CONVERT_ROWS| average power, ring running, codes 128 | at most 0.8 mW | 0.895 mW | tt | missed, pending |
+| code at 800 ps, typical, both modes | exact | 0 elements off | tt | met |
+| code at 800 ps, both modes | within 1 element | 1 (full-loop) | ss_cold | met at tt, ss_cold, ff_cold; no figure at ss_hot, pending |
+| code near 16 loops, measurement mode | within 1 element | 2 (0 at tt and ff_cold) | ss_cold | missed, pending |
+| code near 16 loops, full-loop mode | within 1 element | 1 | ss_cold | met at tt, ss_cold, ff_cold; no figure at ss_hot, pending |
+| ring starts on the first start edge | 0 missed modes | 0 | tt, ss_cold, ff_cold | no figure at ss_hot, pending |
+| counter clock margin | at least 0 ps | 16.2 ps | ff_cold | no figure at ss_hot, pending |
+| average power, ring running, codes 128 | at most 0.8 mW | 0.895 mW | tt | missed, pending |
 | bias settling after en (project row) | at most 1000 ns | 329 ns | ss_cold | met |
 | bias settling after a code step (project row) | at most 500 ns | 133 ns | ss_hot | met |
 | ring rests after en and start fall (project row) | 0 moving nodes | 0 | all corners | met |
 | ring comes up at rest after a supply ramp with en low (project row) | 0 wrong nodes | 0 | all corners | met |
-| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | CORE_ROW | ss_cold | met |
+| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | 143.4 ps (tt 87.0), from the clean-clone run at 2594b76, whose core was the same | ss_cold | met |
 | model, agreement and counter rows | | not built yet | | pending |
 
 Per corner, from the same run (ring and dtc_range benches):
