@@ -121,7 +121,7 @@ says so here.
        each arc is the mean of its passes over eight passes of the free-running ring, and each
        capture path is found by bisection with stop pulses against the running ring.
      - ``convert_long_meas`` and ``convert_long_full`` at every corner; ``make range-sweep``:
-       not run in this step. It needs about 90 CPU minutes at tt, and the machine's time went to the sign-off runs. In the clean-clone run the 16-loop conversions read 0 elements off in full-loop mode at tt, ss_hot and ff_cold, and 1 element off in measurement mode at tt and ss_hot, where the boundary is decided by latch 2 (see the capture review below).
+       not run in this step. It needs about 90 CPU minutes at tt, and the machine's time went to the sign-off runs. In the clean-clone run at 8fe4dd8 the 16-loop conversions read 0 elements off at tt and ff_cold in both modes, and at ss_cold 1 element off in full-loop mode and 2 in measurement mode, where the boundary is decided by latch 2 (see the capture review below); at ss_hot the bench stopped on an ngspice time-step failure. Both are listed in ``signoff/pending``.
    * - DR15
      - serious
      - The DTC window: M = (e0 + d0 + L)/(7 - 0.75 r) caps r near 2.0 at ss_cold.

@@ -200,6 +200,15 @@ simulated its extraction, so the patched schematic changed nothing and the fault
 planted circuit fault now sits in dac_n, which is simulated as schematic (bit 7's switch gate on
 vdd, so the top half of code_n adds no current).
 
+**Capture search stopped by a time-step failure, and one capture path per mode too few.** In
+the clean-clone run at 8fe4dd8 ngspice stopped the eighth capture-search transient at ss_hot
+with "timestep too small" at node vctrl#branch (23.9 ns), and at ss_cold the 16-loop
+measurement-mode conversion read 2 elements late (P 84 for 82); an earlier run had stopped at
+ss_cold on the enable device of dac_n the same way. The capture paths come from full-loop mode,
+where t2's edges come through e2's B arc, while the measurement loop drives t2 through A1. Not
+mended in this step: the convert rows are listed in `signoff/pending`. The mends are a capture
+search in each mode and a shorter stop pulse train with a looser time step between the pulses.
+
 ## DTC range under mismatch
 
 The rising-input range (code_n) spreads far more over the 30 mismatch samples than the falling
