@@ -139,8 +139,8 @@ pre-route slack at the periods of `rtl/lapsel_counter_clock.tcl` is 5 ps (ss_100
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with read_slang, tclsh
 with tcllib, OpenSTA for the counter's timing run, and `signoff`, the sign-off tool installed on
-the machine. Only a run whose last line is SIGNOFF PASS is signed off; this step ends SIGNOFF
-OPEN, with every open item listed in `signoff/pending`.
+the machine. Only a run whose last line is SIGNOFF PASS is signed off. This step is not signed
+off: its open items, each with its reason, are listed in `signoff/pending`.
 
 ```
 make test                      # Tcl tests, counter build and check, layout, signoff runs, pending list
