@@ -64,10 +64,14 @@ proc convert::read_text {path} {
 }
 
 # Runs ngspice on each deck, at most `jobs` at once, and returns the `name = value`
-# lines of each as a dict. Any error line, or a wanted name that was not printed, stops the bench.
+# lines of each as a dict. Any error line, or a name of the deck's list in `wanted` that
+# was not printed, stops the bench.
 proc convert::simulate_all {decks wanted {jobs 1}} {
     variable root
     variable running
+    if {[llength $wanted] != [llength $decks]} {
+        error "[llength $decks] decks but [llength $wanted] lists of wanted names"
+    }
     # top.inc names its includes through $ROOT, which ngspice takes from the environment
     set ::env(ROOT) $root
     set results {}
@@ -84,7 +88,7 @@ proc convert::simulate_all {decks wanted {jobs 1}} {
         while {$running > 0} {
             vwait ::convert::running
         }
-        foreach deck $batch {
+        foreach deck $batch names [lrange $wanted $first [expr {$first + $jobs - 1}]] {
             if {[info exists ::convert::failure($deck)]} {
                 error "ngspice failed on $deck: $::convert::failure($deck)"
             }
@@ -92,7 +96,7 @@ proc convert::simulate_all {decks wanted {jobs 1}} {
             set in [open $log]
             set text [read $in]
             close $in
-            if {[catch {parse_log $text $wanted} values]} {
+            if {[catch {parse_log $text $names} values]} {
                 error "$values; see $log"
             }
             lappend results $values
@@ -115,7 +119,7 @@ proc convert::Drain {pipe log deck} {
 }
 
 proc convert::simulate {deck wanted} {
-    lindex [simulate_all [list $deck] $wanted] 0
+    lindex [simulate_all [list $deck] [list $wanted]] 0
 }
 
 proc convert::parse_log {text wanted} {
@@ -586,12 +590,13 @@ proc convert::convert_all {plan jobs} {
     set decks {}
     set wanted {}
     for {set first 0; set n 0} {$first < [llength $plan]} {incr first $size; incr n} {
-        lassign [top_run [lrange $plan $first [expr {$first + $size - 1}]] top$n] schedule deck wanted
+        lassign [top_run [lrange $plan $first [expr {$first + $size - 1}]] top$n] schedule deck names
         lappend schedules $schedule
         lappend decks $deck
+        lappend wanted $names
     }
     set results {}
-    foreach schedule $schedules values [simulate_all $decks {} $jobs] {
+    foreach schedule $schedules values [simulate_all $decks $wanted $jobs] {
         set k 0
         foreach entry $schedule {
             incr k
@@ -603,17 +608,12 @@ proc convert::convert_all {plan jobs} {
 
 proc convert::read_conversion {values k} {
     set half [expr {[env SIGNOFF_VDD] / 2.0}]
-    foreach name [list start$k stop$k first$k] {
-        if {![dict exists $values $name]} { error "$name was not printed" }
-    }
     set taps {}
     for {set i 0} {$i < 7} {incr i} {
-        if {![dict exists $values tap${k}_$i]} { error "tap${k}_$i was not printed" }
         lappend taps [expr {[dict get $values tap${k}_$i] > $half}]
     }
     set count 0
     for {set i 5} {$i >= 0} {incr i -1} {
-        if {![dict exists $values count${k}_$i]} { error "count${k}_$i was not printed" }
         set count [expr {2 * $count + ([dict get $values count${k}_$i] > $half)}]
     }
     return [dict create taps $taps count $count \

@@ -33,6 +33,10 @@ test parse-garbled {a value that is not a number counts as missing} -body {
     convert::parse_log "a = 1.2.3\n" {a}
 } -returnCodes error -result {a was not printed}
 
+test simulate-wanted-per-deck {each deck needs its own list of wanted names} -body {
+    convert::simulate_all {a.sp b.sp} {{x}}
+} -returnCodes error -result {2 decks but 1 lists of wanted names}
+
 # source steps
 
 test step-rise {a step holds the old level up to its edge} -body {
