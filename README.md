@@ -93,7 +93,8 @@ All figures are from `bash .ci/run` in a clean clone, whose `signoff run` simula
 the extracted core in place (input buffers, reference and DACs schematic; signoff prints the
 rows as met on the schematic for that reason). Worst over tt, ss_hot, ss_cold and ff_cold unless
 a corner is named; mismatch is 30 fixed-seed samples at tt. The run is the clean-clone run at commit 8fe4dd8; the commits after it
-change documents and `signoff/pending` only. At ss_hot the convert bench stopped on an ngspice
+change documents and `signoff/pending`, and move one check in `scripts/convert.tcl` without
+changing what it checks (run since with `make measure` at tt only). At ss_hot the convert bench stopped on an ngspice
 time-step failure in its capture search, so its rows have no figure there.
 
 | row | limit | result | where | status |
