@@ -329,10 +329,10 @@ proc convert::capture_aim {pulses brackets lag} {
     return $result
 }
 
-proc convert::capture_run {pulses name} {
+proc convert::capture_run {mode pulses name} {
     variable capture_read
     variable capture_high
-    array set sources {start {0 0} stop {0 0} clear {0 1} ctrl {0 0}}
+    array set sources [list start {0 0} stop {0 0} clear {0 1} ctrl [list 0 [expr {$mode eq "meas"}]]]
     step sources clear 1e-9 0
     step sources start $convert::start_time 1
     foreach pulse $pulses {
@@ -356,52 +356,72 @@ proc convert::capture_run {pulses name} {
         append control "meas tran q$k find v(tap[string index $node 1]) at=$read\nprint q$k\n"
         lappend wanted stop$k data$k q$k
     }
-    set deck [write_deck $name $body $control]
-    return [simulate $deck $wanted]
+    return [list [write_deck $name $body $control] $wanted]
 }
 
-proc convert::capture_delays {times period} {
+# Capture paths of each mode in `rings` (mode -> times, period, targets), searched
+# side by side: an edge's capture path follows the arc that drives its node, and e2
+# takes t1 in full-loop mode but t6 in measurement mode.
+proc convert::capture_delays {rings} {
     variable capture_range
     variable capture_steps
     set half [expr {[env SIGNOFF_VDD] / 2.0}]
-    set brackets [dict create]
-    foreach edge {fall rise} {
-        for {set i 0} {$i < 7} {incr i} {
-            dict set brackets t$i.$edge $capture_range
-        }
-    }
     # Stop source to stop pin, through the kit buffer. It and each crossing are taken
     # again from every run, since the stop pulses leave the ring's timing alone.
     set lag 80e-12
-    set pulses [capture_schedule $brackets $times $period $lag]
-    for {set s 0} {$s < $capture_steps} {incr s} {
-        set values [capture_run $pulses capture$s]
-        set lags {}
-        set k 0
-        set measured {}
-        foreach pulse $pulses {
-            incr k
-            set stop [dict get $values stop$k]
-            set crossing [dict get $values data$k]
-            set tap [expr {[dict get $values q$k] > $half}]
-            set taken [expr {$tap == ([dict get $pulse edge] eq "rise")}]
-            dict set brackets [dict get $pulse target] \
-                    [capture_update [dict get $brackets [dict get $pulse target]] [expr {$crossing - $stop}] $taken]
-            lappend lags [expr {$stop - [dict get $pulse source]}]
-            lappend measured [dict replace $pulse crossing $crossing]
+    set brackets [dict create]
+    set pulses [dict create]
+    dict for {mode ring} $rings {
+        set modeBrackets [dict create]
+        foreach target [dict get $ring targets] {
+            dict set modeBrackets $target $capture_range
         }
-        set lag [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
-        set pulses [capture_aim $measured $brackets $lag]
+        dict set brackets $mode $modeBrackets
+        dict set pulses $mode [capture_schedule $modeBrackets [dict get $ring times] [dict get $ring period] $lag]
+    }
+
+    for {set s 0} {$s < $capture_steps} {incr s} {
+        set decks {}
+        set wanted {}
+        dict for {mode modePulses} $pulses {
+            lassign [capture_run $mode $modePulses capture_${mode}$s] deck names
+            lappend decks $deck
+            lappend wanted $names
+        }
+        set results [simulate_all $decks $wanted [llength $decks]]
+        foreach mode [dict keys $pulses] values $results {
+            set lags {}
+            set k 0
+            set measured {}
+            set modeBrackets [dict get $brackets $mode]
+            foreach pulse [dict get $pulses $mode] {
+                incr k
+                set stop [dict get $values stop$k]
+                set crossing [dict get $values data$k]
+                set tap [expr {[dict get $values q$k] > $half}]
+                set taken [expr {$tap == ([dict get $pulse edge] eq "rise")}]
+                set target [dict get $pulse target]
+                dict set modeBrackets $target \
+                        [capture_update [dict get $modeBrackets $target] [expr {$crossing - $stop}] $taken]
+                lappend lags [expr {$stop - [dict get $pulse source]}]
+                lappend measured [dict replace $pulse crossing $crossing]
+            }
+            dict set brackets $mode $modeBrackets
+            set lag [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
+            dict set pulses $mode [capture_aim $measured $modeBrackets $lag]
+        }
     }
 
     set captures [dict create]
     lassign $capture_range first last
-    dict for {target bracket} $brackets {
-        lassign $bracket lo hi
-        if {$lo == $first || $hi == $last} {
-            error "capture path of $target lies outside [format %.0f [expr {$first * 1e12}]] to [format %.0f [expr {$last * 1e12}]] ps"
+    dict for {mode modeBrackets} $brackets {
+        dict for {target bracket} $modeBrackets {
+            lassign $bracket lo hi
+            if {$lo == $first || $hi == $last} {
+                error "$mode capture path of $target lies outside [format %.0f [expr {$first * 1e12}]] to [format %.0f [expr {$last * 1e12}]] ps"
+            }
+            dict set captures $mode capture.$target [expr {($lo + $hi) / 2.0}]
         }
-        dict set captures capture.$target [expr {($lo + $hi) / 2.0}]
     }
     return $captures
 }
@@ -417,6 +437,7 @@ proc convert::characterise {} {
 
     lassign [ring_run meas [expr {$start_time + ($ring_loops + 1) * $slowest_pass}]] P times
     set meas [arc_delays meas $P $times]
+    set meas_times $times
     # shortest measurement-mode ring period, from successive falls of t6
     set shortest {}
     for {set k 2} {$k <= $periods} {incr k} {
@@ -433,9 +454,22 @@ proc convert::characterise {} {
     # the first fall of t0 comes through e0's B input, so the period skips it
     set full_period [expr {([dict get $times [crossing_name t0 fall $periods]] - [dict get $times [crossing_name t0 fall 2]]) / ($periods - 2)}]
 
-    set captures [capture_delays $times $full_period]
+    # Latches 0 and 1 see one edge a conversion in measurement mode, in its first pass;
+    # they keep the capture paths of full-loop mode, taken on later passes.
+    set all {}
+    set loop {}
+    foreach edge {fall rise} {
+        for {set i 0} {$i < 7} {incr i} {
+            lappend all t$i.$edge
+            if {$i >= 2} { lappend loop t$i.$edge }
+        }
+    }
+    set captures [capture_delays [dict create \
+            full [dict create times $times period $full_period targets $all] \
+            meas [dict create times $meas_times period [expr {2.0 * $pass}] targets $loop]]]
     dict set figures delays [dict create \
-            meas [dict merge $meas $captures] full [dict merge $full $captures]]
+            meas [dict merge $meas [dict get $captures full] [dict get $captures meas]] \
+            full [dict merge $full [dict get $captures full]]]
     return $figures
 }
 
