@@ -88,14 +88,24 @@ proc convert::simulate_all {decks wanted {jobs 1}} {
         while {$running > 0} {
             vwait ::convert::running
         }
+        # a rerun below starts a batch of its own
+        array unset failed
+        array set failed [array get ::convert::failure]
         foreach deck $batch names [lrange $wanted $first [expr {$first + $jobs - 1}]] {
-            if {[info exists ::convert::failure($deck)]} {
-                error "ngspice failed on $deck: $::convert::failure($deck)"
-            }
             set log [file rootname $deck].log
             set in [open $log]
             set text [read $in]
             close $in
+            if {[info exists failed($deck)]} {
+                # ngspice can stall at a stop edge's breakpoint (ss_hot, see the design
+                # notes); a finer maximum step moves its time points off the stall.
+                if {[string match "*Timestep too small*" $text] && ![string match *_step2 [file rootname $deck]]} {
+                    puts "note: time step too small in [file tail $deck]; run again with a 2 ps maximum step"
+                    lappend results [simulate [finer_step $deck] $names]
+                    continue
+                }
+                error "ngspice failed on $deck: $failed($deck)"
+            }
             if {[catch {parse_log $text $names} values]} {
                 error "$values; see $log"
             }
@@ -103,6 +113,21 @@ proc convert::simulate_all {decks wanted {jobs 1}} {
         }
     }
     return $results
+}
+
+# A copy of a deck whose transient takes at most 2 ps a step.
+proc convert::finer_step {deck} {
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    if {![regsub -line {^(\.tran\s+\S+\s+\S+\s+\S+)\s+\S+\s*$} $text {\1 2p} text]} {
+        error "no .tran line with a maximum step in $deck"
+    }
+    set path [file rootname $deck]_step2.sp
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
 }
 
 proc convert::Drain {pipe log deck} {

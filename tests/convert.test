@@ -29,6 +29,29 @@ test parse-missing {a wanted value that was not printed} -body {
     convert::parse_log "a = 1\n" {a b}
 } -returnCodes error -result {b was not printed}
 
+# rerun deck after a time-step failure
+
+test finer-step {the copy keeps the transient and takes 2 ps steps} -setup {
+    set deck [makeFile "* capture6\nv1 a 0 1\n.tran 1p 3.88338e-08 0 5p\n.control\nrun\n.endc\n.end" capture6.sp]
+} -body {
+    set copy [convert::finer_step $deck]
+    set in [open $copy]
+    set text [read $in]
+    close $in
+    list [file tail $copy] [regexp -inline -line {^\.tran.*$} $text] [string match "*v1 a 0 1*.control*" $text]
+} -cleanup {
+    removeFile capture6.sp
+    removeFile capture6_step2.sp
+} -result {capture6_step2.sp {{.tran 1p 3.88338e-08 0 2p}} 1}
+
+test finer-step-no-tran {a deck without a stepped transient fails} -setup {
+    set deck [makeFile "* bad\nv1 a 0 1\n.tran 1p 10n\n.end" bad.sp]
+} -body {
+    convert::finer_step $deck
+} -cleanup {
+    removeFile bad.sp
+} -returnCodes error -match glob -result {no .tran line with a maximum step in *bad.sp}
+
 test parse-garbled {a value that is not a number counts as missing} -body {
     convert::parse_log "a = 1.2.3\n" {a}
 } -returnCodes error -result {a was not printed}
