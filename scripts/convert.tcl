@@ -642,14 +642,19 @@ proc convert::top_run {plan name} {
     return [list $schedule [write_deck $name $body $control] $wanted]
 }
 
-# Conversions in chunks, each chunk one transient; chunks run `jobs` at once.
+# Conversions in `jobs` chunks run at once, each chunk one transient. The plan is dealt
+# out in turn, so that a sweep's long intervals are shared among the chunks.
 proc convert::convert_all {plan jobs} {
-    set size [expr {max(1, int(ceil([llength $plan] / double($jobs))))}]
+    set chunks [expr {min($jobs, [llength $plan])}]
     set schedules {}
     set decks {}
     set wanted {}
-    for {set first 0; set n 0} {$first < [llength $plan]} {incr first $size; incr n} {
-        lassign [top_run [lrange $plan $first [expr {$first + $size - 1}]] top$n] schedule deck names
+    for {set n 0} {$n < $chunks} {incr n} {
+        set part {}
+        for {set i $n} {$i < [llength $plan]} {incr i $chunks} {
+            lappend part [lindex $plan $i]
+        }
+        lassign [top_run $part top$n] schedule deck names
         lappend schedules $schedule
         lappend decks $deck
         lappend wanted $names
