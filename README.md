@@ -9,7 +9,7 @@ moves in steps far finer than a tester's clock. That is what lets a tester calib
 element to a few picoseconds, as in R. Cui and K. Namba, "A Calibration Technique for DVMC with
 Delay Time Controllable Inverter" (Sections 3.2 to 3.4).
 
-Every analog block is transistors. The core (ring, selectors, tap latches and ctrl inverter) is
+Every analog block is transistors. The core (ring, selectors, stop pulse, tap latches and ctrl inverter) is
 drawn by one Magic script from the kit's device generators, and every bench simulates its
 extracted netlist (capacitance only) in place; the input buffers, reference and DACs are
 schematic. The real-number model, the calibration, the counter's own benches and flow and the
@@ -26,7 +26,7 @@ datasheet are still to come (see `signoff/pending`).
  code_p[7:0] -> dac_p: Iu(255 + 2 code_p) -> diode pmos -> vbp
  code_n[7:0] -> dac_n: Iu(255 + 2 code_n) -> diode nmos -> vbn
  en -> reference (Iu) -> both DACs
- t0..t6 -> seven tap latches <-[in_buf]- stop            latches -> tap[6:0]
+ t0..t6 -> seven tap latches <- hold, hold6 <- stop pulse <-[in_buf]- stop     latches -> tap[6:0]
  latch 6 output, falling edges -> counter <- clear        counter -> count[5:0]
 ```
 
@@ -35,6 +35,11 @@ In full-loop mode (ctrl = 0) the loop is e0 to e6 with the DTC inside. In measur
 node rests (t0 = 1, t1 = 0, t2 = 1, ..., t6 = 1), so the ring starts on the first start edge in
 both modes.
 
+Latch 6 follows t6 while stop is low, because its output clocks the counter. Latches 0 to 5 hold
+while stop is low, so they do not switch with the ring. When stop rises, the stop pulse opens
+them for a window set by its delay chain, and the delayed stop then closes them together with
+latch 6. Every capture path is longer by about the window (see `doc/design_notes.md`).
+
 | block | file | what it is |
 |---|---|---|
 | in_buf | `cells/lapsel_in_buf.spice` | two inverters, on start, stop and ctrl |
@@ -42,9 +47,10 @@ both modes.
 | dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
 | tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
+| stop_pulse | `cells/lapsel_stop_pulse.spice` | delay chain and two NAND2 gates: hold for latches 0 to 5, hold6 for latch 6 |
 | reference | `cells/lapsel_reference.spice` | unit currents (about 35 nA for dac_n, 45 nA for dac_p at tt) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
-| core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, latches, ctrl inverter; drawn and extracted |
+| core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, stop pulse, latches, ctrl inverter; drawn and extracted |
 | counter | `rtl/lapsel_counter.sv` | six toggle stages, falling edges of latched t6 |
 | lapsel | `cells/lapsel.spice` | the top |
 
@@ -61,8 +67,10 @@ fresh build in CI) is simulated inside the top.
 The ring is folded into a U so that t6 returns in one short hop: the DTC, e0, e2 and e3 on top,
 e6 to e4 below, back to back on one vdd rail and one well. Latches 0 to 3 sit above and 6 to 4
 below, each across a vss rail from its node with its input inverter nearest the node, in wells
-of their own on vdd_tap. stop comes from one spine with equal taps to the seven latches, and the
-DTC's starve devices are arrays of the DAC diodes' unit with a dummy at each end. Device sizes
+of their own on vdd_tap. The stop pulse sits left of latch 6 and takes stop from a short spine.
+hold rises beside the spine to one trunk along each vdd_tap rail, with equal taps to latches 0
+to 5, and hold6 runs along latch 6's clock track. The DTC's starve devices are arrays of the DAC
+diodes' unit with a dummy at each end. Device sizes
 sit in the `size` and `starve` tables at the top of the script and must follow the cells.
 `signoff/lapsel_core.toml` holds DRC, LVS, one row on the core alone and the planted layout
 fault; `make layout-plot` redraws the picture.
@@ -74,7 +82,7 @@ fault; `make layout-plot` redraws the picture.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vdd_tap, vdd_count, vdd_bias | supply | more pins of the vdd domain (latches, counter, reference and DACs), tied by the user; they are apart so the power bench can read each part |
 | start | input | rising edge launches the ring; low stops and rests it |
-| stop | input | low: latches transparent; rising edge: latches hold |
+| stop | input | low: latch 6 transparent, latches 0 to 5 hold the last capture; rising edge: latches 0 to 5 open for the window, then all seven hold. tap[5:0] are undefined until the first stop |
 | ctrl | input | 0 full-loop mode, 1 measurement mode; change only while start is low |
 | code_p[7:0], code_n[7:0] | input | DAC codes; static during a conversion, and 500 ns before start after a change |
 | en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
