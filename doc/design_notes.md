@@ -142,6 +142,50 @@ ss_cold (rising data 202 ps after stop, falling 65 ps), and the ss_cold conversi
 a bubble. The weak hvt pull-up is slowest cold. Fix: that pmos at 0.84 um, which gives 17 ps at
 ss_cold; it adds load on every ring node, which the DTC starve ratio below takes back.
 
+**Latches switching with the ring.** Transparent while stop was low, all seven latches followed
+the ring at 1.25 GHz and took 389 uW of the 0.895 mW at tt (see the power entry above). Fix:
+latches 0 to 5 capture in a pulse. A new stop pulse cell delays stop through three inverters, and
+hold = NAND(stop, delayed stop) is low only from stop's rising edge until the delayed stop rises.
+hold drives latches 0 to 5, which now sit idle while stop is low. Latch 6 clocks the counter, so it
+stays transparent while stop is low. It takes hold6 from an equal NAND with one input tied high,
+which gives the delayed stop with the same closing edge as hold. The power bench on the extracted
+core now reads 0.667 mW at tt (`signoff sim signoff/lapsel.toml power --corner tt`), split as
+ring and buffers 245 uW, latches 162 uW, counter 138 uW, reference and DACs 122 uW. The mean
+element delay at ss_cold is 144.1 ps in the `ring` bench and 143.9 ps on the core alone
+(`signoff run signoff/lapsel_core.toml`), against 143.5 and 143.4 ps before.
+
+The window is long, because the latch was made to be transparent, not to open fast. Once hold
+falls, the latch's own clock inverters take about 200 ps at ss_cold to open the transmission gate.
+An x that must rise through that gate then needs another 350 ps, since the gate passes a weak one
+through its nmos and a minimum hvt pmos. At the first sizing (0.18 um chain, 443 ps at ss_cold)
+such a capture was left at mid-rail. The chain's first two stages are now at 0.3 um, which keeps
+x past 75% and xb regenerated at close at every corner. At 0.24 um xb was still at mid-rail at
+ss_cold. A single 5.04 um pmos for hold's closing edge closed 67 ps after hold6 at ff_cold, so it
+is three 1.68 um fingers.
+
+The figures below come from an exploratory deck that is not kept: the pulse cell and seven
+latches, with each node's extracted wiring (`signoff extract`) as a grounded capacitor. Latch 0
+first stores the opposite value, and the capture is checked in both directions. The window is
+hold low at the latch pins, and the close time runs from the core's stop to latch 0's clk.
+
+| corner | window | stop to close | latch 0 closes before latch 6 | x at close, rising capture |
+|---|---|---|---|---|
+| tt | 366 ps | 593 ps | 7 ps | 82% |
+| ss_hot | 535 ps | 890 ps | 27 ps | 80% |
+| ss_cold | 643 ps | 1012 ps | 28 ps | 76% |
+| ff_cold | 261 ps | 420 ps | -11 ps | 81% |
+
+Every capture path grows by about the close time, and the convert bench does not yet measure
+them. Its capture search reads a tap 0.6 ns after the stop source and lowers stop again at
+0.7 ns. At tt the read comes before latches 0 to 5 close, and a latch whose x must rise is still
+near mid-rail then (0.5 to 0.7 V on the tap). At ss_hot and ss_cold stop falls before the window
+ends, which closes the latches early. In `make measure` at tt with the range at -700 to 300 ps,
+four targets were still taken at +296 ps, and three were missed at -696 ps, where the latch
+closes after the node's next edge, so the bench stopped with t0's falling path outside the range.
+With the range at -300 to 700 ps, ngspice stopped the third capture transient with 'timestep too
+small' (node vctrl#branch). The read and the stop pulse of the search must both come after the
+close time before these paths mean anything.
+
 ## Counter
 
 **Toggle loop misses setup at the slow Liberty corners.** The first netlist mapped each stage to
