@@ -248,10 +248,18 @@ vdd, so the top half of code_n adds no current).
 the clean-clone run at 8fe4dd8 ngspice stopped the eighth capture-search transient at ss_hot
 with "timestep too small" at node vctrl#branch (23.9 ns), and at ss_cold the 16-loop
 measurement-mode conversion read 2 elements late (P 84 for 82); an earlier run had stopped at
-ss_cold on the enable device of dac_n the same way. The capture paths come from full-loop mode,
-where t2's edges come through e2's B arc, while the measurement loop drives t2 through A1. Not
-mended in this step: the convert rows are listed in `signoff/pending`. The mends are a capture
-search in each mode and a shorter stop pulse train with a looser time step between the pulses.
+ss_cold on the enable device of dac_n the same way. The capture paths came from full-loop mode,
+where t2's edges come through e2's B arc, while the measurement loop drives t2 through A1.
+
+The failing deck, run alone, stopped again at the same instant (23.929 ns, the end of a stop
+edge, with the step cut to 6e-24 s). Gear integration, a dc source for ctrl, abstol 1e-10 and
+itl4 200 stopped there too, and gmin 1e-10 moved the stall to dac_n's enable device. A 2 ps
+maximum step ran through, with every capture read. Fix: a deck that ngspice stops with "Timestep
+too small" is run once more with a 2 ps maximum step, and the bench prints a note when it does.
+A second failure stops the bench. The retry costs about twice the deck's time, so it is not the
+default. The capture search now runs in both modes, side by side, and measurement mode keeps its
+own paths for latches 2 to 6. In a tt run before the stop pulse, latch 2's rising path read
+74.5 ps in measurement mode against -7.5 ps in full-loop mode.
 
 ## DTC range under mismatch
 
