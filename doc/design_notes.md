@@ -258,8 +258,11 @@ maximum step ran through, with every capture read. Fix: a deck that ngspice stop
 too small" is run once more with a 2 ps maximum step, and the bench prints a note when it does.
 A second failure stops the bench. The retry costs about twice the deck's time, so it is not the
 default. The capture search now runs in both modes, side by side, and measurement mode keeps its
-own paths for latches 2 to 6. In a tt run before the stop pulse, latch 2's rising path read
-74.5 ps in measurement mode against -7.5 ps in full-loop mode.
+own paths for latches 2 to 6. In `make range-sweep` at tt at commit fe5b304, before the stop
+pulse, latch 2's rising path read 74.5 ps in measurement mode against -7.5 ps in full-loop mode.
+That sweep gave no codes, because signoff stopped the bench at its 60 minute limit: the plan was
+cut into contiguous chunks, so one chunk held the ten longest full-loop intervals (a 979 ns
+transient). The chunks are now dealt the plan in turn.
 
 ## DTC range under mismatch
 
