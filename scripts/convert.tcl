@@ -22,7 +22,7 @@ namespace eval convert {
     # (ss_cold) after stop, and a slow DTC edge at t1 reaches the latch input inverter's
     # threshold up to about 400 ps after its mid-rail crossing.
     variable capture_range {150e-12 1450e-12}
-    variable capture_steps 9
+    variable capture_steps 8
     # Stop pulse for a capture: read the tap this long after stop rises, stop low again
     # after. Latch 6 opens again once stop falls, so the read comes first; the gap lets
     # the pulse's delay chain reset before the next window.
