@@ -16,12 +16,13 @@ xnc ctrl_b ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * stop pulse
 xsp stop hold hold6 vdd_tap vss lapsel_stop_pulse
 
-* tap latches: 0 to 5 open only in the window after stop rises, 6 follows t6 while stop is low
-xl0 t0 hold q0 vdd_tap vss lapsel_tap_latch
-xl1 t1 hold q1 vdd_tap vss lapsel_tap_latch
-xl2 t2 hold q2 vdd_tap vss lapsel_tap_latch
-xl3 t3 hold q3 vdd_tap vss lapsel_tap_latch
-xl4 t4 hold q4 vdd_tap vss lapsel_tap_latch
-xl5 t5 hold q5 vdd_tap vss lapsel_tap_latch
-xl6 t6 hold6 q6 vdd_tap vss lapsel_tap_latch
+* tap latches: 0 to 5 open only in the window after stop rises and read 0 while stop is low,
+* 6 follows t6 while stop is low
+xl0 t0 hold stop q0 vdd_tap vss lapsel_tap_latch
+xl1 t1 hold stop q1 vdd_tap vss lapsel_tap_latch
+xl2 t2 hold stop q2 vdd_tap vss lapsel_tap_latch
+xl3 t3 hold stop q3 vdd_tap vss lapsel_tap_latch
+xl4 t4 hold stop q4 vdd_tap vss lapsel_tap_latch
+xl5 t5 hold stop q5 vdd_tap vss lapsel_tap_latch
+xl6 t6 hold6 vdd_tap q6 vdd_tap vss lapsel_tap_latch
 .ends lapsel_core

@@ -32,6 +32,7 @@ array set size {
     min_p     {pfet_01v8_hvt 0.42 0.15 1}
     out_n     {nfet_01v8 0.42 0.15 1}
     out_p     {pfet_01v8_hvt 0.84 0.15 1}
+    preset_p  {pfet_01v8_hvt 1.26 0.15 1}
     delay_n   {nfet_01v8 0.42 0.3 1}
     delay_p   {pfet_01v8_hvt 0.84 0.3 1}
     late_n    {nfet_01v8 1.68 0.15 1}
@@ -445,18 +446,19 @@ proc ptap {x y} {
     cbox mcon $x $y 0.17 0.17
 }
 
-# tap latch: transmission gate, keeper, feedback, output, local clock; dn comes in on its
-# own track from the input inverter, which sits at the ring node. The clock input comes
-# down from the hold trunk, or along its track from the row when a net is given.
+# tap latch: transmission gate, keeper, feedback, output, local clock, preset; dn comes in
+# on its own track from the input inverter, which sits at the ring node. The clock input
+# comes down from the hold trunk and the preset gate from the stop trunk, or, when a clock
+# net is given, the clock runs along its track from the row and the preset is tied off.
 proc latch {x mirror k dn_index stop_index {stop ""}} {
     global pitch
     set p "l${k}_"
     set trunk [expr {$stop eq ""}]
     if {$trunk} { set stop ${p}stop }
-    foreach {net index} [list ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index $stop $stop_index] {
+    foreach {net index} [list ${p}arm 0 ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index $stop $stop_index] {
         set ::mid_tracks($net) $index
     }
-    block_begin $x $mirror [expr {6 * $pitch + 0.74}] vdd_tap $stop_index
+    block_begin $x $mirror [expr {7 * $pitch + 0.74}] vdd_tap $stop_index
     array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
     column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
@@ -475,19 +477,37 @@ proc latch {x mirror k dn_index stop_index {stop ""}} {
     column $c [list clk1_n $stop vss ${p}clkb] [list clk1_p $stop vdd_tap ${p}clkb]
     set c [expr {$c + $pitch}]
     column $c [list clk2_n ${p}clkb vss ${p}clk] [list clk2_p ${p}clkb vdd_tap ${p}clk]
+    set arm_x [expr {$c + $pitch / 2.0}]
+    set c [expr {$c + $pitch}]
+    column $c {} [list preset_p ${p}arm vdd_tap ${p}x]
 
-    # hold tap from the trunk on the vdd_tap rail, away from the ring nodes' taps
+    # hold tap from the trunk on the vdd_tap rail, away from the ring nodes' taps; stop tap
+    # from the trunk just outside the rail
+    set ry $::block(rail_y)
     if {$trunk} {
-        set ry $::block(rail_y)
         point $stop $tap_x [mid $stop_index]
         via2 $tap_x [mid $stop_index]
         via2 $tap_x $ry
         rect metal3 [expr {$tap_x - 0.17}] $ry [expr {$tap_x + 0.17}] [mid $stop_index]
         lappend ::m3_lines [list $stop [gx $tap_x] [gy $ry] [gy [mid $stop_index]]]
         lappend ::hold_taps [list [gx $tap_x] [gy $ry]]
+
+        set sy [expr {$ry + 0.5}]
+        point ${p}arm $arm_x [mid 0]
+        via2 $arm_x [mid 0]
+        via2 $arm_x $sy
+        rect metal3 [expr {$arm_x - 0.17}] $sy [expr {$arm_x + 0.17}] [mid 0]
+        lappend ::m3_lines [list stop [gx $arm_x] [gy $sy] [gy [mid 0]]]
+        lappend ::stop_taps [list [gx $arm_x] [gy $sy]]
+    } else {
+        # preset off: m1 from the gate pad up to the pmos source, which the rail stub
+        # already joins to vdd_tap
+        lassign $::size(preset_p) model w l
+        set sd [expr {$l / 2.0 + 0.145}]
+        rect metal1 [expr {$c - $sd - 0.115}] [mid 0] [expr {$c - $sd + 0.115}] [expr {$::block(y_pb) + $w / 2.0}]
     }
     block_end
-    return [expr {$x + 6 * $pitch + 0.74}]
+    return [expr {$x + 7 * $pitch + 0.74}]
 }
 
 # A latch's input inverter sits across the vss rail from its node's driver, gate contact
@@ -715,6 +735,7 @@ set hops {}
 set m3_lines {}
 set extents {}
 set hold_taps {}
+set stop_taps {}
 set rail_dummies {}
 set ntaps {}
 set tongues {}
@@ -735,9 +756,9 @@ set ring_base [expr {2.8 + max(0.0, [widest {ring_n e0_n e2_n dtc_nw ctrl_n}] - 
 set ring_wmax [widest {ring_p e0_pb e0_pa e2_pb e2_pa dtc_pw ctrl_p}]
 set ring_wmax [expr {max($ring_wmax, [lindex $starve(p) 1])}]
 set ring_h [expr {$ring_base + 3 * $track_pitch + 0.65 + $ring_wmax + 1.6}]
-set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p delay_p late_p hold_pb hold_pa hold6_pb hold6_pa}]
+set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p preset_p delay_p late_p hold_pb hold_pa hold6_pb hold6_pa}]
 set latch_h [expr {3.3 + 9 * $track_pitch + 0.65 + $latch_wmax + 1.6}]
-set latch_w [expr {6 * $pitch + 0.74}]
+set latch_w [expr {7 * $pitch + 0.74}]
 
 # top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
 # inverter. Ring nodes that run side by side keep a track between them. e2 stands off e0
@@ -833,7 +854,8 @@ set vss_x [expr {$right - 1.6}]
 set tap_x [expr {$right - 0.6}]
 set tap_y [expr {$ring_h + $latch_h}]
 
-lappend m3_lines [list stop $spine_x $stop_y 0.0]
+set trunk_y [expr {$tap_y + 0.5}]
+lappend m3_lines [list stop $spine_x -$trunk_y $trunk_y]
 point stop $spine_x $stop_y
 hop hold $riser_x [list -$tap_y $hold_y $tap_y]
 lappend m3_lines [list vss [expr {$vss_x + 0.5}] -$ring_h $ring_h]
@@ -852,18 +874,20 @@ foreach {x y1 y2} [list $vss_x -$ring_h $ring_h $tap_x -$tap_y $tap_y] {
     paint_global metal3 [expr {$x + 0.33}] $y1 [expr {$x + 0.67}] $y2
 }
 
-# stop spine from the pin down to the pulse; hold rises beside it to one trunk along each
-# vdd_tap rail, with equal taps down to latches 0 to 5
+# stop spine through the pulse to one trunk just outside each vdd_tap rail; hold rises
+# beside it to one trunk along each rail. Both trunks have equal taps down to latches 0 to 5.
 via2 $spine_x $stop_y
-paint_global metal3 [expr {$spine_x - 0.17}] $stop_y [expr {$spine_x + 0.17}] 0.0
+paint_global metal3 [expr {$spine_x - 0.17}] -$trunk_y [expr {$spine_x + 0.17}] $trunk_y
 foreach sy {1 -1} {
-    set tap_xs {}
-    foreach tap $hold_taps {
-        lassign $tap sx ty
-        if {$ty * $sy > 0} { lappend tap_xs $sx }
+    foreach taps [list $hold_taps $stop_taps] x0 [list $riser_x $spine_x] y [list [expr {$sy * $tap_y}] [expr {$sy * $trunk_y}]] {
+        set tap_xs {}
+        foreach tap $taps {
+            lassign $tap sx ty
+            if {$ty * $sy > 0} { lappend tap_xs $sx }
+        }
+        paint_global metal2 [expr {$x0 - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.2}] [expr {$y + 0.14}]
     }
-    set y [expr {$sy * $tap_y}]
-    paint_global metal2 [expr {$riser_x - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.2}] [expr {$y + 0.14}]
+    via2 $spine_x [expr {$sy * $trunk_y}]
 }
 
 # substrate and well taps, clear of the dummies' poly pads and of each other
