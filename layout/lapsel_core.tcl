@@ -29,6 +29,7 @@ array set size {
     in_n      {nfet_01v8 0.42 0.15 1}
     in_p      {pfet_01v8_hvt 0.84 0.15 1}
     min_n     {nfet_01v8 0.42 0.15 1}
+    gate_n    {nfet_01v8 0.84 0.15 1}
     min_p     {pfet_01v8_hvt 0.42 0.15 1}
     out_n     {nfet_01v8 0.42 0.15 1}
     out_p     {pfet_01v8_hvt 0.84 0.15 1}
@@ -461,7 +462,7 @@ proc latch {x mirror k dn_index stop_index {stop ""}} {
     block_begin $x $mirror [expr {7 * $pitch + 0.74}] vdd_tap $stop_index
     array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
-    column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
+    column $c [list gate_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
     link ${p}clk [expr {$c + $pitch / 2.0}]
     set c [expr {$c + $pitch}]
     column $c [list min_n ${p}clk ${p}x ${p}nk] [list min_p ${p}clkb ${p}x ${p}pk]
