@@ -35,10 +35,13 @@ In full-loop mode (ctrl = 0) the loop is e0 to e6 with the DTC inside. In measur
 node rests (t0 = 1, t1 = 0, t2 = 1, ..., t6 = 1), so the ring starts on the first start edge in
 both modes.
 
-Latch 6 follows t6 while stop is low, because its output clocks the counter. Latches 0 to 5 hold
-while stop is low, so they do not switch with the ring. When stop rises, the stop pulse opens
-them for a window set by its delay chain, and the delayed stop then closes them together with
-latch 6. Every capture path is longer by about the window (see `doc/design_notes.md`).
+Latch 6 follows t6 while stop is low, because its output clocks the counter. Latches 0 to 5 do
+not switch with the ring. While stop is low they are preset and read 0, so every one of them
+starts a capture from the same state. When stop rises, the preset is released and the stop pulse
+opens them for a window set by its delay chain, and the delayed stop then closes them together
+with latch 6. Every capture path is longer by about the window (see the design notes, Tap latch).
+Latches 0 to 5 preset again as soon as stop falls, so stop must stay high until tap and count
+have been read.
 
 | block | file | what it is |
 |---|---|---|
@@ -46,7 +49,7 @@ latch 6. Every capture path is longer by about the window (see `doc/design_notes
 | ornand | `cells/lapsel_ornand.spice` | OAI21 selector, e0 (strong B pull-up) and e2 (small B pull-up, to keep t1 light) |
 | dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
-| tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
+| tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock, preset pmos on the arm pin |
 | stop_pulse | `cells/lapsel_stop_pulse.spice` | delay chain and two NAND2 gates: hold for latches 0 to 5, hold6 for latch 6 |
 | reference | `cells/lapsel_reference.spice` | unit currents (about 35 nA for dac_n, 45 nA for dac_p at tt) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
@@ -67,9 +70,11 @@ fresh build in CI) is simulated inside the top.
 The ring is folded into a U so that t6 returns in one short hop: the DTC, e0, e2 and e3 on top,
 e6 to e4 below, back to back on one vdd rail and one well. Latches 0 to 3 sit above and 6 to 4
 below, each across a vss rail from its node with its input inverter nearest the node, in wells
-of their own on vdd_tap. The stop pulse sits left of latch 6 and takes stop from a short spine.
-hold rises beside the spine to one trunk along each vdd_tap rail, with equal taps to latches 0
-to 5, and hold6 runs along latch 6's clock track. The DTC's starve devices are arrays of the DAC
+of their own on vdd_tap. The stop pulse sits left of latch 6 and takes stop from a spine that
+runs the height of the core to one trunk just outside each vdd_tap rail. hold rises beside the
+spine to one trunk along each rail. Both trunks have equal taps to latches 0 to 5 (stop to the
+preset gate, hold to the clock), hold6 runs along latch 6's clock track, and latch 6's preset
+gate is tied to vdd_tap. The DTC's starve devices are arrays of the DAC
 diodes' unit with a dummy at each end. Device sizes
 sit in the `size` and `starve` tables at the top of the script and must follow the cells.
 `signoff/lapsel_core.toml` holds DRC, LVS, one row on the core alone and the planted layout
@@ -82,7 +87,7 @@ fault; `make layout-plot` redraws the picture.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vdd_tap, vdd_count, vdd_bias | supply | more pins of the vdd domain (latches, counter, reference and DACs), tied by the user; they are apart so the power bench can read each part |
 | start | input | rising edge launches the ring; low stops and rests it |
-| stop | input | low: latch 6 transparent, latches 0 to 5 hold the last capture; rising edge: latches 0 to 5 open for the window, then all seven hold. tap[5:0] are undefined until the first stop |
+| stop | input | low: latch 6 transparent, latches 0 to 5 preset (tap[5:0] read 0); rising edge: latches 0 to 5 open for the window, then all seven hold. Keep it high until tap and count are read |
 | ctrl | input | 0 full-loop mode, 1 measurement mode; change only while start is low |
 | code_p[7:0], code_n[7:0] | input | DAC codes; static during a conversion, and 500 ns before start after a change |
 | en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
