@@ -149,10 +149,10 @@ DACs 122 uW; the unit current is 35.7 nA (dac_n) and 46.6 nA (dac_p) at tt. The 
 pre-route slack at the periods of `rtl/lapsel_counter_clock.tcl` is 5 ps (ss_100C_1v60), 6 ps
 (ss_n40C_1v60) and 227 ps (ff_n40C_1v95), `make counter-sta` (`doc/runs/counter_sta.txt`).
 
-The table predates the stop pulse. With it, `signoff sim signoff/lapsel.toml power --corner tt`
-on the extracted core reads 0.667 mW (latches 162 uW), and `signoff run signoff/lapsel_core.toml`
-ends SIGNOFF PASS with a mean element delay of 143.9 ps at ss_cold. The convert bench has not
-passed with it yet (see `doc/design_notes.md`).
+The table predates the stop pulse. With it and the preset, `signoff sim signoff/lapsel.toml power
+--corner tt` on the extracted core reads 0.683 mW (latches 177 uW), and `signoff run
+signoff/lapsel_core.toml` ends SIGNOFF PASS with a mean element delay of 143.7 ps at ss_cold. The
+convert bench has not passed with it yet (see `doc/design_notes.md`).
 
 ## Use
 

@@ -175,16 +175,39 @@ hold low at the latch pins, and the close time runs from the core's stop to latc
 | ss_cold | 643 ps | 1012 ps | 28 ps | 76% |
 | ff_cold | 261 ps | 420 ps | -11 ps | 81% |
 
-Every capture path grows by about the close time, and the convert bench does not yet measure
-them. Its capture search reads a tap 0.6 ns after the stop source and lowers stop again at
-0.7 ns. At tt the read comes before latches 0 to 5 close, and a latch whose x must rise is still
-near mid-rail then (0.5 to 0.7 V on the tap). At ss_hot and ss_cold stop falls before the window
-ends, which closes the latches early. In `make measure` at tt with the range at -700 to 300 ps,
-four targets were still taken at +296 ps, and three were missed at -696 ps, where the latch
-closes after the node's next edge, so the bench stopped with t0's falling path outside the range.
-With the range at -300 to 700 ps, ngspice stopped the third capture transient with 'timestep too
-small' (node vctrl#branch). The read and the stop pulse of the search must both come after the
-close time before these paths mean anything.
+**Capture depending on the previous capture.** Held while stop was low, latches 0 to 5 kept
+their last capture until the window opened, and an x that had to rise could not settle inside
+the window. It rises only through the gate's minimum hvt pmos, fed by the input inverter's
+0.84 um hvt pmos, against about 5 fF of wiring. The sampling instant therefore moved with the
+previous capture. We measured this with an exploratory history deck that is not kept: 90 copies
+of the latch, each with its own input buffer and stop pulse and with the extracted wiring as
+grounded capacitors. A first stop pulse stores a prior value, and a second samples a data edge
+that comes 25 ps later from copy to copy. At tt the sample flipped at a data edge 250 ps later
+after a prior 1 than after a prior 0, and at ss_cold a prior 1 never flipped at all. A gate of
+1.68/0.84 um still left 175 ps at tt.
+
+Fix: a 1.26 um hvt pmos presets x high (tap 0) while the latch's arm pin is low. Latches 0 to 5
+take arm from the core's stop, so the preset lets go as stop rises, before hold falls, and every
+capture starts from x high. Latch 6 ties arm to vdd_tap. A capture now only ever pulls x low,
+so the gate's nmos is 0.84 um. At 0.42 um x was left near 0.6 V at ss_hot when the window
+closed, and the loop pulled it back high. With 5 ps steps near the threshold, the history deck
+now gives the same threshold for both priors at tt, ss_cold and ff_cold. At ss_hot they fall in
+adjacent steps, and 1 ps steps put them 3 ps apart. The table gives the first data edge read as
+0, from the core's stop rising through mid-rail.
+
+| corner | prior 0 | prior 1 |
+|---|---|---|
+| tt | 28 ps | 28 ps |
+| ss_hot | 30 ps | 33 ps |
+| ss_cold | 116 ps | 116 ps |
+| ff_cold | -1 ps | -1 ps |
+
+The preset adds 15 uW at tt, where the power bench reads 0.683 mW (ring and buffers 246 uW,
+latches 177 uW, counter 138 uW, reference and DACs 122 uW). The mean element delay at ss_cold is
+143.9 ps in the `ring` bench and 143.7 ps on the core alone.
+
+Note that latches 0 to 5 preset again as soon as stop falls, so the taps must be read while stop
+is still high.
 
 ## Counter
 
