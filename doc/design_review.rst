@@ -271,3 +271,76 @@ arcs are single passes) and the 10 ns read sound.
      - As above; the limit of 150 ps is met.
      - ``ring`` at ss_cold.
 
+
+Review of the pulsed capture
+----------------------------
+
+The power row missed with every latch transparent while stop is low, so latches 0 to 5 were
+changed to capture in a window after stop rises, as the plan's power budget allows. The change
+went to a reviewer who had no part in it and who read only the specification and the plan, with
+the stop pulse cell's figures (window, close time, skew) from a deck of the cell and seven
+latches. The reviewer found the power figure, the gate logic (hold cannot glitch when stop falls,
+latch 6 still follows t6, reopening cannot add a count), the range and the calibration's pass
+counting sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 34 24 24
+
+   * - change
+     - severity
+     - failing case
+     - outcome
+     - test or run
+   * - latches
+     - serious
+     - Latches 0 to 5 start each window from their last capture, and x reaches only 76 to 82% of
+       the rail in the window, so the sampling instant depends on the previous code; estimated at
+       80 to 160 ps at tt.
+     - Borne out and mended. HISTORY_FIGURES
+     - The history deck named in ``doc/design_notes.md``; ``convert`` at every corner.
+   * - start
+     - moderate
+     - start lowered 0.5 ns after stop rests t0 before latch 0 closes at ss_cold (1.01 ns), and
+       the code is wrong without a flag.
+     - The port table now asks for start to stay high 2 ns after stop, as the convert bench does.
+     - ``convert`` at every corner.
+   * - in place
+     - moderate
+     - The window, close and skew figures come from a deck with the wiring as grounded
+       capacitors; opening latches load t0 to t6 differently, worst at the starved t1.
+     - The stop pulse is drawn in the core and extracted with it, and every capture path is
+       found in place on the extracted core with the ring driving the latches, per latch, edge
+       and mode.
+     - ``convert`` at every corner.
+   * - waits
+     - minor
+     - The count is read 10 ns after stop, and the latches now close up to 1.01 ns late; stop
+       must also stay low long enough for the pulse's delay chain to reset.
+     - The port table gives both waits. The 31 to 32 carry across stop at ss_cold
+       (``make carry-sweep CORNER=ss_cold``) has not been run with the stop pulse.
+     - ``make carry-sweep``, not run.
+   * - skew
+     - minor
+     - hold drives six latch clocks and hold6 one; latch 0 closes 28 ps before latch 6 at
+       ss_cold and 11 ps after it at ff_cold.
+     - Kept: each latch's capture path is measured in place and enters the prediction; the
+       skew moves the effective delays of e6 and e0 by that much. Not run under mismatch.
+     - ``convert`` at every corner.
+   * - ring
+     - minor
+     - M = 144.1 ps at ss_cold, over the plan's 142.5 ps aim.
+     - As before; the limit of 150 ps is met.
+     - ``ring`` at ss_cold.
+   * - supply
+     - minor
+     - vdd_tap must stay a branch of the one vdd domain.
+     - It is a pin of the vdd domain, tied by the user, as the first cut's review settled; the
+       tied-high NAND input is on vdd_tap, the cell's own supply.
+     - Core LVS.
+   * - jitter
+     - minor
+     - A slow close through long-channel inverters adds jitter and supply sensitivity that a
+       transient cannot show.
+     - Not estimated in this step; a .noise estimate of the chain is still to be made.
+     - None yet.

@@ -18,11 +18,12 @@ namespace eval convert {
     # slowest measurement-mode pass expected at any corner, for the length of the first run
     variable slowest_pass 1.2e-9
     # capture search: stop pin to sampling instant, in this range, halved this often.
-    # The latches close when the stop pulse's window ends, 0.42 ns (ff_cold) to 1.01 ns
-    # (ss_cold) after stop, and a slow DTC edge at t1 reaches the latch input inverter's
-    # threshold up to about 400 ps after its mid-rail crossing.
-    variable capture_range {150e-12 1450e-12}
-    variable capture_steps 8
+    # Latches 0 to 5 start each window from their preset, so an edge that must pull x low
+    # is taken early in the window and one that must raise it again only near its end,
+    # up to about 1 ns after stop at ss_cold. A slow DTC edge at t1 reaches the latch input
+    # inverter's threshold up to about 400 ps after its mid-rail crossing.
+    variable capture_range {-500e-12 1500e-12}
+    variable capture_steps 9
     # Stop pulse for a capture: read the tap this long after stop rises, stop low again
     # after. Latch 6 opens again once stop falls, so the read comes first; the gap lets
     # the pulse's delay chain reset before the next window.
