@@ -39,7 +39,9 @@ Latch 6 follows t6 while stop is low, because its output clocks the counter. Lat
 not switch with the ring. While stop is low they are preset and read 0, so every one of them
 starts a capture from the same state. When stop rises, the preset is released and the stop pulse
 opens them for a window set by its delay chain, and the delayed stop then closes them together
-with latch 6. Every capture path is longer by about the window (see the design notes, Tap latch).
+with latch 6. An edge that pulls x low is taken early in the window, and one that must raise it
+again only near the window's end, so the capture paths differ by edge more than before; each is
+measured in place (see the design notes, Tap latch).
 Latches 0 to 5 preset again as soon as stop falls, so stop must stay high until tap and count
 have been read.
 
@@ -86,8 +88,8 @@ fault; `make layout-plot` redraws the picture.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vdd_tap, vdd_count, vdd_bias | supply | more pins of the vdd domain (latches, counter, reference and DACs), tied by the user; they are apart so the power bench can read each part |
-| start | input | rising edge launches the ring; low stops and rests it |
-| stop | input | low: latch 6 transparent, latches 0 to 5 preset (tap[5:0] read 0); rising edge: latches 0 to 5 open for the window, then all seven hold. Keep it high until tap and count are read |
+| start | input | rising edge launches the ring; low stops and rests it. Keep it high 2 ns past stop's rising edge, because the latches close up to about 1 ns after it |
+| stop | input | low: latch 6 transparent, latches 0 to 5 preset (tap[5:0] read 0); rising edge: latches 0 to 5 open for the window, then all seven hold. Keep it high until tap and count are read, and low for 1 ns before it rises again, so that the pulse's delay chain resets |
 | ctrl | input | 0 full-loop mode, 1 measurement mode; change only while start is low |
 | code_p[7:0], code_n[7:0] | input | DAC codes; static during a conversion, and 500 ns before start after a change |
 | en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
