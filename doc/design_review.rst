@@ -297,7 +297,11 @@ counting sound.
      - Latches 0 to 5 start each window from their last capture, and x reaches only 76 to 82% of
        the rail in the window, so the sampling instant depends on the previous code; estimated at
        80 to 160 ps at tt.
-     - Borne out and mended. HISTORY_FIGURES
+     - Borne out: in a deck of the pulse cell and latch copies, the threshold of a late
+       data edge moved 250 ps at tt with the previous capture. Mended with a preset pmos on x,
+       held on while stop is low, and the gate's nmos at 0.84 um; the thresholds for either
+       previous capture are now equal at tt (28 ps), ss_cold (116 ps) and ff_cold (-1 ps), and
+       3 ps apart at ss_hot (30 and 33 ps).
      - The history deck named in ``doc/design_notes.md``; ``convert`` at every corner.
    * - start
      - moderate
