@@ -388,9 +388,9 @@ proc convert::capture_run {mode pulses name} {
     return [list [write_deck $name $body $control] $wanted]
 }
 
-# Capture paths of each mode in `rings` (mode -> times, period, targets), searched
-# side by side: an edge's capture path follows the arc that drives its node, and e2
-# takes t1 in full-loop mode but t6 in measurement mode.
+# Capture paths of each group in `rings` (group -> mode, times, period, targets), the
+# groups searched side by side. An edge's capture path follows the arc that drives its
+# node, and e2 takes t1 in full-loop mode but t6 in measurement mode.
 proc convert::capture_delays {rings} {
     variable capture_range
     variable capture_steps
@@ -400,30 +400,30 @@ proc convert::capture_delays {rings} {
     set lag 80e-12
     set brackets [dict create]
     set pulses [dict create]
-    dict for {mode ring} $rings {
+    dict for {group ring} $rings {
         set modeBrackets [dict create]
         foreach target [dict get $ring targets] {
             dict set modeBrackets $target $capture_range
         }
-        dict set brackets $mode $modeBrackets
-        dict set pulses $mode [capture_schedule $modeBrackets [dict get $ring times] [dict get $ring period] $lag]
+        dict set brackets $group $modeBrackets
+        dict set pulses $group [capture_schedule $modeBrackets [dict get $ring times] [dict get $ring period] $lag]
     }
 
     for {set s 0} {$s < $capture_steps} {incr s} {
         set decks {}
         set wanted {}
-        dict for {mode modePulses} $pulses {
-            lassign [capture_run $mode $modePulses capture_${mode}$s] deck names
+        dict for {group modePulses} $pulses {
+            lassign [capture_run [dict get $rings $group mode] $modePulses capture_${group}_$s] deck names
             lappend decks $deck
             lappend wanted $names
         }
         set results [simulate_all $decks $wanted [llength $decks]]
-        foreach mode [dict keys $pulses] values $results {
+        foreach group [dict keys $pulses] values $results {
             set lags {}
             set k 0
             set measured {}
-            set modeBrackets [dict get $brackets $mode]
-            foreach pulse [dict get $pulses $mode] {
+            set modeBrackets [dict get $brackets $group]
+            foreach pulse [dict get $pulses $group] {
                 incr k
                 set stop [dict get $values stop$k]
                 set crossing [dict get $values data$k]
@@ -435,15 +435,16 @@ proc convert::capture_delays {rings} {
                 lappend lags [expr {$stop - [dict get $pulse source]}]
                 lappend measured [dict replace $pulse crossing $crossing]
             }
-            dict set brackets $mode $modeBrackets
+            dict set brackets $group $modeBrackets
             set lag [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
-            dict set pulses $mode [capture_aim $measured $modeBrackets $lag]
+            dict set pulses $group [capture_aim $measured $modeBrackets $lag]
         }
     }
 
     set captures [dict create]
     lassign $capture_range first last
-    dict for {mode modeBrackets} $brackets {
+    dict for {group modeBrackets} $brackets {
+        set mode [dict get $rings $group mode]
         dict for {target bracket} $modeBrackets {
             lassign $bracket lo hi
             if {$lo == $first || $hi == $last} {
@@ -493,9 +494,19 @@ proc convert::characterise {} {
             if {$i >= 2} { lappend loop t$i.$edge }
         }
     }
-    set captures [capture_delays [dict create \
-            full [dict create times $times period $full_period targets $all] \
-            meas [dict create times $meas_times period [expr {2.0 * $pass}] targets $loop]]]
+    # Each mode's targets go to two decks, taken in turn, so the search runs four transients at once.
+    set rings [dict create]
+    foreach mode {full meas} ringTimes [list $times $meas_times] \
+            period [list $full_period [expr {2.0 * $pass}]] targets [list $all $loop] {
+        foreach part {0 1} {
+            set share {}
+            for {set i $part} {$i < [llength $targets]} {incr i 2} {
+                lappend share [lindex $targets $i]
+            }
+            dict set rings ${mode}_$part [dict create mode $mode times $ringTimes period $period targets $share]
+        }
+    }
+    set captures [capture_delays $rings]
     dict set figures delays [dict create \
             meas [dict merge $meas [dict get $captures full] [dict get $captures meas]] \
             full [dict merge $full [dict get $captures full]]]
