@@ -18,9 +18,8 @@ namespace eval convert {
     # slowest measurement-mode pass expected at any corner, for the length of the first run
     variable slowest_pass 1.2e-9
     # capture search: stop pin to sampling instant, in this range, halved this often.
-    # Latches 0 to 5 start each window from their preset, so an edge that must pull x low
-    # is taken early in the window and one that must raise it again only near its end,
-    # up to about 1 ns after stop at ss_cold. A slow DTC edge at t1 reaches the latch input
+    # The latches sample near the end of the stop pulse's window, about 1 ns after stop at
+    # ss_hot and later at ss_cold, and a slow DTC edge at t1 reaches the latch input
     # inverter's threshold up to about 400 ps after its mid-rail crossing.
     variable capture_range {-500e-12 1500e-12}
     variable capture_steps 9

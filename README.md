@@ -39,9 +39,9 @@ Latch 6 follows t6 while stop is low, because its output clocks the counter. Lat
 not switch with the ring. While stop is low they are preset and read 0, so every one of them
 starts a capture from the same state. When stop rises, the preset is released and the stop pulse
 opens them for a window set by its delay chain, and the delayed stop then closes them together
-with latch 6. An edge that pulls x low is taken early in the window, and one that must raise it
-again only near the window's end, so the capture paths differ by edge more than before; each is
-measured in place (see the design notes, Tap latch).
+with latch 6. The latches sample near the end of the window, so every capture path is longer by
+about the window (at ss_hot 650 to 1010 ps from the stop pin); each is measured in place, per
+latch, edge and mode (see the design notes, Tap latch).
 Latches 0 to 5 preset again as soon as stop falls, so stop must stay high until tap and count
 have been read.
 
