@@ -4,7 +4,7 @@
 * the rising and falling capture by more than one element.
 * The hold loop (x, xb) carries no pin load beyond the tap buffer's gate, so it
 * regenerates from x when stop rises.
-.subckt lapsel_tap_latch d stop arm q vdd vss
+.subckt lapsel_tap_latch d stop q vdd vss
 * local clock, two inverters
 xpc clkb stop vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnc clkb stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -16,11 +16,9 @@ xnd clk clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xpi dn d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xni dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input gate
-* nmos at 0.84 um: from the preset every capture that changes x pulls it low through this
-* device, and at 0.42 um x was still at mid-rail when the window closed at ss_hot
+* input gate, minimum
 xpt x clk dn vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnt x clkb dn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnt x clkb dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold loop, minimum
 xpf xb x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,10 +27,6 @@ xpk1 pk xb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.0588
 xpk2 x clkb pk vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
 xnk2 x clk nk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
 xnk1 nk xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
-
-* preset, x high while arm is low; tied off on a latch that needs none
-* 1.26 um so that it overpowers the hold loop's two series 0.42 um nmos when a 0 is held
-xpr x arm vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * tap buffer, drives the pin or the counter clock
 xpo q x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

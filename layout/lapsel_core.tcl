@@ -1,12 +1,11 @@
-# Lapsel core layout: ring e0 to e6, stop pulse, seven tap latches, ctrl inverter
+# Lapsel core layout: ring e0 to e6, seven tap latches, ctrl inverter
 #
 # Devices come from the kit's generators, one subcell for each size. Everything else is
 # painted here: per block a row of columns (nmos under pmos), gate contacts and m2 tracks
 # in the channel between them, m3 for vertical hops. The ring is folded into a U: the DTC,
 # e0, e2 and e3 on top, e6 to e4 below, back to back on one vdd rail, with t3 and t6
 # crossing on m4. Latches 0 to 3 sit above the ring and 6 to 4 below it, across a vss rail,
-# each with its input inverter straight across from its node's driver. The stop pulse sits
-# left of latch 6 in the bottom latch row.
+# each with its input inverter straight across from its node's driver.
 
 # device sizes: model w l fingers
 array set size {
@@ -29,21 +28,9 @@ array set size {
     in_n      {nfet_01v8 0.42 0.15 1}
     in_p      {pfet_01v8_hvt 0.84 0.15 1}
     min_n     {nfet_01v8 0.42 0.15 1}
-    gate_n    {nfet_01v8 0.84 0.15 1}
     min_p     {pfet_01v8_hvt 0.42 0.15 1}
     out_n     {nfet_01v8 0.42 0.15 1}
     out_p     {pfet_01v8_hvt 0.84 0.15 1}
-    preset_p  {pfet_01v8_hvt 1.26 0.15 1}
-    delay_n   {nfet_01v8 0.42 0.3 1}
-    delay_p   {pfet_01v8_hvt 0.84 0.3 1}
-    late_n    {nfet_01v8 1.68 0.15 1}
-    late_p    {pfet_01v8_hvt 1.68 0.15 1}
-    hold_n    {nfet_01v8 1.68 0.15 1}
-    hold_pb   {pfet_01v8_hvt 1.68 0.15 1}
-    hold_pa   {pfet_01v8_hvt 0.42 0.15 1}
-    hold6_n   {nfet_01v8 0.42 0.15 1}
-    hold6_pb  {pfet_01v8_hvt 0.5 0.15 1}
-    hold6_pa  {pfet_01v8_hvt 0.42 0.15 1}
 }
 # DTC starve arrays: unit fingers as in the DAC diodes, one dummy at each end
 array set starve {
@@ -447,22 +434,18 @@ proc ptap {x y} {
     cbox mcon $x $y 0.17 0.17
 }
 
-# tap latch: transmission gate, keeper, feedback, output, local clock, preset; dn comes in
-# on its own track from the input inverter, which sits at the ring node. The clock input
-# comes down from the hold trunk and the preset gate from the stop trunk, or, when a clock
-# net is given, the clock runs along its track from the row and the preset is tied off.
-proc latch {x mirror k dn_index stop_index {stop ""}} {
+# tap latch: transmission gate, keeper, feedback, output, local clock; dn comes in on its
+# own track from the input inverter, which sits at the ring node
+proc latch {x mirror k dn_index stop_index} {
     global pitch
     set p "l${k}_"
-    set trunk [expr {$stop eq ""}]
-    if {$trunk} { set stop ${p}stop }
-    foreach {net index} [list ${p}arm 0 ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index $stop $stop_index] {
+    foreach {net index} [list ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index ${p}stop $stop_index] {
         set ::mid_tracks($net) $index
     }
-    block_begin $x $mirror [expr {7 * $pitch + 0.74}] vdd_tap $stop_index
+    block_begin $x $mirror [expr {6 * $pitch + 0.74}] vdd_tap $stop_index
     array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
-    column $c [list gate_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
+    column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
     link ${p}clk [expr {$c + $pitch / 2.0}]
     set c [expr {$c + $pitch}]
     column $c [list min_n ${p}clk ${p}x ${p}nk] [list min_p ${p}clkb ${p}x ${p}pk]
@@ -475,40 +458,20 @@ proc latch {x mirror k dn_index stop_index {stop ""}} {
     column $c [list out_n ${p}x vss q$k] [list out_p ${p}x vdd_tap q$k]
     set tap_x [expr {$c + $pitch / 2.0}]
     set c [expr {$c + $pitch}]
-    column $c [list clk1_n $stop vss ${p}clkb] [list clk1_p $stop vdd_tap ${p}clkb]
+    column $c [list clk1_n ${p}stop vss ${p}clkb] [list clk1_p ${p}stop vdd_tap ${p}clkb]
     set c [expr {$c + $pitch}]
     column $c [list clk2_n ${p}clkb vss ${p}clk] [list clk2_p ${p}clkb vdd_tap ${p}clk]
-    set arm_x [expr {$c + $pitch / 2.0}]
-    set c [expr {$c + $pitch}]
-    column $c {} [list preset_p ${p}arm vdd_tap ${p}x]
 
-    # hold tap from the trunk on the vdd_tap rail, away from the ring nodes' taps; stop tap
-    # from the trunk just outside the rail
+    # stop tap from the trunk on the vdd_tap rail, away from the ring nodes' taps
     set ry $::block(rail_y)
-    if {$trunk} {
-        point $stop $tap_x [mid $stop_index]
-        via2 $tap_x [mid $stop_index]
-        via2 $tap_x $ry
-        rect metal3 [expr {$tap_x - 0.17}] $ry [expr {$tap_x + 0.17}] [mid $stop_index]
-        lappend ::m3_lines [list $stop [gx $tap_x] [gy $ry] [gy [mid $stop_index]]]
-        lappend ::hold_taps [list [gx $tap_x] [gy $ry]]
-
-        set sy [expr {$ry + 0.5}]
-        point ${p}arm $arm_x [mid 0]
-        via2 $arm_x [mid 0]
-        via2 $arm_x $sy
-        rect metal3 [expr {$arm_x - 0.17}] $sy [expr {$arm_x + 0.17}] [mid 0]
-        lappend ::m3_lines [list stop [gx $arm_x] [gy $sy] [gy [mid 0]]]
-        lappend ::stop_taps [list [gx $arm_x] [gy $sy]]
-    } else {
-        # preset off: m1 from the gate pad up to the pmos source, which the rail stub
-        # already joins to vdd_tap
-        lassign $::size(preset_p) model w l
-        set sd [expr {$l / 2.0 + 0.145}]
-        rect metal1 [expr {$c - $sd - 0.115}] [mid 0] [expr {$c - $sd + 0.115}] [expr {$::block(y_pb) + $w / 2.0}]
-    }
+    point ${p}stop $tap_x [mid $stop_index]
+    via2 $tap_x [mid $stop_index]
+    via2 $tap_x $ry
+    rect metal3 [expr {$tap_x - 0.17}] $ry [expr {$tap_x + 0.17}] [mid $stop_index]
+    lappend ::m3_lines [list ${p}stop [gx $tap_x] [gy $ry] [gy [mid $stop_index]]]
+    lappend ::stop_taps [list [gx $tap_x] [gy $ry]]
     block_end
-    return [expr {$x + 7 * $pitch + 0.74}]
+    return [expr {$x + 6 * $pitch + 0.74}]
 }
 
 # A latch's input inverter sits across the vss rail from its node's driver, gate contact
@@ -600,40 +563,6 @@ proc ornand {x e a1 a2 b y {mirror 0}} {
     column $c [list ${e}_n $a2 vss ${e}_nb] [list ${e}_pa $a2 ${e}_pa $y] gate
     block_end
     return [expr {$x + 2 * $pitch + 0.74}]
-}
-
-# NAND2 of legs in parallel, each a B column and an A column, with pmos A in the first leg only
-proc nand {x name legs a b y} {
-    global pitch
-    set top [tcl::mathfunc::max {*}[concat $::mid_tracks($a) $::mid_tracks($b) $::mid_tracks($y)]]
-    set width [expr {(2 * $legs - 1) * $pitch + 0.74}]
-    block_begin $x 0 $width vdd_tap $top
-    array set ::outer_tracks [list n,${name}_nb 0]
-    set c 0.37
-    for {set leg 0} {$leg < $legs} {incr leg} {
-        column $c [list ${name}_n $b ${name}_nb $y] [list ${name}_pb $b vdd_tap $y]
-        set c [expr {$c + $pitch}]
-        if {$leg == 0} {
-            column $c [list ${name}_n $a vss ${name}_nb] [list ${name}_pa $a vdd_tap $y]
-            set ::block(a_column) $c
-        } else {
-            column $c [list ${name}_n $a vss ${name}_nb] {}
-        }
-        set c [expr {$c + $pitch}]
-    }
-    block_end
-    return [expr {$x + $width}]
-}
-
-# An A input tied to vdd_tap, in the last NAND drawn: m1 from its gate pad up to the pmos
-# source, which the rail stub already joins to the rail.
-proc tie_high {} {
-    global size block
-    lassign $size(hold6_pa) model w l
-    set sd [expr {$l / 2.0 + 0.145}]
-    set c $block(a_column)
-    rect metal1 [expr {$c - $sd - 0.115}] [mid [lindex $::mid_tracks(vdd_tap) 0]] \
-        [expr {$c - $sd + 0.115}] [expr {$block(y_pb) + $w / 2.0}]
 }
 
 proc dtc {x a y} {
@@ -735,7 +664,6 @@ set links {}
 set hops {}
 set m3_lines {}
 set extents {}
-set hold_taps {}
 set stop_taps {}
 set rail_dummies {}
 set ntaps {}
@@ -757,9 +685,9 @@ set ring_base [expr {2.8 + max(0.0, [widest {ring_n e0_n e2_n dtc_nw ctrl_n}] - 
 set ring_wmax [widest {ring_p e0_pb e0_pa e2_pb e2_pa dtc_pw ctrl_p}]
 set ring_wmax [expr {max($ring_wmax, [lindex $starve(p) 1])}]
 set ring_h [expr {$ring_base + 3 * $track_pitch + 0.65 + $ring_wmax + 1.6}]
-set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p preset_p delay_p late_p hold_pb hold_pa hold6_pb hold6_pa}]
+set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p}]
 set latch_h [expr {3.3 + 9 * $track_pitch + 0.65 + $latch_wmax + 1.6}]
-set latch_w [expr {7 * $pitch + 0.74}]
+set latch_w [expr {6 * $pitch + 0.74}]
 
 # top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
 # inverter. Ring nodes that run side by side keep a track between them. e2 stands off e0
@@ -807,24 +735,9 @@ latch_input $pad6 6 9
 latch_input $pad5 5 7
 set end [latch_input $pad4 4 7]
 set start [expr {$pad6 - 0.65 - 1.0}]
-set latch6_x [expr {$start - 2 * $latch_w - 1.0}]
-latch $latch6_x 1 6 9 8 hold6
+latch [expr {$start - 2 * $latch_w - 1.0}] 1 6 9 8
 latch [expr {$start - $latch_w}] 1 5 7 8
 latch [expr {$end + 1.0}] 0 4 7 8
-
-# stop pulse left of latch 6: delay chain, hold NAND, hold6 NAND; hold6 runs along track 8
-# straight into latch 6's clock input
-array set mid_tracks {stop 1 s1 2 s2 3 stop_late_b 4 hold 5 vdd_tap 6}
-set pulse_w [expr {3 * 0.74 + 4 * $gap + 6 * $pitch + 2 * 0.74}]
-set x [expr {$latch6_x - 1.0 - $pulse_w}]
-set x [inverter $x delay_n delay_p stop s1 vdd_tap]
-set x [inverter [expr {$x + $gap}] delay_n delay_p s1 s2 vdd_tap]
-set x [inverter [expr {$x + $gap}] late_n late_p s2 stop_late_b vdd_tap]
-set x [nand [expr {$x + $gap}] hold 3 stop stop_late_b hold]
-nand [expr {$x + $gap}] hold6 1 vdd_tap stop_late_b hold6
-tie_high
-set stop_y [track_y $mid_tracks(stop)]
-set hold_y [track_y $mid_tracks(hold)]
 
 set row_ox 0.0; set row_oy 0.0; set row_sx 1; set row_sy 1; set block_ox 0.0; set block_sx 1
 
@@ -844,21 +757,17 @@ hop ctrl [expr {$ctrl_x + 0.9}] [list $ring_y(top,3) -0.6]
 # t6 returns from e6 to e0 and e2 in one hop
 hop t6 [expr {max([drain_x t6] + 0.5, [lindex $points(ctrl) 0 0] + 2.5)}] [list $ring_y(bottom,3) $ring_y(top,3)] metal4
 
-# rails span the block; stop spine and hold riser on the left, supply straps on the right
+# rails span the block; stop spine on the left, supply straps on the right
 set xs {}
 foreach extent $extents { lappend xs {*}$extent }
 set left [expr {[tcl::mathfunc::min {*}$xs] - 1.5}]
 set right [expr {[tcl::mathfunc::max {*}$xs] + 2.5}]
 set spine_x [expr {$left + 0.5}]
-set riser_x [expr {$left + 1.2}]
 set vss_x [expr {$right - 1.6}]
 set tap_x [expr {$right - 0.6}]
 set tap_y [expr {$ring_h + $latch_h}]
 
-set trunk_y [expr {$tap_y + 0.5}]
-lappend m3_lines [list stop $spine_x -$trunk_y $trunk_y]
-point stop $spine_x $stop_y
-hop hold $riser_x [list -$tap_y $hold_y $tap_y]
+lappend m3_lines [list stop $spine_x -$tap_y $tap_y]
 lappend m3_lines [list vss [expr {$vss_x + 0.5}] -$ring_h $ring_h]
 lappend m3_lines [list vdd_tap [expr {$tap_x + 0.5}] -$tap_y $tap_y]
 draw_tracks
@@ -875,21 +784,18 @@ foreach {x y1 y2} [list $vss_x -$ring_h $ring_h $tap_x -$tap_y $tap_y] {
     paint_global metal3 [expr {$x + 0.33}] $y1 [expr {$x + 0.67}] $y2
 }
 
-# stop spine through the pulse to one trunk just outside each vdd_tap rail; hold rises
-# beside it to one trunk along each rail. Both trunks have equal taps down to latches 0 to 5.
-via2 $spine_x $stop_y
-paint_global metal3 [expr {$spine_x - 0.17}] -$trunk_y [expr {$spine_x + 0.17}] $trunk_y
+# stop: spine from the pin, one trunk along each vdd_tap rail, equal taps down to the latches
 foreach sy {1 -1} {
-    foreach taps [list $hold_taps $stop_taps] x0 [list $riser_x $spine_x] y [list [expr {$sy * $tap_y}] [expr {$sy * $trunk_y}]] {
-        set tap_xs {}
-        foreach tap $taps {
-            lassign $tap sx ty
-            if {$ty * $sy > 0} { lappend tap_xs $sx }
-        }
-        paint_global metal2 [expr {$x0 - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.2}] [expr {$y + 0.14}]
+    set tap_xs {}
+    foreach tap $stop_taps {
+        lassign $tap sx ty
+        if {$ty * $sy > 0} { lappend tap_xs $sx }
     }
-    via2 $spine_x [expr {$sy * $trunk_y}]
+    set y [expr {$sy * $tap_y}]
+    paint_global metal2 [expr {$spine_x - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.2}] [expr {$y + 0.14}]
+    via2 $spine_x $y
 }
+paint_global metal3 [expr {$spine_x - 0.17}] -$tap_y [expr {$spine_x + 0.17}] $tap_y
 
 # substrate and well taps, clear of the dummies' poly pads and of each other
 proc clear_of {x y placed} {

@@ -18,17 +18,14 @@ namespace eval convert {
     # slowest measurement-mode pass expected at any corner, for the length of the first run
     variable slowest_pass 1.2e-9
     # capture search: stop pin to sampling instant, in this range, halved this often.
-    # The latches sample near the end of the stop pulse's window, about 1 ns after stop at
-    # ss_hot and later at ss_cold, and a slow DTC edge at t1 reaches the latch input
-    # inverter's threshold up to about 400 ps after its mid-rail crossing.
-    variable capture_range {-500e-12 1500e-12}
-    variable capture_steps 9
-    # Stop pulse for a capture: read the tap this long after stop rises, stop low again
-    # after. Latch 6 opens again once stop falls, so the read comes first; the gap lets
-    # the pulse's delay chain reset before the next window.
-    variable capture_read 1.6e-9
-    variable capture_high 1.7e-9
-    variable capture_gap 0.8e-9
+    # A slow DTC edge at t1 reaches the latch input inverter's threshold well after
+    # mid-rail, so its capture path can be hundreds of ps negative (below -350 ps at ss_cold).
+    variable capture_range {-700e-12 300e-12}
+    variable capture_steps 8
+    # stop pulse for a capture: read the tap this long after stop rises, stop low again after
+    variable capture_read 0.6e-9
+    variable capture_high 0.7e-9
+    variable capture_gap 0.5e-9
     variable start_time 3e-9
     # count and taps are read this long after stop (ripple carry at ss_cold)
     variable read_after 10e-9
@@ -622,8 +619,7 @@ proc convert::top_run {plan name} {
         set stop [expr {$start + [dict get $entry interval]}]
         step sources start $start 1
         step sources stop $stop 1
-        # The latches have closed within about 1 ns of stop, so start can fall 2 ns
-        # after stop and rest the ring.
+        # The latches hold from stop, so start can fall soon after and rest the ring.
         step sources start [expr {max($stop, $start + 1e-9) + 2e-9}] 0
         set read [expr {$stop + $read_after}]
         lappend schedule [dict merge $entry [dict create start $start read $read]]
