@@ -281,7 +281,10 @@ went to a reviewer who had no part in it and who read only the specification and
 the stop pulse cell's figures (window, close time, skew) from a deck of the cell and seven
 latches. The reviewer found the power figure, the gate logic (hold cannot glitch when stop falls,
 latch 6 still follows t6, reopening cannot add a count), the range and the calibration's pass
-counting sound.
+counting sound. The change was then withdrawn for this step, because the convert bench failed
+with it in place on the extracted core (see the design notes, power entry), and the core is back
+on transparent latches; the outcomes below describe the version kept on the branch
+pulsed-capture.
 
 .. list-table::
    :header-rows: 1
@@ -307,21 +310,22 @@ counting sound.
      - moderate
      - start lowered 0.5 ns after stop rests t0 before latch 0 closes at ss_cold (1.01 ns), and
        the code is wrong without a flag.
-     - The port table now asks for start to stay high 2 ns after stop, as the convert bench does.
-     - ``convert`` at every corner.
+     - On the branch the port table asks for start to stay high 2 ns after stop, as the
+       convert bench does.
+     - ``convert`` at every corner, which failed at ff_cold, ss_hot and ss_cold.
    * - in place
      - moderate
      - The window, close and skew figures come from a deck with the wiring as grounded
        capacitors; opening latches load t0 to t6 differently, worst at the starved t1.
      - The stop pulse is drawn in the core and extracted with it, and every capture path is
        found in place on the extracted core with the ring driving the latches, per latch, edge
-       and mode.
-     - ``convert`` at every corner.
+       and mode. In place, latches 2 and 4 never captured a 1 at ff_cold.
+     - ``convert`` at every corner, which failed at ff_cold, ss_hot and ss_cold.
    * - waits
      - minor
      - The count is read 10 ns after stop, and the latches now close up to 1.01 ns late; stop
        must also stay low long enough for the pulse's delay chain to reset.
-     - The port table gives both waits. The 31 to 32 carry across stop at ss_cold
+     - On the branch the port table gives both waits. The 31 to 32 carry across stop at ss_cold
        (``make carry-sweep CORNER=ss_cold``) has not been run with the stop pulse.
      - ``make carry-sweep``, not run.
    * - skew

@@ -9,7 +9,7 @@ moves in steps far finer than a tester's clock. That is what lets a tester calib
 element to a few picoseconds, as in R. Cui and K. Namba, "A Calibration Technique for DVMC with
 Delay Time Controllable Inverter" (Sections 3.2 to 3.4).
 
-Every analog block is transistors. The core (ring, selectors, stop pulse, tap latches and ctrl inverter) is
+Every analog block is transistors. The core (ring, selectors, tap latches and ctrl inverter) is
 drawn by one Magic script from the kit's device generators, and every bench simulates its
 extracted netlist (capacitance only) in place; the input buffers, reference and DACs are
 schematic. The real-number model, the calibration, the counter's own benches and flow and the
@@ -26,7 +26,7 @@ datasheet are still to come (see `signoff/pending`).
  code_p[7:0] -> dac_p: Iu(255 + 2 code_p) -> diode pmos -> vbp
  code_n[7:0] -> dac_n: Iu(255 + 2 code_n) -> diode nmos -> vbn
  en -> reference (Iu) -> both DACs
- t0..t6 -> seven tap latches <- hold, hold6 <- stop pulse <-[in_buf]- stop     latches -> tap[6:0]
+ t0..t6 -> seven tap latches <-[in_buf]- stop            latches -> tap[6:0]
  latch 6 output, falling edges -> counter <- clear        counter -> count[5:0]
 ```
 
@@ -35,27 +35,16 @@ In full-loop mode (ctrl = 0) the loop is e0 to e6 with the DTC inside. In measur
 node rests (t0 = 1, t1 = 0, t2 = 1, ..., t6 = 1), so the ring starts on the first start edge in
 both modes.
 
-Latch 6 follows t6 while stop is low, because its output clocks the counter. Latches 0 to 5 do
-not switch with the ring. While stop is low they are preset and read 0, so every one of them
-starts a capture from the same state. When stop rises, the preset is released and the stop pulse
-opens them for a window set by its delay chain, and the delayed stop then closes them together
-with latch 6. The latches sample near the end of the window, so every capture path is longer by
-about the window (at ss_hot 650 to 1010 ps from the stop pin); each is measured in place, per
-latch, edge and mode (see the design notes, Tap latch).
-Latches 0 to 5 preset again as soon as stop falls, so stop must stay high until tap and count
-have been read.
-
 | block | file | what it is |
 |---|---|---|
 | in_buf | `cells/lapsel_in_buf.spice` | two inverters, on start, stop and ctrl |
 | ornand | `cells/lapsel_ornand.spice` | OAI21 selector, e0 (strong B pull-up) and e2 (small B pull-up, to keep t1 light) |
 | dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
-| tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock, preset pmos on the arm pin |
-| stop_pulse | `cells/lapsel_stop_pulse.spice` | delay chain and two NAND2 gates: hold for latches 0 to 5, hold6 for latch 6 |
+| tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
 | reference | `cells/lapsel_reference.spice` | unit currents (about 35 nA for dac_n, 45 nA for dac_p at tt) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
-| core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, stop pulse, latches, ctrl inverter; drawn and extracted |
+| core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, latches, ctrl inverter; drawn and extracted |
 | counter | `rtl/lapsel_counter.sv` | six toggle stages, falling edges of latched t6 |
 | lapsel | `cells/lapsel.spice` | the top |
 
@@ -72,12 +61,8 @@ fresh build in CI) is simulated inside the top.
 The ring is folded into a U so that t6 returns in one short hop: the DTC, e0, e2 and e3 on top,
 e6 to e4 below, back to back on one vdd rail and one well. Latches 0 to 3 sit above and 6 to 4
 below, each across a vss rail from its node with its input inverter nearest the node, in wells
-of their own on vdd_tap. The stop pulse sits left of latch 6 and takes stop from a spine that
-runs the height of the core to one trunk just outside each vdd_tap rail. hold rises beside the
-spine to one trunk along each rail. Both trunks have equal taps to latches 0 to 5 (stop to the
-preset gate, hold to the clock), hold6 runs along latch 6's clock track, and latch 6's preset
-gate is tied to vdd_tap. The DTC's starve devices are arrays of the DAC
-diodes' unit with a dummy at each end. Device sizes
+of their own on vdd_tap. stop comes from one spine with equal taps to the seven latches, and the
+DTC's starve devices are arrays of the DAC diodes' unit with a dummy at each end. Device sizes
 sit in the `size` and `starve` tables at the top of the script and must follow the cells.
 `signoff/lapsel_core.toml` holds DRC, LVS, one row on the core alone and the planted layout
 fault; `make layout-plot` redraws the picture.
@@ -88,8 +73,8 @@ fault; `make layout-plot` redraws the picture.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vdd_tap, vdd_count, vdd_bias | supply | more pins of the vdd domain (latches, counter, reference and DACs), tied by the user; they are apart so the power bench can read each part |
-| start | input | rising edge launches the ring; low stops and rests it. Keep it high 2 ns past stop's rising edge, because the latches close up to about 1 ns after it |
-| stop | input | low: latch 6 transparent, latches 0 to 5 preset (tap[5:0] read 0); rising edge: latches 0 to 5 open for the window, then all seven hold. Keep it high until tap and count are read, and low for 1 ns before it rises again, so that the pulse's delay chain resets |
+| start | input | rising edge launches the ring; low stops and rests it |
+| stop | input | low: latches transparent; rising edge: latches hold |
 | ctrl | input | 0 full-loop mode, 1 measurement mode; change only while start is low |
 | code_p[7:0], code_n[7:0] | input | DAC codes; static during a conversion, and 500 ns before start after a change |
 | en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
@@ -150,11 +135,6 @@ Power at tt splits as ring and buffers 245 uW, latches 389 uW, counter 138 uW, r
 DACs 122 uW; the unit current is 35.7 nA (dac_n) and 46.6 nA (dac_p) at tt. The counter's
 pre-route slack at the periods of `rtl/lapsel_counter_clock.tcl` is 5 ps (ss_100C_1v60), 6 ps
 (ss_n40C_1v60) and 227 ps (ff_n40C_1v95), `make counter-sta` (`doc/runs/counter_sta.txt`).
-
-The table predates the stop pulse. With it and the preset, `signoff sim signoff/lapsel.toml power
---corner tt` on the extracted core reads 0.683 mW (latches 177 uW), and `signoff run
-signoff/lapsel_core.toml` ends SIGNOFF PASS with a mean element delay of 143.7 ps at ss_cold. The
-convert bench has not passed with it yet (see `doc/design_notes.md`).
 
 ## Use
 

@@ -125,89 +125,29 @@ drawn core (the clean-clone sign-off run), against 0.600 mW on the first cut's s
 389 uW (207 before), ring and buffers 245 uW (156), counter 138 uW, reference and DACs 122 uW.
 The latch input inverters sit at the ring nodes and drive dn about 10 um to the latch bodies,
 dn and the latch nodes behind it toggle every ring period, and the re-centred ring runs at
-1.25 GHz at tt. Not mended in this step; the row is listed in `signoff/pending`.
+1.25 GHz at tt. Two mends were tried, and the row stays in `signoff/pending`.
 
-## Tap latch
+1. Pulsed capture for latches 0 to 5, the plan's fallback. A stop pulse cell (three inverters,
+   two matched NAND2) opened latches 0 to 5 only in a window after stop rose, and latch 6, which
+   clocks the counter, stayed transparent while stop was low. Power at tt read 0.667 mW. The
+   window (366 ps at tt, 643 ps at ss_cold, 261 ps at ff_cold, from a deck of the cell and seven
+   latches with the extracted wiring as grounded capacitors) was too short for x to settle, so
+   the sampling instant moved with the previous capture. A history deck of 90 latch copies (each
+   with its own stop pulse; a first pulse stores a prior value, a second samples a data edge 25 ps
+   later from copy to copy) put the threshold 250 ps apart at tt for the two priors.
+2. The same with a 1.26 um hvt pmos presetting x high while stop is low, and the gate's nmos at
+   0.84 um. The history deck then gave equal thresholds for both priors at tt, ss_cold and
+   ff_cold and 3 ps apart at ss_hot; power read 0.683 mW, the core signed off, and the mean element
+   delay at ss_cold read 143.9 ps. In place on the extracted core the convert bench failed:
+   at ff_cold latches 2 and 4 never captured a 1 (every capture-search pulse read the preset 0),
+   at ss_hot a 800 ps conversion read a bubble at t1, and at ss_cold the measurement-mode
+   conversions read count 0 (10 and 80 elements off) while full-loop mode was exact. Each failing
+   case needs x pulled low through the gate within the window while the preset, gated by the
+   heavily loaded stop net, lets go; that release was not measured in place.
 
-**Capture skew wider than an element.** A clocked-inverter input with the hold loop driving the
-pin took rising data up to 117 ps after the stop pin and falling data only until 97 ps before it,
-because the stop wire's slow edge closed the two input halves far apart and the loaded output
-regenerated late. Windows of adjacent codes then crossed and taps read with bubbles. A plain
-transmission gate on the ring node cut the skew but slowed every element by 20 to 30%.
-Fix: an input inverter, then a transmission gate with both clock phases made inside the latch,
-and a hold loop with no pin load. The skew is 6 ps at tt (`convert`, `capture_*` lines).
-
-**Capture skew at ss_cold.** With a minimum hvt pmos in the input inverter the skew came back at
-ss_cold (rising data 202 ps after stop, falling 65 ps), and the ss_cold conversion read taps with
-a bubble. The weak hvt pull-up is slowest cold. Fix: that pmos at 0.84 um, which gives 17 ps at
-ss_cold; it adds load on every ring node, which the DTC starve ratio below takes back.
-
-**Latches switching with the ring.** Transparent while stop was low, all seven latches followed
-the ring at 1.25 GHz and took 389 uW of the 0.895 mW at tt (see the power entry above). Fix:
-latches 0 to 5 capture in a pulse. A new stop pulse cell delays stop through three inverters, and
-hold = NAND(stop, delayed stop) is low only from stop's rising edge until the delayed stop rises.
-hold drives latches 0 to 5, which now sit idle while stop is low. Latch 6 clocks the counter, so it
-stays transparent while stop is low. It takes hold6 from an equal NAND with one input tied high,
-which gives the delayed stop with the same closing edge as hold. The power bench on the extracted
-core now reads 0.667 mW at tt (`signoff sim signoff/lapsel.toml power --corner tt`), split as
-ring and buffers 245 uW, latches 162 uW, counter 138 uW, reference and DACs 122 uW. The mean
-element delay at ss_cold is 144.1 ps in the `ring` bench and 143.9 ps on the core alone
-(`signoff run signoff/lapsel_core.toml`), against 143.5 and 143.4 ps before.
-
-The window is long, because the latch was made to be transparent, not to open fast. Once hold
-falls, the latch's own clock inverters take about 200 ps at ss_cold to open the transmission gate.
-An x that must rise through that gate then needs another 350 ps, since the gate passes a weak one
-through its nmos and a minimum hvt pmos. At the first sizing (0.18 um chain, 443 ps at ss_cold)
-such a capture was left at mid-rail. The chain's first two stages are now at 0.3 um, which keeps
-x past 75% and xb regenerated at close at every corner. At 0.24 um xb was still at mid-rail at
-ss_cold. A single 5.04 um pmos for hold's closing edge closed 67 ps after hold6 at ff_cold, so it
-is three 1.68 um fingers.
-
-The figures below come from an exploratory deck that is not kept: the pulse cell and seven
-latches, with each node's extracted wiring (`signoff extract`) as a grounded capacitor. Latch 0
-first stores the opposite value, and the capture is checked in both directions. The window is
-hold low at the latch pins, and the close time runs from the core's stop to latch 0's clk.
-
-| corner | window | stop to close | latch 0 closes before latch 6 | x at close, rising capture |
-|---|---|---|---|---|
-| tt | 366 ps | 593 ps | 7 ps | 82% |
-| ss_hot | 535 ps | 890 ps | 27 ps | 80% |
-| ss_cold | 643 ps | 1012 ps | 28 ps | 76% |
-| ff_cold | 261 ps | 420 ps | -11 ps | 81% |
-
-**Capture depending on the previous capture.** Held while stop was low, latches 0 to 5 kept
-their last capture until the window opened, and an x that had to rise could not settle inside
-the window. It rises only through the gate's minimum hvt pmos, fed by the input inverter's
-0.84 um hvt pmos, against about 5 fF of wiring. The sampling instant therefore moved with the
-previous capture. We measured this with an exploratory history deck that is not kept: 90 copies
-of the latch, each with its own input buffer and stop pulse and with the extracted wiring as
-grounded capacitors. A first stop pulse stores a prior value, and a second samples a data edge
-that comes 25 ps later from copy to copy. At tt the sample flipped at a data edge 250 ps later
-after a prior 1 than after a prior 0, and at ss_cold a prior 1 never flipped at all. A gate of
-1.68/0.84 um still left 175 ps at tt.
-
-Fix: a 1.26 um hvt pmos presets x high (tap 0) while the latch's arm pin is low. Latches 0 to 5
-take arm from the core's stop, so the preset lets go as stop rises, before hold falls, and every
-capture starts from x high. Latch 6 ties arm to vdd_tap. A capture now only ever pulls x low,
-so the gate's nmos is 0.84 um. At 0.42 um x was left near 0.6 V at ss_hot when the window
-closed, and the loop pulled it back high. With 5 ps steps near the threshold, the history deck
-now gives the same threshold for both priors at tt, ss_cold and ff_cold. At ss_hot they fall in
-adjacent steps, and 1 ps steps put them 3 ps apart. The table gives the first data edge read as
-0, from the core's stop rising through mid-rail.
-
-| corner | prior 0 | prior 1 |
-|---|---|---|
-| tt | 28 ps | 28 ps |
-| ss_hot | 30 ps | 33 ps |
-| ss_cold | 116 ps | 116 ps |
-| ff_cold | -1 ps | -1 ps |
-
-The preset adds 15 uW at tt, where the power bench reads 0.683 mW (ring and buffers 246 uW,
-latches 177 uW, counter 138 uW, reference and DACs 122 uW). The mean element delay at ss_cold is
-143.9 ps in the `ring` bench and 143.7 ps on the core alone.
-
-Note that latches 0 to 5 preset again as soon as stop falls, so the taps must be read while stop
-is still high.
+The core is back on transparent latches for this step. Both are kept on the branch
+pulsed-capture. The next try measures the preset's release against the window opening at every
+latch in place, and drives the preset from its own buffered phase of stop.
 
 ## Counter
 
