@@ -228,7 +228,7 @@ cut into contiguous chunks, so one chunk held the ten longest full-loop interval
 transient). The chunks are now dealt the plan in turn.
 
 With both changes, `signoff sim signoff/lapsel.toml convert` at ss_hot gave figures again (one
-capture deck was run again with the finer step) and met every convert row there. At ss_cold the
+X, with no deck run again. At ss_cold (one capture deck run again with the finer step) the
 16-loop measurement-mode conversion still read 2 elements late (P 84 for 82), so the per-mode
 capture paths were not its cause; it stays listed in `signoff/pending`.
 
