@@ -227,8 +227,8 @@ That sweep gave no codes, because signoff stopped the bench at its 60 minute lim
 cut into contiguous chunks, so one chunk held the ten longest full-loop intervals (a 979 ns
 transient). The chunks are now dealt the plan in turn.
 
-With both changes, `signoff sim signoff/lapsel.toml convert` at ss_hot gave figures again (one
-X, with no deck run again. At ss_cold (one capture deck run again with the finer step) the
+With both changes, `signoff sim signoff/lapsel.toml convert` at ss_hot gave figures again and
+met every convert row there. At ss_cold (one capture deck run again with the finer step) the
 16-loop measurement-mode conversion still read 2 elements late (P 84 for 82), so the per-mode
 capture paths were not its cause; it stays listed in `signoff/pending`.
 
