@@ -92,10 +92,14 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 All figures are from `bash .ci/run` in a clean clone, whose `signoff run` simulates the top with
 the extracted core in place (input buffers, reference and DACs schematic; signoff prints the
 rows as met on the schematic for that reason). Worst over tt, ss_hot, ss_cold and ff_cold unless
-a corner is named; mismatch is 30 fixed-seed samples at tt. The run is the clean-clone run at commit 8fe4dd8; the commits after it
-change documents and `signoff/pending`, and move one check in `scripts/convert.tcl` without
-changing what it checks (run since with `make measure` at tt only). At ss_hot the convert bench stopped on an ngspice
-time-step failure in its capture search, so its rows have no figure there.
+a corner is named; mismatch is 30 fixed-seed samples at tt. The run is the clean-clone run at commit 8fe4dd8. Since then the convert bench
+searches the capture paths in each mode and runs a deck again with a 2 ps maximum step when
+ngspice stops on a time-step failure. `signoff sim signoff/lapsel.toml convert` with those
+changes met every convert row at ss_hot (code at 800 ps 1 element off in measurement mode, 0 in
+full-loop mode, 16 loops 1 and 0, clock margin 33.0 ps) and at ss_cold all but the 16-loop
+measurement-mode row, which still reads 2 elements late; tt and ff_cold were not run with them
+outside CI. A clean-clone CI run of these changes was started and had not finished when this
+table was written, so the table below still holds the 8fe4dd8 figures.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
@@ -107,11 +111,11 @@ time-step failure in its capture search, so its rows have no figure there.
 | largest DTC step, rising input | at most 4 ps | 3.19 ps | ss_cold | met |
 | largest DTC step, falling input | at most 4 ps | 3.71 ps | ss_cold | met |
 | code at 800 ps, typical, both modes | exact | 0 elements off | tt | met |
-| code at 800 ps, both modes | within 1 element | 1 (full-loop) | ss_cold | met at tt, ss_cold, ff_cold; no figure at ss_hot, pending |
+| code at 800 ps, both modes | within 1 element | 1 (full-loop) | ss_cold | met at tt, ss_cold, ff_cold; ss_hot 1, met since (see above) |
 | code near 16 loops, measurement mode | within 1 element | 2 (0 at tt and ff_cold) | ss_cold | missed, pending |
-| code near 16 loops, full-loop mode | within 1 element | 1 | ss_cold | met at tt, ss_cold, ff_cold; no figure at ss_hot, pending |
-| ring starts on the first start edge | 0 missed modes | 0 | tt, ss_cold, ff_cold | no figure at ss_hot, pending |
-| counter clock margin | at least 0 ps | 16.2 ps | ff_cold | no figure at ss_hot, pending |
+| code near 16 loops, full-loop mode | within 1 element | 1 | ss_cold | met at tt, ss_cold, ff_cold; ss_hot 0, met since |
+| ring starts on the first start edge | 0 missed modes | 0 | tt, ss_cold, ff_cold | ss_hot 0, met since |
+| counter clock margin | at least 0 ps | 16.2 ps | ff_cold | ss_hot 33.0 ps, met since |
 | average power, ring running, codes 128 | at most 0.8 mW | 0.895 mW | tt | missed, pending |
 | bias settling after en (project row) | at most 1000 ns | 329 ns | ss_cold | met |
 | bias settling after a code step (project row) | at most 500 ns | 133 ns | ss_hot | met |
