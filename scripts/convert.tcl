@@ -495,11 +495,8 @@ proc convert::characterise {} {
     foreach mode {full meas} ringTimes [list $times $meas_times] \
             period [list $full_period [expr {2.0 * $pass}]] targets [list $all $loop] {
         foreach part {0 1} {
-            set share {}
-            for {set i $part} {$i < [llength $targets]} {incr i 2} {
-                lappend share [lindex $targets $i]
-            }
-            dict set rings ${mode}_$part [dict create mode $mode times $ringTimes period $period targets $share]
+            dict set rings ${mode}_$part [dict create mode $mode times $ringTimes period $period \
+                    targets [lindex [deal $targets 2] $part]]
         }
     }
     set captures [capture_delays $rings]
@@ -653,19 +650,27 @@ proc convert::top_run {plan name} {
     return [list $schedule [write_deck $name $body $control] $wanted]
 }
 
+# The items of a list dealt out in turn to `count` lists.
+proc convert::deal {items count} {
+    set hands [lrepeat $count {}]
+    set i 0
+    foreach item $items {
+        lset hands [expr {$i % $count}] end+1 $item
+        incr i
+    }
+    return $hands
+}
+
 # Conversions in `jobs` chunks run at once, each chunk one transient. The plan is dealt
 # out in turn, so that a sweep's long intervals are shared among the chunks.
 proc convert::convert_all {plan jobs} {
-    set chunks [expr {min($jobs, [llength $plan])}]
     set schedules {}
     set decks {}
     set wanted {}
-    for {set n 0} {$n < $chunks} {incr n} {
-        set part {}
-        for {set i $n} {$i < [llength $plan]} {incr i $chunks} {
-            lappend part [lindex $plan $i]
-        }
+    set n 0
+    foreach part [deal $plan [expr {min($jobs, [llength $plan])}]] {
         lassign [top_run $part top$n] schedule deck names
+        incr n
         lappend schedules $schedule
         lappend decks $deck
         lappend wanted $names

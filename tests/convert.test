@@ -29,6 +29,12 @@ test parse-missing {a wanted value that was not printed} -body {
     convert::parse_log "a = 1\n" {a b}
 } -returnCodes error -result {b was not printed}
 
+# chunks and capture decks
+
+test deal-in-turn {items go to the hands in turn, in order within each} -body {
+    list [convert::deal {a b c d e} 2] [convert::deal {a b} 3]
+} -result {{{a c e} {b d}} {a b {}}}
+
 # rerun deck after a time-step failure
 
 test finer-step {the copy keeps the transient and takes 2 ps steps} -setup {
