@@ -2,9 +2,13 @@
 * Inverter then transmission gate at the input, with both clock phases made inside from stop: the slow
 * shared stop wire would otherwise close the nmos and pmos far apart and skew
 * the rising and falling capture by more than one element.
-* The hold loop (x, xb) carries no pin load beyond the tap buffer's gate, so it
+* The hold loop (x, xb) carries no pin load beyond the output NAND's gate, so it
 * regenerates from x when stop rises.
-.subckt lapsel_tap_latch d stop q vdd vss
+* The output is a NAND of x and g. With g on the latch's own clk, q rests high while the ring
+* runs and shows the tap once the latch holds, so neither the tap pin nor the stop net moves
+* with the ring and q switches only after x is decided. With g on vdd, q follows the tap
+* (latch 6 clocks the counter).
+.subckt lapsel_tap_latch d stop g q clk vdd vss
 * local clock, two inverters
 xpc clkb stop vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnc clkb stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,7 +32,9 @@ xpk2 x clkb pk vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.0588
 xnk2 x clk nk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
 xnk1 nk xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
 
-* tap buffer, drives the pin or the counter clock
+* output NAND, drives the pin or the counter clock
 xpo q x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xno q x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xno q x ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on x
+xpg q g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls q up once the latch reopens
+xng ng g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice xno; the stack pulls down as a 0.28 um device
 .ends lapsel_tap_latch

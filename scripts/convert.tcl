@@ -97,11 +97,12 @@ proc convert::simulate_all {decks wanted {jobs 1}} {
             set text [read $in]
             close $in
             if {[info exists failed($deck)]} {
-                # ngspice can stall at a stop edge's breakpoint (ss_hot, see the design
-                # notes); a finer maximum step moves its time points off the stall.
-                if {[string match "*Timestep too small*" $text] && ![string match *_step2 [file rootname $deck]]} {
-                    puts "note: time step too small in [file tail $deck]; run again with a 2 ps maximum step"
-                    lappend results [simulate [finer_step $deck] $names]
+                # ngspice can stall at a stop edge's breakpoint (see the design notes);
+                # another maximum step moves its time points off the stall.
+                set next [next_step $deck]
+                if {[string match "*Timestep too small*" $text] && $next ne ""} {
+                    puts "note: time step too small in [file tail $deck]; run again with a $next maximum step"
+                    lappend results [simulate [other_step $deck $next] $names]
                     continue
                 }
                 error "ngspice failed on $deck: $failed($deck)"
@@ -115,15 +116,25 @@ proc convert::simulate_all {decks wanted {jobs 1}} {
     return $results
 }
 
-# A copy of a deck whose transient takes at most 2 ps a step.
-proc convert::finer_step {deck} {
+# The maximum step to try after a time-step failure: 2 ps, then 3 ps, then none.
+proc convert::next_step {deck} {
+    switch -glob -- [file rootname [file tail $deck]] {
+        *_step2 { return 3p }
+        *_step3 { return "" }
+        default { return 2p }
+    }
+}
+
+# A copy of a deck whose transient takes at most `step` a step, beside the first deck.
+proc convert::other_step {deck step} {
     set in [open $deck]
     set text [read $in]
     close $in
-    if {![regsub -line {^(\.tran\s+\S+\s+\S+\s+\S+)\s+\S+\s*$} $text {\1 2p} text]} {
+    if {![regsub -line {^(\.tran\s+\S+\s+\S+\s+\S+)\s+\S+\s*$} $text "\\1 $step" text]} {
         error "no .tran line with a maximum step in $deck"
     }
-    set path [file rootname $deck]_step2.sp
+    regsub {_step\d+$} [file rootname $deck] {} root
+    set path ${root}_step[string trimright $step p].sp
     set out [open $path w]
     puts -nonewline $out $text
     close $out

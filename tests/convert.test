@@ -37,10 +37,10 @@ test deal-in-turn {items go to the hands in turn, in order within each} -body {
 
 # rerun deck after a time-step failure
 
-test finer-step {the copy keeps the transient and takes 2 ps steps} -setup {
+test other-step {the copy keeps the transient and takes 2 ps steps} -setup {
     set deck [makeFile "* capture6\nv1 a 0 1\n.tran 1p 3.88338e-08 0 5p\n.control\nrun\n.endc\n.end" capture6.sp]
 } -body {
-    set copy [convert::finer_step $deck]
+    set copy [convert::other_step $deck 2p]
     set in [open $copy]
     set text [read $in]
     close $in
@@ -50,10 +50,28 @@ test finer-step {the copy keeps the transient and takes 2 ps steps} -setup {
     removeFile capture6_step2.sp
 } -result {capture6_step2.sp {{.tran 1p 3.88338e-08 0 2p}} 1}
 
-test finer-step-no-tran {a deck without a stepped transient fails} -setup {
+test other-step-from-copy {a second retry is named from the first deck} -setup {
+    set deck [makeFile "* capture6\n.tran 1p 3.88338e-08 0 2p\n.end" capture6_step2.sp]
+} -body {
+    set copy [convert::other_step $deck 3p]
+    set in [open $copy]
+    set text [read $in]
+    close $in
+    list [file tail $copy] [regexp -inline -line {^\.tran.*$} $text]
+} -cleanup {
+    removeFile capture6_step2.sp
+    removeFile capture6_step3.sp
+} -result {capture6_step3.sp {{.tran 1p 3.88338e-08 0 3p}}}
+
+test next-step-ladder {2 ps, then 3 ps, then no more retries} -body {
+    list [convert::next_step /a/capture_full_0_7.sp] [convert::next_step /a/capture_full_0_7_step2.sp] \
+        [convert::next_step /a/capture_full_0_7_step3.sp]
+} -result {2p 3p {}}
+
+test other-step-no-tran {a deck without a stepped transient fails} -setup {
     set deck [makeFile "* bad\nv1 a 0 1\n.tran 1p 10n\n.end" bad.sp]
 } -body {
-    convert::finer_step $deck
+    convert::other_step $deck 2p
 } -cleanup {
     removeFile bad.sp
 } -returnCodes error -match glob -result {no .tran line with a maximum step in *bad.sp}

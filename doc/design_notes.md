@@ -125,7 +125,7 @@ drawn core (the clean-clone sign-off run), against 0.600 mW on the first cut's s
 389 uW (207 before), ring and buffers 245 uW (156), counter 138 uW, reference and DACs 122 uW.
 The latch input inverters sit at the ring nodes and drive dn about 10 um to the latch bodies,
 dn and the latch nodes behind it toggle every ring period, and the re-centred ring runs at
-1.25 GHz at tt. Two mends were tried, and the row stays in `signoff/pending`.
+1.25 GHz at tt. The first two mends were withdrawn; the third met the row.
 
 1. Pulsed capture for latches 0 to 5, the plan's fallback. A stop pulse cell (three inverters,
    two matched NAND2) opened latches 0 to 5 only in a window after stop rose, and latch 6, which
@@ -145,9 +145,24 @@ dn and the latch nodes behind it toggle every ring period, and the re-centred ri
    case needs x pulled low through the gate within the window while the preset, gated by the
    heavily loaded stop net, lets go; that release was not measured in place.
 
-The core is back on transparent latches for this step. Both are kept on the branch
-pulsed-capture. The next try measures the preset's release against the window opening at every
-latch in place, and drives the preset from its own buffered phase of stop.
+Both are kept on the branch pulsed-capture, and the core stays on transparent latches. What
+brought the row under the limit was to stop everything toggling that the conversion does not
+need, found by editing copies of the extracted power deck (tt):
+
+- Tap outputs. With the tap buffers of latches 0 to 5 held still, the latches drew 318 uW
+  instead of 389. The buffer became a NAND of x and g, with g on the latch's own clk, so tap0 to
+  tap5 rest high while stop is low and show the tap once the latch holds. Latch 6 has g on
+  vdd_tap and still clocks the counter. A first version had g on stop, which a reviewer found
+  would kick x while it was being decided and load the shared stop net; g on clk leaves stop as
+  it was.
+- Reference and DACs. Every long current-setting device in the reference became a stack of two,
+  and each DAC's diode and enable switch went from four units to two, so the unit currents halve
+  and vbn and vbp stay where they were. A stack passes a little over half (2% at tt, about 5% for
+  the hvt pmos at ff_cold), so the masters went to 234 and 230 units; with 225 units the falling
+  ratio at ff_cold had dropped from 1.25 to 1.22. Bias power read 62 uW instead of 122.
+
+With both, `signoff sim signoff/lapsel.toml power --corner tt` read 0.775 mW (latches 330 uW,
+ring 245, counter 138, bias 62).
 
 ## Counter
 
