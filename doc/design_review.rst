@@ -352,3 +352,99 @@ pulsed-capture.
        transient cannot show.
      - Not estimated in this step; a .noise estimate of the chain is still to be made.
      - None yet.
+
+Review of the quiet tap outputs and the halved bias
+---------------------------------------------------
+
+The power row still missed with transparent latches, so two things changed: the tap buffer of
+every latch became a NAND of the held node x and a new input g (g on stop for latches 0 to 5,
+on vdd_tap for latch 6), and the reference's long devices became stacks of two with the DAC
+diodes at two units instead of four, which halves every bias current and keeps vbn and vbp. The
+change went to a reviewer who had no part in it and who read only the specification, the plan
+and the diff of the cells, with the tt figures then known (power 0.776 mW, range ratios 1.59 and
+1.70, settling 392 and 211 ns). The reviewer found nothing that breaks a binding row and the
+cases below. The version reviewed had g on stop; the outcomes describe the version kept, with g
+on the latch's own clk and the dac_p master at 230 units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 34 24 24
+
+   * - change
+     - severity
+     - failing case
+     - outcome
+     - test or run
+   * - ports
+     - must fix
+     - tap0 to tap5 no longer follow the ring while stop is low, against the plan's port table;
+       the datasheet and the model's tap outputs must say so, and no bench may read a tap while
+       stop is low.
+     - The README's port table gives the new behaviour, and the model's pending entry carries it
+       as a rule. The convert bench and the decoder read the taps only after stop has risen
+       (read at 0.6 ns in the capture search and 10 ns in a conversion); no other bench reads
+       them.
+     - ``convert`` at every corner.
+   * - kick
+     - should check
+     - With g on stop, g rises two inverter delays before the latch's clk closes it, so ng and q
+       fall while x is still being decided and only when x is high, which would skew the rising
+       and falling captures.
+     - Mended as suggested: g is the latch's own clk, exported as a pin, so q moves only after
+       the hold loop has closed.
+     - Core LVS; ``convert`` at every corner.
+   * - stop load
+     - should check
+     - g on stop added about 8 um of gate to the shared stop net.
+     - Gone with g on clk; the stop net carries the same gates as before.
+     - Core LVS.
+   * - counter clock
+     - should check
+     - q6 now pulls down through two nmos in series, about a 0.28 um device against the former
+       0.42 um, so the counted falling edge slows.
+     - The cell's comment gives 0.28 um. The counter clock margin is read by ``convert`` at every
+       corner; the pulse width of q6 against the flip-flop's minimum was not measured.
+     - ``convert`` (counter_clock) at every corner.
+   * - diode mismatch
+     - should check
+     - Two diode units face six starve units, so the mirror's offset grows by about 1.4 and the
+       rising ratio's worst sample could approach 1.2.
+     - The 30 fixed-seed samples at tt read a worst rising ratio of 1.30 and a worst falling ratio
+       of 1.43 (``signoff sim signoff/lapsel.toml dtc_range``, dac_p master at 225 units, before
+       the final 230); CI's run gives the final figures in the README.
+     - ``dtc_range`` mismatch rows.
+   * - DAC bits
+     - should check
+     - At half the current the unit devices sit deeper in weak inversion, so the bit mismatch
+       rises.
+     - The step rows are run at the four corners without mismatch samples, as the specification
+       gives them; no mismatch run of dtc_step was made.
+     - ``dtc_step`` at every corner.
+   * - leakage
+     - should check
+     - Off-switch leakage is twice as large against the unit current, most at code 0 and 125 C.
+     - ss_hot is one of the four corners of ``dtc_range`` and ``dtc_step``; the ff, 1.62 V, 125 C
+       crossing was not run with this change.
+     - ``dtc_range``, ``dtc_step`` at ss_hot.
+   * - settling
+     - should check
+     - The DAC outputs carry the same switch drains at half the current, so settling slows.
+     - Bias settling after en read 392 ns at tt and 627 ns at ss_hot, after a code step 211 and
+       239 ns (limits 1000 and 500 ns); CI's run gives every corner.
+     - ``bias`` at every corner.
+   * - tracking
+     - should check
+     - A stack of two tracks a long device with added body effect, and the fault patches' context
+       may no longer apply.
+     - A stack passes 2% over half at tt and about 5% on the pmos side at ff_cold, where the
+       falling ratio fell from 1.25 to 1.22; the dac_p master went from 225 to 230 units, which
+       gives 1.26 at ff_cold and 2.10 at ss_cold, as before the change. The DAC fault patch was
+       remade on the new diode line.
+     - ``dtc_range`` at every corner; the planted faults in CI.
+   * - margin
+     - note
+     - The power bench averages 20 ns, which holds few transitions of the upper counter stages,
+       and the latches still draw about three times the plan's 15 fJ a period.
+     - The bench is the plan's; a 64-period average was not run. Pulsed capture stays the
+       fallback on the branch.
+     - ``power`` at tt.

@@ -234,8 +234,13 @@ edge, with the step cut to 6e-24 s). Gear integration, a dc source for ctrl, abs
 itl4 200 stopped there too, and gmin 1e-10 moved the stall to dac_n's enable device. A 2 ps
 maximum step ran through, with every capture read. Fix: a deck that ngspice stops with "Timestep
 too small" is run once more with a 2 ps maximum step, and the bench prints a note when it does.
-A second failure stops the bench. The retry costs about twice the deck's time, so it is not the
-default. The capture search now runs in both modes, side by side, and measurement mode keeps its
+The retry costs about twice the deck's time, so it is not the default.
+
+With the gated tap outputs a capture-search deck at ss_cold stalled the same way at 25.04 ns,
+the start of a stop pulse, and its 2 ps rerun at 19.37 ns, the start of another. Gear,
+rshunt 1e12 and the former unstacked reference all stalled at 25.04 ns as well, so the stacked
+reference is not the cause; a 3 ps maximum step ran through. A stalled deck is now run again
+with 2 ps and then with 3 ps, and a third stall stops the bench. The capture search now runs in both modes, side by side, and measurement mode keeps its
 own paths for latches 2 to 6. In `make range-sweep` at tt at commit fe5b304, before the stop
 pulse, latch 2's rising path read 74.5 ps in measurement mode against -7.5 ps in full-loop mode.
 That sweep gave no codes, because signoff stopped the bench at its 60 minute limit: the plan was
