@@ -380,10 +380,11 @@ on the latch's own clk and the dac_p master at 230 units.
      - tap0 to tap5 no longer follow the ring while stop is low, against the plan's port table;
        the datasheet and the model's tap outputs must say so, and no bench may read a tap while
        stop is low.
-     - The README's port table gives the new behaviour, and the model's pending entry carries it
-       as a rule. The convert bench and the decoder read the taps only after stop has risen
-       (read at 0.6 ns in the capture search and 10 ns in a conversion); no other bench reads
-       them.
+     - The README's port table gives the new behaviour and a 1 ns wait, and the model's pending
+       entry carries it as a rule. The convert bench and the decoder read the taps only after
+       stop has risen, 10 ns after it in a conversion; no other bench reads them. The capture
+       search read them 0.6 ns after stop, which was too early with the gated outputs (see the
+       design notes), and now reads at 1.2 ns.
      - ``convert`` at every corner.
    * - kick
      - should check

@@ -79,7 +79,7 @@ fault; `make layout-plot` redraws the picture.
 | code_p[7:0], code_n[7:0] | input | DAC codes; static during a conversion, and 500 ns before start after a change |
 | en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
 | clear | input | 1 clears the counter; release it after stop is low and the ring rests, one ring period before start |
-| tap[6:0] | output | latched t0..t6 once stop has risen; while stop is low tap0 to tap5 rest high and tap6 follows t6 |
+| tap[6:0] | output | latched t0..t6, valid 1 ns after stop rises; while stop is low tap0 to tap5 rest high and tap6 follows t6 |
 | count[5:0] | output | falling edges of latched t6; valid 10 ns after stop |
 
 A conversion is: set ctrl, en and the codes; lower stop and start; pulse clear; raise start;

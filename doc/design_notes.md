@@ -164,6 +164,14 @@ need, found by editing copies of the extracted power deck (tt):
 With both, `signoff sim signoff/lapsel.toml power --corner tt` read 0.775 mW (latches 330 uW,
 ring 245, counter 138, bias 62).
 
+The gated taps broke the capture search at first. It read each tap 0.6 ns after the stop pin
+rose, which was enough while the tap followed x, but taps 0 to 5 now fall only once the latch's
+clock has risen and the NAND has pulled the pin down: 0.46 ns after stop at tt and 0.76 ns at
+ss_cold (one long stop pulse on the extracted core). At tt 68 of 150 reads in `make range-sweep`
+caught a tap mid-fall, and at ss_cold the search found no path for latch 0's falling capture in
+its range. Fix: the search reads 1.2 ns after stop and lowers stop at 1.3 ns, and the port table
+gives a 1 ns wait before the taps are read.
+
 ## Counter
 
 **Toggle loop misses setup at the slow Liberty corners.** The first netlist mapped each stage to
