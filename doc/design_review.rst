@@ -403,8 +403,10 @@ on the latch's own clk and the dac_p master at 230 units.
      - should check
      - q6 now pulls down through two nmos in series, about a 0.28 um device against the former
        0.42 um, so the counted falling edge slows.
-     - The cell's comment gives 0.28 um. The counter clock margin is read by ``convert`` at every
-       corner; the pulse width of q6 against the flip-flop's minimum was not measured.
+     - Borne out: at ss_cold in measurement mode tap6 was low for only 0.27 ns and the counter
+       did not count. The stack is now 0.64 over 1.26 um, about the former 0.42 um device, and
+       tap6 stays low for 0.42 ns there (see the design notes). The flip-flop's minimum pulse
+       width was not compared.
      - ``convert`` (counter_clock) at every corner.
    * - diode mismatch
      - should check

@@ -29,9 +29,9 @@ array set size {
     in_p      {pfet_01v8_hvt 0.84 0.15 1}
     min_n     {nfet_01v8 0.42 0.15 1}
     min_p     {pfet_01v8_hvt 0.42 0.15 1}
-    out_n     {nfet_01v8 0.42 0.15 1}
+    out_n     {nfet_01v8 0.64 0.15 1}
     out_p     {pfet_01v8_hvt 0.84 0.15 1}
-    outg_n    {nfet_01v8 0.84 0.15 1}
+    outg_n    {nfet_01v8 1.26 0.15 1}
     outg_p    {pfet_01v8_hvt 0.42 0.15 1}
 }
 # DTC starve arrays: unit fingers as in the DAC diodes, one dummy at each end

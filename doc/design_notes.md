@@ -172,6 +172,14 @@ caught a tap mid-fall, and at ss_cold the search found no path for latch 0's fal
 its range. Fix: the search reads 1.2 ns after stop and lowers stop at 1.3 ns, and the port table
 gives a 1 ns wait before the taps are read.
 
+The NAND also cost the counter its clock in measurement mode at ss_cold. Its pull-down was a
+0.42 um nmos on x over a 0.84 um one on g, about a 0.28 um device, so tap6 fell 0.77 ns after t6
+and rose 0.33 ns after it. The measurement loop holds t6 low for 0.71 ns there, which left tap6
+low for 0.27 ns, and the counter never counted (the 16-loop conversion read count 0, 80 elements
+off, while full-loop mode was exact). Fix: 0.64 um over 1.26 um, about the former 0.42 um
+device. In the same transient tap6 then stays low for 0.42 ns and the counter counts 8; power at
+tt reads 0.778 mW.
+
 ## Counter
 
 **Toggle loop misses setup at the slow Liberty corners.** The first netlist mapped each stage to
