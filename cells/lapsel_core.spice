@@ -13,12 +13,12 @@ xe6 t5 t6 vdd vss lapsel_ring_inv
 xpc ctrl_b ctrl vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnc ctrl_b ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tap latches: 0 to 5 gate their outputs with their own clk, 6 clocks the counter
-xl0 t0 stop l0_clk q0 l0_clk vdd_tap vss lapsel_tap_latch
-xl1 t1 stop l1_clk q1 l1_clk vdd_tap vss lapsel_tap_latch
-xl2 t2 stop l2_clk q2 l2_clk vdd_tap vss lapsel_tap_latch
-xl3 t3 stop l3_clk q3 l3_clk vdd_tap vss lapsel_tap_latch
-xl4 t4 stop l4_clk q4 l4_clk vdd_tap vss lapsel_tap_latch
-xl5 t5 stop l5_clk q5 l5_clk vdd_tap vss lapsel_tap_latch
-xl6 t6 stop vdd_tap q6 l6_clk vdd_tap vss lapsel_tap_latch
+* tap latches
+xl0 t0 stop q0 vdd_tap vss lapsel_tap_latch
+xl1 t1 stop q1 vdd_tap vss lapsel_tap_latch
+xl2 t2 stop q2 vdd_tap vss lapsel_tap_latch
+xl3 t3 stop q3 vdd_tap vss lapsel_tap_latch
+xl4 t4 stop q4 vdd_tap vss lapsel_tap_latch
+xl5 t5 stop q5 vdd_tap vss lapsel_tap_latch
+xl6 t6 stop q6 vdd_tap vss lapsel_tap_latch
 .ends lapsel_core

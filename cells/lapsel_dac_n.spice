@@ -42,7 +42,7 @@ xu7 u7 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=256 mult=256 ad=0.1218
 xs7 vbn code7_b u7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 0.5 keeps the off leakage low at 125 C
 
 * diode and enable
-xd dn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two DTC starve units at half the unit current of four; the DTC starve nmos holds six
-xen vbn en dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one per diode unit, so the drop stays at half the current
+xd dn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four DTC starve units; the DTC starve nmos holds six
+xen vbn en dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at 60 uA (ff, code 255)
 xpu vbn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ vbn to vdd while en is low
 .ends

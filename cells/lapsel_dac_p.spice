@@ -27,7 +27,7 @@ xu7 u7 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=256 mult=256 ad=0.1218
 xs7 vbp code7 u7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 0.5 keeps the off leakage low at 125 C
 
 * diode and enable
-xd dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two units at half the unit current of four, six in the DTC starve pmos; low Vt leaves vbp high for the sinks
-xen vbp en_b dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, it conducts with its source only about 1 V up
+xd dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the DTC starve pmos holds six of these units; low Vt leaves vbp high for the sinks
+xen vbp en_b dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, it conducts with its source only about 1 V up
 xpd vbp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vbp to vss while en is low
 .ends

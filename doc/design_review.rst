@@ -363,8 +363,11 @@ diodes at two units instead of four, which halves every bias current and keeps v
 change went to a reviewer who had no part in it and who read only the specification, the plan
 and the diff of the cells, with the tt figures then known (power 0.776 mW, range ratios 1.59 and
 1.70, settling 392 and 211 ns). The reviewer found nothing that breaks a binding row and the
-cases below. The version reviewed had g on stop; the outcomes describe the version kept, with g
-on the latch's own clk and the dac_p master at 230 units.
+cases below. The version reviewed had g on stop; the outcomes describe the version that went to
+the clean-clone run, with g on the latch's own clk and the dac_p master at 230 units. That run met
+power and every other row except at ss_hot, where a full-loop conversion read a bubble at t4, so
+the change was withdrawn and is kept on the branch quiet-taps (see the design notes, power
+entry).
 
 .. list-table::
    :header-rows: 1

@@ -29,10 +29,8 @@ array set size {
     in_p      {pfet_01v8_hvt 0.84 0.15 1}
     min_n     {nfet_01v8 0.42 0.15 1}
     min_p     {pfet_01v8_hvt 0.42 0.15 1}
-    out_n     {nfet_01v8 0.64 0.15 1}
+    out_n     {nfet_01v8 0.42 0.15 1}
     out_p     {pfet_01v8_hvt 0.84 0.15 1}
-    outg_n    {nfet_01v8 1.26 0.15 1}
-    outg_p    {pfet_01v8_hvt 0.42 0.15 1}
 }
 # DTC starve arrays: unit fingers as in the DAC diodes, one dummy at each end
 array set starve {
@@ -436,18 +434,16 @@ proc ptap {x y} {
     cbox mcon $x $y 0.17 0.17
 }
 
-# tap latch: transmission gate, keeper, feedback, output NAND, local clock; dn comes in on
-# its own track from the input inverter, which sits at the ring node. The NAND's g is the
-# latch's clk, except in latch 6, where it is tied to vdd_tap from a pad on track 7.
+# tap latch: transmission gate, keeper, feedback, output, local clock; dn comes in on its
+# own track from the input inverter, which sits at the ring node
 proc latch {x mirror k dn_index stop_index} {
     global pitch
     set p "l${k}_"
-    set g [expr {$k == 6 ? "${p}g" : "${p}clk"}]
-    foreach {net index} [list ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index ${p}stop $stop_index ${p}g 7] {
+    foreach {net index} [list ${p}clk {1 3} ${p}clkb 2 ${p}x 4 ${p}xb 5 q$k 6 ${p}dn $dn_index ${p}stop $stop_index] {
         set ::mid_tracks($net) $index
     }
-    block_begin $x $mirror $::latch_w vdd_tap $stop_index
-    array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 n,${p}ng 1 p,${p}x 0 p,${p}pk 1]
+    block_begin $x $mirror [expr {6 * $pitch + 0.74}] vdd_tap $stop_index
+    array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
     column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
     link ${p}clk [expr {$c + $pitch / 2.0}]
@@ -459,14 +455,7 @@ proc latch {x mirror k dn_index stop_index} {
     set c [expr {$c + $pitch}]
     column $c [list min_n ${p}x vss ${p}xb] [list min_p ${p}x vdd_tap ${p}xb]
     set c [expr {$c + $pitch}]
-    column $c [list out_n ${p}x ${p}ng q$k] [list out_p ${p}x vdd_tap q$k]
-    set c [expr {$c + $pitch}]
-    column $c [list outg_n $g vss ${p}ng] [list outg_p $g vdd_tap q$k]
-    if {$k == 6} {
-        # g pad up to the pmos source, which sits on the rail stub
-        lassign $::size(outg_p) model w
-        rect metal1 [expr {$c - 0.395}] [mid 7] [expr {$c - 0.165}] [expr {$::block(y_pb) + $w / 2.0}]
-    }
+    column $c [list out_n ${p}x vss q$k] [list out_p ${p}x vdd_tap q$k]
     set tap_x [expr {$c + $pitch / 2.0}]
     set c [expr {$c + $pitch}]
     column $c [list clk1_n ${p}stop vss ${p}clkb] [list clk1_p ${p}stop vdd_tap ${p}clkb]
@@ -482,7 +471,7 @@ proc latch {x mirror k dn_index stop_index} {
     lappend ::m3_lines [list ${p}stop [gx $tap_x] [gy $ry] [gy [mid $stop_index]]]
     lappend ::stop_taps [list [gx $tap_x] [gy $ry]]
     block_end
-    return [expr {$x + $::latch_w}]
+    return [expr {$x + 6 * $pitch + 0.74}]
 }
 
 # A latch's input inverter sits across the vss rail from its node's driver, gate contact
@@ -696,9 +685,9 @@ set ring_base [expr {2.8 + max(0.0, [widest {ring_n e0_n e2_n dtc_nw ctrl_n}] - 
 set ring_wmax [widest {ring_p e0_pb e0_pa e2_pb e2_pa dtc_pw ctrl_p}]
 set ring_wmax [expr {max($ring_wmax, [lindex $starve(p) 1])}]
 set ring_h [expr {$ring_base + 3 * $track_pitch + 0.65 + $ring_wmax + 1.6}]
-set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p outg_p}]
+set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p}]
 set latch_h [expr {3.3 + 9 * $track_pitch + 0.65 + $latch_wmax + 1.6}]
-set latch_w [expr {7 * $pitch + 0.74}]
+set latch_w [expr {6 * $pitch + 0.74}]
 
 # top ring row: DTC, e0 mirrored so that its output ends next to the DTC, e2, e3, ctrl
 # inverter. Ring nodes that run side by side keep a track between them. e2 stands off e0

@@ -22,11 +22,9 @@ namespace eval convert {
     # mid-rail, so its capture path can be hundreds of ps negative (below -350 ps at ss_cold).
     variable capture_range {-700e-12 300e-12}
     variable capture_steps 8
-    # stop pulse for a capture: read the tap this long after stop rises, stop low again after.
-    # Taps 0 to 5 show the latch only once its clock has risen: 0.46 ns after the stop pin at
-    # tt and 0.76 ns at ss_cold.
-    variable capture_read 1.2e-9
-    variable capture_high 1.3e-9
+    # stop pulse for a capture: read the tap this long after stop rises, stop low again after
+    variable capture_read 0.6e-9
+    variable capture_high 0.7e-9
     variable capture_gap 0.5e-9
     variable start_time 3e-9
     # count and taps are read this long after stop (ripple carry at ss_cold)

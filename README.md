@@ -41,8 +41,8 @@ both modes.
 | ornand | `cells/lapsel_ornand.spice` | OAI21 selector, e0 (strong B pull-up) and e2 (small B pull-up, to keep t1 light) |
 | dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
-| tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock, output NAND of the held node and g |
-| reference | `cells/lapsel_reference.spice` | unit currents (about 18 nA for dac_n, 23 nA for dac_p at tt) from stacks of long devices with gates at a rail |
+| tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
+| reference | `cells/lapsel_reference.spice` | unit currents (about 35 nA for dac_n, 45 nA for dac_p at tt) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
 | core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, latches, ctrl inverter; drawn and extracted |
 | counter | `rtl/lapsel_counter.sv` | six toggle stages, falling edges of latched t6 |
@@ -79,7 +79,7 @@ fault; `make layout-plot` redraws the picture.
 | code_p[7:0], code_n[7:0] | input | DAC codes; static during a conversion, and 500 ns before start after a change |
 | en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
 | clear | input | 1 clears the counter; release it after stop is low and the ring rests, one ring period before start |
-| tap[6:0] | output | latched t0..t6, valid 1 ns after stop rises; while stop is low tap0 to tap5 rest high and tap6 follows t6 |
+| tap[6:0] | output | latched t0..t6 |
 | count[5:0] | output | falling edges of latched t6; valid 10 ns after stop |
 
 A conversion is: set ctrl, en and the codes; lower stop and start; pulse clear; raise start;
@@ -97,9 +97,11 @@ searches the capture paths in each mode and runs a deck again with a 2 ps maximu
 ngspice stops on a time-step failure. `signoff sim signoff/lapsel.toml convert` with those
 changes met every convert row at ss_hot (code at 800 ps 1 element off in measurement mode, 0 in
 full-loop mode, 16 loops 1 and 0, clock margin 33.0 ps) and at ss_cold all but the 16-loop
-measurement-mode row, which still reads 2 elements late; tt and ff_cold were not run with them
-outside CI. A clean-clone CI run of these changes was started and had not finished when this
-table was written, so the table below still holds the 8fe4dd8 figures.
+measurement-mode row, which still reads 2 elements late. The clean-clone CI run of 5269b48 gave
+the same convert figures (tt and ff_cold all 0, clock margin 218.7 and 16.2 ps); the table below
+still holds the 8fe4dd8 figures for the other rows. A third power mend (gated tap outputs and
+halved bias currents, branch quiet-taps) met the power row at 0.778 mW in the clean-clone run of
+727be83 but read a bubble at ss_hot and was withdrawn (see `doc/design_notes.md`).
 
 | row | limit | result | where | status |
 |---|---|---|---|---|

@@ -125,7 +125,7 @@ drawn core (the clean-clone sign-off run), against 0.600 mW on the first cut's s
 389 uW (207 before), ring and buffers 245 uW (156), counter 138 uW, reference and DACs 122 uW.
 The latch input inverters sit at the ring nodes and drive dn about 10 um to the latch bodies,
 dn and the latch nodes behind it toggle every ring period, and the re-centred ring runs at
-1.25 GHz at tt. The first two mends were withdrawn; the third met the row.
+1.25 GHz at tt. Three mends were tried and withdrawn, and the row stays in `signoff/pending`.
 
 1. Pulsed capture for latches 0 to 5, the plan's fallback. A stop pulse cell (three inverters,
    two matched NAND2) opened latches 0 to 5 only in a window after stop rose, and latch 6, which
@@ -145,9 +145,9 @@ dn and the latch nodes behind it toggle every ring period, and the re-centred ri
    case needs x pulled low through the gate within the window while the preset, gated by the
    heavily loaded stop net, lets go; that release was not measured in place.
 
-Both are kept on the branch pulsed-capture, and the core stays on transparent latches. What
-brought the row under the limit was to stop everything toggling that the conversion does not
-need, found by editing copies of the extracted power deck (tt):
+Both are kept on the branch pulsed-capture. The third mend kept the latches transparent and
+stopped everything toggling that the conversion does not need, found by editing copies of the
+extracted power deck (tt). It is kept on the branch quiet-taps:
 
 - Tap outputs. With the tap buffers of latches 0 to 5 held still, the latches drew 318 uW
   instead of 389. The buffer became a NAND of x and g, with g on the latch's own clk, so tap0 to
@@ -179,6 +179,19 @@ low for 0.27 ns, and the counter never counted (the 16-loop conversion read coun
 off, while full-loop mode was exact). Fix: 0.64 um over 1.26 um, about the former 0.42 um
 device. In the same transient tap6 then stays low for 0.42 ns and the counter counts 8; power at
 tt reads 0.778 mW.
+
+The clean-clone CI run of 727be83 (84 minutes, with `make range-sweep` on two more cores for
+its first 36) then met power (0.778 mW), the DTC range rows (worst rising 1.42 and falling 1.26
+at ff_cold; samples 1.32 (s12) and 1.49 (s26)), the step rows (3.15 and 3.73 ps at ss_cold),
+every convert row at tt, ff_cold and ss_cold (the 16-loop measurement-mode conversion at ss_cold
+read 0, the 800 ps one 1) and the core's own configuration. At ss_hot the first conversion, full
+loop near 800 ps, read taps 0100001, a bubble at t4, and the bench stopped there. Latch 4's
+falling capture path read 127 ps and latch 3's rising one 4 ps in full-loop mode, so latch 4
+samples about one element after latch 3; whether the gated output or the halved bias moved them
+was not found. The design went back to the landed state (transparent latches, inverter outputs,
+bias as before), with both changes on the branch. What the branch still needs: capture paths at
+ss_hot compared with the former latch, the two changes run apart, and a rule for the decoder if
+the skew is inherent.
 
 ## Counter
 
