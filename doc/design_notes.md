@@ -265,11 +265,7 @@ maximum step ran through, with every capture read. Fix: a deck that ngspice stop
 too small" is run once more with a 2 ps maximum step, and the bench prints a note when it does.
 The retry costs about twice the deck's time, so it is not the default.
 
-With the gated tap outputs a capture-search deck at ss_cold stalled the same way at 25.04 ns,
-the start of a stop pulse, and its 2 ps rerun at 19.37 ns, the start of another. Gear,
-rshunt 1e12 and the former unstacked reference all stalled at 25.04 ns as well, so the stacked
-reference is not the cause; a 3 ps maximum step ran through. A stalled deck is now run again
-with 2 ps and then with 3 ps, and a third stall stops the bench. The capture search now runs in both modes, side by side, and measurement mode keeps its
+The capture search now runs in both modes, side by side, and measurement mode keeps its
 own paths for latches 2 to 6. In `make range-sweep` at tt at commit fe5b304, before the stop
 pulse, latch 2's rising path read 74.5 ps in measurement mode against -7.5 ps in full-loop mode.
 That sweep gave no codes, because signoff stopped the bench at its 60 minute limit: the plan was
@@ -280,6 +276,13 @@ With both changes, `signoff sim signoff/lapsel.toml convert` at ss_hot gave figu
 met every convert row there. At ss_cold (one capture deck run again with the finer step) the
 16-loop measurement-mode conversion still read 2 elements late (P 84 for 82), so the per-mode
 capture paths were not its cause; it stays listed in `signoff/pending`.
+
+With the gated tap outputs of branch quiet-taps (`signoff sim signoff/lapsel.toml convert
+--corner ss_cold` on the tree of 8bf414e with the dac_p master still at 225 units) a capture-search deck stalled the same way at 25.04 ns, the start
+of a stop pulse, and its 2 ps rerun at 19.37 ns, the start of another. Gear, rshunt 1e12 and the
+former unstacked reference all stalled at 25.04 ns as well, so the stacked reference is not the
+cause; a 3 ps maximum step ran through. A stalled deck is now run again with 2 ps and then with
+3 ps, and a third stall stops the bench.
 
 ## DTC range under mismatch
 
