@@ -9,7 +9,8 @@ CORNER ?= tt
 JOBS ?= 6
 
 .PHONY: all counter check-counter counter-sta test-scripts test-counter test signoff pending \
-	layout layout-plot measure dr4-sweep dr8-sweep carry-sweep range-sweep dr9-timing clean
+	layout layout-plot measure dr4-sweep dr8-sweep carry-sweep range-sweep dr9-timing \
+	counter-bench counter-flow calibrate linearity plots clean
 
 all: counter
 
@@ -34,6 +35,15 @@ counter-sta: build/counter/lapsel_counter.spice
 	done
 	mv build/counter/counter_sta.txt doc/runs/counter_sta.txt
 	grep -h "^corner\|^worst slack" doc/runs/counter_sta.txt
+
+# counter benches in Icarus
+counter-bench:
+	tclsh scripts/counter_bench.tcl
+	tclsh scripts/counter_bench.tcl counter_reset
+
+# stock flow through routing and routed timing, in build/counter_flow (about a minute)
+counter-flow:
+	tclsh scripts/counter_flow.tcl
 
 test-scripts:
 	tclsh tests/all.tcl
@@ -81,6 +91,29 @@ dr4-sweep dr8-sweep carry-sweep range-sweep: layout
 	{ echo "# recorded by make $@ CORNER=$(CORNER), top on transistors with the extracted core"; \
 	  grep -h "^sweep" build/sweep/$@.$(CORNER)/spec/convert/$(CORNER)/command.log; } \
 		| tee doc/runs/$(subst -sweep,,$@)_$(CORNER).txt
+
+# The model bench at tt: the calibration's table and the model's transfer curve, into doc/runs/
+MODEL_TT := build/model_tt/spec/model/tt
+
+$(MODEL_TT)/calibration.txt: build/layout/lapsel_core.gds $(wildcard cells/*.spice scripts/*.tcl rtl/*.sv benches/*.inc)
+	signoff sim signoff/lapsel.toml model --corner tt --samples 0 --out build/model_tt > /dev/null || true
+	@test -s $(MODEL_TT)/transfer.txt || { tail -20 $(MODEL_TT)/command.log; exit 1; }
+
+calibrate: $(MODEL_TT)/calibration.txt
+	mkdir -p doc/runs
+	{ echo "# recorded by make calibrate, model bench at tt on the extracted core's characterisation"; \
+	  cat $<; grep -h "^\(cal_error_ps\|interval_error_ps\|dtc_error_ps\|conversions\|linearity_ps\) = " $(MODEL_TT)/command.log; } \
+		| tee doc/runs/calibrate_tt.txt
+
+linearity: $(MODEL_TT)/calibration.txt
+	mkdir -p doc/runs
+	{ echo "# recorded by make linearity, the model's transfer curve at tt, measurement mode, codes 255"; \
+	  cat $(MODEL_TT)/transfer.txt; } > doc/runs/linearity_tt.txt
+	tail -1 doc/runs/linearity_tt.txt
+
+# datasheet plots from a whole sign-off run in build/signoff (make signoff first)
+plots:
+	python3 doc/plots.py build/signoff/lapsel doc
 
 # the whole sign-off, every configuration, held to two cores
 dr9-timing:

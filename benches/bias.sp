@@ -45,7 +45,8 @@ xstp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.0 m=7 mult=7 ad=0.145
 cwn vbn vss 5f
 cwp vbp vss 5f
 
-.tran 0.1n 15u
+* 0.5 ns steps: the settling times are read to 0.5 ns against limits of 500 ns and more
+.tran 0.5n 15u
 
 .control
 run

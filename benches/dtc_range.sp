@@ -7,7 +7,7 @@ vstop stop_src 0 0
 vctrl ctrl_src 0 {ctrl*vdd}
 ven en_src 0 {en*vdd}
 vclear clear_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-.tran 1p 17n 0 5p
+.tran 1p 15n 0 5p
 
 .control
 set num_threads=1
@@ -28,35 +28,43 @@ set mean_s = "$&mean"
 
 * rising DTC input: code_n 0 and 255, in full-loop mode as in the calibration, where the
 * input rises as the edge returns through t6 (in measurement mode it would rise at a phase
-* of the running loop that e2's B input feels)
-alterparam t_stop_ring=7n
-alterparam ctrl=0
-alterparam code_n=0
-reset
-tran 1p 8n 0 5p
+* of the running loop that e2's B input feels). Codes and mode go in by alter: alterparam
+* and reset re-parse the whole netlist. Each run ends before start falls, 3.5 ns after it rose.
+let vdd_v = v(vdd)[0]
+set vdd_s = "$&vdd_v"
+alter vctrl dc = 0
+foreach k 0 1 2 3 4 5 6 7
+  alter vcn$k dc = 0
+end
+tran 1p 6.5n 0 5p
 let half = v(vdd)[0]/2
 meas tran rise_slow trig v(xdut.xcore.t0) val=$&half rise=1 targ v(xdut.xcore.t1) val=$&half fall=1
 set rise_slow_s = "$&rise_slow"
-alterparam code_n=255
-reset
-tran 1p 8n 0 5p
+foreach k 0 1 2 3 4 5 6 7
+  alter vcn$k dc = $vdd_s
+end
+tran 1p 6.5n 0 5p
 let half = v(vdd)[0]/2
 meas tran rise_fast trig v(xdut.xcore.t0) val=$&half rise=1 targ v(xdut.xcore.t1) val=$&half fall=1
 set rise_fast_s = "$&rise_fast"
-alterparam code_n=128
+* code_n back to 128
+foreach k 0 1 2 3 4 5 6
+  alter vcn$k dc = 0
+end
 
 * falling DTC input: code_p 0 and 255, the first pass in measurement mode
-alterparam t_stop_ring=5n
-alterparam ctrl=1
-alterparam code_p=0
-reset
-tran 1p 8n 0 5p
+alter vctrl dc = $vdd_s
+foreach k 0 1 2 3 4 5 6 7
+  alter vcp$k dc = 0
+end
+tran 1p 6.5n 0 5p
 let half = v(vdd)[0]/2
 meas tran fall_slow trig v(xdut.xcore.t0) val=$&half fall=1 targ v(xdut.xcore.t1) val=$&half rise=1
 set fall_slow_s = "$&fall_slow"
-alterparam code_p=255
-reset
-tran 1p 8n 0 5p
+foreach k 0 1 2 3 4 5 6 7
+  alter vcp$k dc = $vdd_s
+end
+tran 1p 6.5n 0 5p
 let half = v(vdd)[0]/2
 meas tran fall_fast trig v(xdut.xcore.t0) val=$&half fall=1 targ v(xdut.xcore.t1) val=$&half rise=1
 set fall_fast_s = "$&fall_fast"

@@ -1,9 +1,10 @@
 * Lapsel top with its pin drivers and loads, shared by the benches
 * The deck sets .param code_p, code_n and drives nodes start_src, stop_src, clear_src, ctrl_src, en_src.
 
-* levels above the leaf blocks
+* levels above the leaf blocks; lapsel_core is not included here, since the sign-off
+* netlist holds it (extracted, or the schematic with --schematic) and a second copy in a
+* command bench's deck would only be ignored by ngspice
 .include $ROOT/cells/lapsel.spice
-.include $ROOT/cells/lapsel_core.spice
 .include $ROOT/cells/lapsel_counter.spice
 * supplies, one branch a part; ramp = 1 brings them up from 0 V over t_ramp
 .param ramp=0 t_ramp=100n

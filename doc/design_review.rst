@@ -130,13 +130,16 @@ says so here.
    * - DR16
      - serious
      - Calibrated delays are effective delays, each bound by two capture paths.
-     - To be built with the model: ``model.cal_error_ps`` against the effective delays.
-     - Model bench, pending.
+     - ``model.cal_error_ps`` is taken against the model's effective delays (element plus the
+       capture path of the latch before less its own) and the first-pass sum.
+     - ``model`` bench at every corner; ``tests/calibrate.test`` (known answers).
    * - DR17
      - moderate
      - Section 3.4.1 divisors depend on m as well as N.
-     - Rule written into the ``model`` entry of ``signoff/pending``.
-     - Calibration tests at m = 1 and 2 for odd and even N, pending with the model.
+     - ``calibrate::passes``: N + 1 passes when m is 2 or more, N otherwise, code_p taking the
+       larger half.
+     - ``tests/calibrate.test``: passes against the path for N 0 to 17 and m 0 to 6, single
+       boundaries at (14, 1), (14, 2), (15, 1) and (15, 2), and a divisor one pass off failing.
    * - DR18
      - moderate
      - A 31 to 32 carry settles 8.0 to 8.3 ns after stop at ss_cold.
@@ -145,8 +148,41 @@ says so here.
    * - DR19
      - moderate
      - A linear search for each boundary costs 1.4 million conversions a corner.
-     - Bisection on the 5.2 ps grid.
-     - Model bench time per corner, pending with the model.
+     - Bisection on the 5.2 ps grid, galloping up from the boundary below.
+     - About 38,000 model conversions a corner, under a minute of the ``model`` bench at tt.
+   * - DR20
+     - serious
+     - The capture search read taps 0.6 ns after stop, so late captures at ss_cold read as missed
+       and the 16-loop measurement-mode conversion read 2 elements late.
+     - The search reads 1.2 ns after stop with stop high to 1.3 ns. A conversion's taps and count,
+       read 10 ns after stop, must be within a tenth of the supply of a rail. A capture read is
+       taken by its side of mid-rail and counted when still between the rails, because a latch
+       that closes at its balance point regenerates with a time constant of about 1.4 ns at
+       ss_cold (see the design notes and the review below).
+     - ``convert`` at every corner (``capture_slow_reads`` printed); ``make range-sweep``
+       (``doc/runs/range_tt.txt``).
+   * - DR21
+     - serious
+     - The transparent latches take 389 uW of the 895 uW at tt and track slowly at ss_cold.
+     - Edge samplers that idle while stop is low, in the next step.
+     - ``power`` at tt, pending with three recorded mends.
+   * - DR22
+     - moderate
+     - Routing could turn the counter's 5 to 6 ps of pre-route slack negative.
+     - Borne out (-9.5 and -14.0 ps routed). Stage 1 is clocked from stage 0's Q through a clock
+       inverter of its own.
+     - ``counter_flow`` setup and hold rows; ``make counter-sta`` (``doc/runs/counter_sta.txt``).
+   * - DR23
+     - serious
+     - Effective element delays near zero or negative make codes not monotone.
+     - The calibration stops on a boundary it cannot bracket and names it. The samplers of the
+       next step aim at the project row on the smallest effective delay.
+     - ``model`` bench at every corner (calibration_error pending where it stops).
+   * - DR24 to DR26
+     - serious, moderate
+     - A transparent latch 6 beside samplers, its history term, and the samplers' input load.
+     - Belong to the samplers of the next step.
+     - Not built yet.
    * - R1
      - serious
      - No settling time after en rises or a code changes; a bench that starts from an operating
@@ -168,7 +204,7 @@ says so here.
      - serious
      - The Section 3.4.1 divisor N/2 + 1 is wrong for code_n with even N (8 rising passes of 17).
      - Divisors per code: code_p N/2 + 1, code_n N/2 for even N (and the mirror for odd N).
-     - Rule written into the ``model`` entry of ``signoff/pending``; the calibration is not built yet.
+     - ``calibrate::passes`` and its tests (DR17).
    * - R4
      - moderate
      - e2 (and e0) have two arcs, B and A1, with different delays.
@@ -454,3 +490,89 @@ entry).
      - The bench is the plan's; a 64-period average was not run. Pulsed capture stays the
        fallback on the branch.
      - ``power`` at tt.
+
+Review of the model step's changes
+----------------------------------
+
+Six changes went to a reviewer who had no part in them and who read only the specification, the
+plan and the changed files, and who worked cases by hand: the capture search's read, stage 1 of
+the counter clocked from Q, the timed model, the calibration, the code-step bench and the
+agreement bench. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 38 40
+
+   * - case
+     - severity
+     - failing case
+     - outcome
+   * - capture read
+     - serious
+     - The plan's latch resolves within 1 ns of the stop pin at ss_cold; the measured latch does
+       not (about 1.4 ns time constant), and taking a capture read by its side departs from the
+       plan's rule that a read off the rails fails the bench.
+     - Recorded here and in the design notes. The conversions keep the rail test; the samplers of
+       the next step replace the latch and are to bring ``capture_slow_reads`` to zero.
+   * - side of a slow read
+     - moderate
+     - A read near mid-rail that later resolves to the other side would move a capture path by up
+       to 62 ps at ss_cold, about half an element; at tt the typical code must be exact.
+     - Not mended in this step. Every convert row reads real conversions 10 ns after stop against
+       the prediction, so such a slip shows there; the search's read was not held to 10 ns for
+       mid-rail reads.
+   * - search time
+     - should check
+     - Longer stop pulses lengthen the capture transients by about a fifth.
+     - Accepted; CI's wall time is in the README.
+   * - counter clear
+     - note
+     - The flip-flop's removal time (0.68 ns at ss_n40C_1v60) asks for clear high about 1.3 ns;
+       the convert bench pulses clear for 1 ns.
+     - Not changed in this step. Every conversion in the convert bench starts from count 0, so a
+       clear that failed would show in the rows.
+   * - counter loop
+     - should check
+     - The generated clock of stage 1 must now pass count0_b.
+     - ``rtl/lapsel_counter_clocks.tcl`` puts each stage's clock on its CLK pin, and
+       ``scripts/counter_sta.tcl`` checks that stage 1 is clocked from stage 0's Q through one
+       inverter; ``check_setup`` finds no unclocked register.
+   * - model per mode
+     - moderate
+     - With its own capture set per mode, the model hides the difference of capture paths between
+       the modes that the plan bounds to 10 ps.
+     - That row comes with the samplers in the next step; the convert bench prints both modes'
+       capture paths.
+   * - capture and DTC code
+     - moderate
+     - t1's capture path follows the DTC edge's slew, which the model holds at its code-128
+       value, so the model's full-loop boundaries at other codes may not be the transistors'.
+     - Open. The calibration figures are against the model's own effective delays, as the
+       specification asks; the t1 capture search was not run at codes 0 and 255.
+   * - skipped codes
+     - note
+     - The guard against two skipped codes could never fire in the climb, and a jump from P - 1 to
+       P + 2 passed.
+     - Mended: a bracket may span at most two codes (``tests/calibrate.test`` 4.3.1 and 4.3.2).
+   * - narrow window
+     - moderate
+     - A 1.4 ps window at tt in full-loop mode is itself the DR23 fault.
+     - Open with DR23.
+   * - code step done
+     - moderate
+     - The bench could pass with no step simulated.
+     - Mended: rows ``code_step_range_fall`` and ``code_step_range_rise`` hold the two held codes
+       at least 50 ps apart.
+   * - code step accuracy
+     - moderate
+     - 0.145 ps is near the simulator's default accuracy on the bias nodes, and one sample at
+       500 ns cannot tell settled from drifting.
+     - Open. The figure was 0.0005 ps at tt, both runs following one time grid up to the step; no
+       null run or second sample time was added.
+   * - agreement
+     - moderate
+     - The model's arcs come from the same ring as the transistor figure, so the agreement
+       compares the ring with itself.
+     - Accepted as the specification's figure. The model's codes are compared with the
+       transistors' through the convert rows, since the prediction and the model give the same
+       boundaries (``tests/model.test``, within 0.01 ps).

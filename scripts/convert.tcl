@@ -7,514 +7,14 @@
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts predict.tcl]
+source [file join $root scripts characterise.tcl]
 source [file join $root scripts decode.tcl]
 
 namespace eval convert {
+    namespace import ::characterise::*
     variable root $::root
-    variable loop_length [dict create full 7 meas 5]
-    # passes of the free-running ring that the block delays average over (even)
-    variable ring_loops 8
-    # slowest measurement-mode pass expected at any corner, for the length of the first run
-    variable slowest_pass 1.2e-9
-    # capture search: stop pin to sampling instant, in this range, halved this often.
-    # A slow DTC edge at t1 reaches the latch input inverter's threshold well after
-    # mid-rail, so its capture path can be hundreds of ps negative (below -350 ps at ss_cold).
-    variable capture_range {-700e-12 300e-12}
-    variable capture_steps 8
-    # stop pulse for a capture: read the tap this long after stop rises, stop low again after
-    variable capture_read 0.6e-9
-    variable capture_high 0.7e-9
-    variable capture_gap 0.5e-9
-    variable start_time 3e-9
     # count and taps are read this long after stop (ripple carry at ss_cold)
     variable read_after 10e-9
-}
-
-proc convert::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "environment variable $name is not set; run this through signoff"
-    }
-    return $::env($name)
-}
-
-# deck and run
-
-proc convert::write_deck {name body control} {
-    variable root
-    set path [file join [env SIGNOFF_DIR] $name.sp]
-    set out [open $path w]
-    puts $out "* $name"
-    puts $out ".include [env SIGNOFF_HEADER]"
-    puts $out ".include [env SIGNOFF_NETLIST]"
-    puts $out [string map [list {$ROOT} $root] $body]
-    puts $out ".control\nset num_threads=1\n$control\n.endc\n.end"
-    close $out
-    return $path
-}
-
-proc convert::read_text {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    # drop the title line and .end of a bench deck
-    regsub {^[^\n]*\n} $text {} text
-    regsub -line {^\.end\s*$} $text {} text
-    return $text
-}
-
-# Runs ngspice on each deck, at most `jobs` at once, and returns the `name = value`
-# lines of each as a dict. Any error line, or a name of the deck's list in `wanted` that
-# was not printed, stops the bench.
-proc convert::simulate_all {decks wanted {jobs 1}} {
-    variable root
-    variable running
-    if {[llength $wanted] != [llength $decks]} {
-        error "[llength $decks] decks but [llength $wanted] lists of wanted names"
-    }
-    # top.inc names its includes through $ROOT, which ngspice takes from the environment
-    set ::env(ROOT) $root
-    set results {}
-    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
-        set batch [lrange $decks $first [expr {$first + $jobs - 1}]]
-        set running [llength $batch]
-        array unset ::convert::failure
-        foreach deck $batch {
-            set pipe [open "|ngspice -b [list $deck] 2>@1" r]
-            set log [open [file rootname $deck].log w]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list convert::Drain $pipe $log $deck]
-        }
-        while {$running > 0} {
-            vwait ::convert::running
-        }
-        # a rerun below starts a batch of its own
-        array unset failed
-        array set failed [array get ::convert::failure]
-        foreach deck $batch names [lrange $wanted $first [expr {$first + $jobs - 1}]] {
-            set log [file rootname $deck].log
-            set in [open $log]
-            set text [read $in]
-            close $in
-            if {[info exists failed($deck)]} {
-                # ngspice can stall at a stop edge's breakpoint (see the design notes);
-                # another maximum step moves its time points off the stall.
-                set next [next_step $deck]
-                if {[string match "*Timestep too small*" $text] && $next ne ""} {
-                    puts "note: time step too small in [file tail $deck]; run again with a $next maximum step"
-                    lappend results [simulate [other_step $deck $next] $names]
-                    continue
-                }
-                error "ngspice failed on $deck: $failed($deck)"
-            }
-            if {[catch {parse_log $text $names} values]} {
-                error "$values; see $log"
-            }
-            lappend results $values
-        }
-    }
-    return $results
-}
-
-# The maximum step to try after a time-step failure: 2 ps, then 3 ps, then none.
-proc convert::next_step {deck} {
-    switch -glob -- [file rootname [file tail $deck]] {
-        *_step2 { return 3p }
-        *_step3 { return "" }
-        default { return 2p }
-    }
-}
-
-# A copy of a deck whose transient takes at most `step` a step, beside the first deck.
-proc convert::other_step {deck step} {
-    set in [open $deck]
-    set text [read $in]
-    close $in
-    if {![regsub -line {^(\.tran\s+\S+\s+\S+\s+\S+)\s+\S+\s*$} $text "\\1 $step" text]} {
-        error "no .tran line with a maximum step in $deck"
-    }
-    regsub {_step\d+$} [file rootname $deck] {} root
-    set path ${root}_step[string trimright $step p].sp
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-    return $path
-}
-
-proc convert::Drain {pipe log deck} {
-    variable running
-    puts -nonewline $log [read $pipe]
-    if {[eof $pipe]} {
-        fconfigure $pipe -blocking 1
-        if {[catch {close $pipe} message]} {
-            set ::convert::failure($deck) $message
-        }
-        close $log
-        incr running -1
-    }
-}
-
-proc convert::simulate {deck wanted} {
-    lindex [simulate_all [list $deck] [list $wanted]] 0
-}
-
-proc convert::parse_log {text wanted} {
-    foreach line [split $text \n] {
-        if {[regexp {^(Error|Fatal)} $line] || [regexp {failed!?$} $line]} {
-            error "ngspice reported: $line"
-        }
-    }
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set values $name $value
-        }
-    }
-    foreach name $wanted {
-        if {![dict exists $values $name]} {
-            error "$name was not printed"
-        }
-    }
-    return $values
-}
-
-# A source steps to a level with a 50 ps edge and holds it.
-proc convert::step {sourcesVar name t level} {
-    upvar $sourcesVar sources
-    set now [lindex $sources($name) end]
-    if {$now != $level} {
-        lappend sources($name) $t $now [expr {$t + 50e-12}] $level
-    }
-}
-
-# The top deck with its pin sources, ending at `end`.
-proc convert::top_body {sourcesVar end} {
-    variable root
-    upvar $sourcesVar sources
-    set body [read_text [file join $root benches convert_top.sp]]
-    foreach name {start stop clear ctrl} {
-        set points {}
-        foreach {t v} $sources($name) {
-            lappend points [format %.6g $t] "{[expr {$v}]*vdd}"
-        }
-        append body "v${name} ${name}_src 0 pwl([join $points { }])\n"
-    }
-    append body ".tran 1p [format %.6g $end] 0 5p\n"
-    return $body
-}
-
-# ring crossings
-
-proc convert::crossing_name {node edge occurrence} {
-    return c_${node}_[string index $edge 0]$occurrence
-}
-
-# The crossings of the first P steps of the path, each with its occurrence at its node.
-proc convert::path_crossings {mode P} {
-    set seen [dict create]
-    set result {}
-    foreach crossing [predict::path $mode $P] {
-        set key [dict get $crossing node].[dict get $crossing output]
-        dict incr seen $key
-        lappend result [dict merge $crossing [dict create occurrence [dict get $seen $key]]]
-    }
-    return $result
-}
-
-# Block delays from one free-running transient: each arc is the mean of its passes,
-# so the arcs of a loop add up to the ring's own mean loop time.
-proc convert::arc_delays {mode P times} {
-    foreach name {start_pin start_i} {
-        if {![dict exists $times $name]} {
-            error "crossing $name was not measured"
-        }
-    }
-    set table [dict create start [expr {[dict get $times start_i] - [dict get $times start_pin]}]]
-    set previous [dict get $times start_i]
-    set sums [dict create]
-    set counts [dict create]
-    foreach crossing [path_crossings $mode $P] {
-        set name [crossing_name [dict get $crossing node] [dict get $crossing output] \
-                [dict get $crossing occurrence]]
-        if {![dict exists $times $name]} {
-            error "crossing $name was not measured"
-        }
-        set now [dict get $times $name]
-        set arc [dict get $crossing arc]
-        if {![dict exists $sums $arc]} {
-            dict set sums $arc 0.0
-            dict set counts $arc 0
-        }
-        dict set sums $arc [expr {[dict get $sums $arc] + $now - $previous}]
-        dict incr counts $arc
-        set previous $now
-    }
-    dict for {arc sum} $sums {
-        set delay [expr {$sum / [dict get $counts $arc]}]
-        if {$delay <= 0} {
-            error "arc $arc has a delay of [format %.3g $delay] s; the crossings are out of order"
-        }
-        dict set table $arc $delay
-    }
-    return $table
-}
-
-proc convert::ring_run {mode end} {
-    variable ring_loops
-    variable start_time
-    variable loop_length
-    set P [expr {($mode eq "meas" ? 2 : 0) + $ring_loops * [dict get $loop_length $mode]}]
-    array set sources [list start {0 0} stop {0 0} clear {0 1} ctrl [list 0 [expr {$mode eq "meas"}]]]
-    step sources clear 1e-9 0
-    step sources start $start_time 1
-    set body [top_body sources $end]
-
-    set control "save v(vdd) v(start) v(xdut.start_i)"
-    for {set i 0} {$i < 7} {incr i} { append control " v(xdut.xcore.t$i)" }
-    append control "\nrun\nlet half = v(vdd)\[0\]/2\n"
-    append control "meas tran start_pin when v(start)=\$&half rise=1\nprint start_pin\n"
-    append control "meas tran start_i when v(xdut.start_i)=\$&half rise=1\nprint start_i\n"
-    set wanted {start_pin start_i}
-    foreach crossing [path_crossings $mode $P] {
-        set node [dict get $crossing node]
-        set edge [dict get $crossing output]
-        set occurrence [dict get $crossing occurrence]
-        set name [crossing_name $node $edge $occurrence]
-        append control "meas tran $name when v(xdut.xcore.$node)=\$&half $edge=$occurrence\nprint $name\n"
-        lappend wanted $name
-    }
-    set deck [write_deck ring_$mode $body $control]
-    set times [simulate $deck $wanted]
-    return [list $P $times]
-}
-
-# Time of a node's crossing, measured or carried on by whole ring periods past the last one measured.
-proc convert::crossing_time {times node edge occurrence period} {
-    set last $occurrence
-    while {$last > 0 && ![dict exists $times [crossing_name $node $edge $last]]} {
-        incr last -1
-    }
-    if {$last == 0} {
-        error "no $edge crossing of $node was measured"
-    }
-    expr {[dict get $times [crossing_name $node $edge $last]] + ($occurrence - $last) * $period}
-}
-
-# capture paths, by bisection in place
-
-# A capture says whether the latch took the edge when stop reached the pin `offset`
-# before the edge; the capture path lies above every offset taken and below every offset missed.
-proc convert::capture_update {bracket offset taken} {
-    lassign $bracket lo hi
-    if {$taken} {
-        if {$offset > $lo} { set lo $offset }
-    } elseif {$offset < $hi} {
-        set hi $offset
-    }
-    return [list $lo $hi]
-}
-
-# Stop pulses of the capture search, full-loop mode: each pulse takes the target whose
-# next crossing comes first once the previous pulse has ended. The slots leave room for
-# the aim to move anywhere in the search range, so every step keeps the same crossings.
-proc convert::capture_schedule {brackets times period lag} {
-    variable capture_high
-    variable capture_gap
-    variable capture_range
-    variable start_time
-    lassign $capture_range first last
-    set span [expr {$last - $first}]
-    set free [expr {$start_time + 1e-9}]
-    set pulses {}
-    set pending [dict keys $brackets]
-    while {[llength $pending] > 0} {
-        set best {}
-        foreach target $pending {
-            lassign [split $target .] node edge
-            set occurrence 1
-            while {[set earliest [expr {[crossing_time $times $node $edge $occurrence $period] - $last - $lag}]] < $free} {
-                incr occurrence
-            }
-            if {$best eq "" || $earliest < [dict get $best earliest]} {
-                set best [dict create target $target node $node edge $edge occurrence $occurrence \
-                        crossing [crossing_time $times $node $edge $occurrence $period] earliest $earliest]
-            }
-        }
-        lappend pulses $best
-        set pending [lsearch -all -inline -not -exact $pending [dict get $best target]]
-        set free [expr {[dict get $best earliest] + $span + $capture_high + $capture_gap}]
-    }
-    return [capture_aim $pulses $brackets $lag]
-}
-
-# Each pulse aimed at the middle of its target's bracket, before the crossing it takes.
-proc convert::capture_aim {pulses brackets lag} {
-    variable capture_high
-    set result {}
-    set previous {}
-    foreach pulse $pulses {
-        lassign [dict get $brackets [dict get $pulse target]] lo hi
-        set source [expr {[dict get $pulse crossing] - ($lo + $hi) / 2.0 - $lag}]
-        if {$previous ne "" && $source < $previous + $capture_high + 0.2e-9} {
-            error "capture pulses for [dict get $pulse target] and the one before overlap"
-        }
-        lappend result [dict replace $pulse source $source]
-        set previous $source
-    }
-    return $result
-}
-
-proc convert::capture_run {mode pulses name} {
-    variable capture_read
-    variable capture_high
-    array set sources [list start {0 0} stop {0 0} clear {0 1} ctrl [list 0 [expr {$mode eq "meas"}]]]
-    step sources clear 1e-9 0
-    step sources start $convert::start_time 1
-    foreach pulse $pulses {
-        step sources stop [dict get $pulse source] 1
-        step sources stop [expr {[dict get $pulse source] + $capture_high}] 0
-    }
-    set end [expr {[dict get [lindex $pulses end] source] + $capture_high + 0.2e-9}]
-    set body [top_body sources $end]
-
-    set control "save v(vdd) v(stop)"
-    for {set i 0} {$i < 7} {incr i} { append control " v(xdut.xcore.t$i) v(tap$i)" }
-    append control "\nrun\nlet half = v(vdd)\[0\]/2\n"
-    set wanted {}
-    set k 0
-    foreach pulse $pulses {
-        incr k
-        set node [dict get $pulse node]
-        set read [format %.6g [expr {[dict get $pulse source] + $capture_read}]]
-        append control "meas tran stop$k when v(stop)=\$&half rise=$k\nprint stop$k\n"
-        append control "meas tran data$k when v(xdut.xcore.$node)=\$&half [dict get $pulse edge]=[dict get $pulse occurrence]\nprint data$k\n"
-        append control "meas tran q$k find v(tap[string index $node 1]) at=$read\nprint q$k\n"
-        lappend wanted stop$k data$k q$k
-    }
-    return [list [write_deck $name $body $control] $wanted]
-}
-
-# Capture paths of each group in `rings` (group -> mode, times, period, targets), the
-# groups searched side by side. An edge's capture path follows the arc that drives its
-# node, and e2 takes t1 in full-loop mode but t6 in measurement mode.
-proc convert::capture_delays {rings} {
-    variable capture_range
-    variable capture_steps
-    set half [expr {[env SIGNOFF_VDD] / 2.0}]
-    # Stop source to stop pin, through the kit buffer. It and each crossing are taken
-    # again from every run, since the stop pulses leave the ring's timing alone.
-    set lag 80e-12
-    set brackets [dict create]
-    set pulses [dict create]
-    dict for {group ring} $rings {
-        set modeBrackets [dict create]
-        foreach target [dict get $ring targets] {
-            dict set modeBrackets $target $capture_range
-        }
-        dict set brackets $group $modeBrackets
-        dict set pulses $group [capture_schedule $modeBrackets [dict get $ring times] [dict get $ring period] $lag]
-    }
-
-    for {set s 0} {$s < $capture_steps} {incr s} {
-        set decks {}
-        set wanted {}
-        dict for {group modePulses} $pulses {
-            lassign [capture_run [dict get $rings $group mode] $modePulses capture_${group}_$s] deck names
-            lappend decks $deck
-            lappend wanted $names
-        }
-        set results [simulate_all $decks $wanted [llength $decks]]
-        foreach group [dict keys $pulses] values $results {
-            set lags {}
-            set k 0
-            set measured {}
-            set modeBrackets [dict get $brackets $group]
-            foreach pulse [dict get $pulses $group] {
-                incr k
-                set stop [dict get $values stop$k]
-                set crossing [dict get $values data$k]
-                set tap [expr {[dict get $values q$k] > $half}]
-                set taken [expr {$tap == ([dict get $pulse edge] eq "rise")}]
-                set target [dict get $pulse target]
-                dict set modeBrackets $target \
-                        [capture_update [dict get $modeBrackets $target] [expr {$crossing - $stop}] $taken]
-                lappend lags [expr {$stop - [dict get $pulse source]}]
-                lappend measured [dict replace $pulse crossing $crossing]
-            }
-            dict set brackets $group $modeBrackets
-            set lag [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
-            dict set pulses $group [capture_aim $measured $modeBrackets $lag]
-        }
-    }
-
-    set captures [dict create]
-    lassign $capture_range first last
-    dict for {group modeBrackets} $brackets {
-        set mode [dict get $rings $group mode]
-        dict for {target bracket} $modeBrackets {
-            lassign $bracket lo hi
-            if {$lo == $first || $hi == $last} {
-                error "$mode capture path of $target lies outside [format %.0f [expr {$first * 1e12}]] to [format %.0f [expr {$last * 1e12}]] ps"
-            }
-            dict set captures $mode capture.$target [expr {($lo + $hi) / 2.0}]
-        }
-    }
-    return $captures
-}
-
-# block delays of both modes and the capture paths
-
-proc convert::characterise {} {
-    variable ring_loops
-    variable slowest_pass
-    variable start_time
-    set figures [dict create]
-    set periods [expr {$ring_loops / 2}]
-
-    lassign [ring_run meas [expr {$start_time + ($ring_loops + 1) * $slowest_pass}]] P times
-    set meas [arc_delays meas $P $times]
-    set meas_times $times
-    # shortest measurement-mode ring period, from successive falls of t6
-    set shortest {}
-    for {set k 2} {$k <= $periods} {incr k} {
-        set period [expr {[dict get $times [crossing_name t6 fall $k]] - [dict get $times [crossing_name t6 fall [expr {$k - 1}]]]}]
-        if {$shortest eq "" || $period < $shortest} { set shortest $period }
-    }
-    dict set figures ring_period $shortest
-
-    # A full pass takes the DTC and e2's B arc every time, up to 2.4 measurement passes at ss_cold.
-    set pass [expr {([dict get $times [crossing_name t6 fall $periods]] - [dict get $times [crossing_name t6 fall 1]]) / (2.0 * ($periods - 1))}]
-    set end [expr {$start_time + ($ring_loops + 1) * $pass * 3.2}]
-    lassign [ring_run full $end] P times
-    set full [arc_delays full $P $times]
-    # the first fall of t0 comes through e0's B input, so the period skips it
-    set full_period [expr {([dict get $times [crossing_name t0 fall $periods]] - [dict get $times [crossing_name t0 fall 2]]) / ($periods - 2)}]
-
-    # Latches 0 and 1 see one edge a conversion in measurement mode, in its first pass;
-    # they keep the capture paths of full-loop mode, taken on later passes.
-    set all {}
-    set loop {}
-    foreach edge {fall rise} {
-        for {set i 0} {$i < 7} {incr i} {
-            lappend all t$i.$edge
-            if {$i >= 2} { lappend loop t$i.$edge }
-        }
-    }
-    # Each mode's targets go to two decks, taken in turn, so the search runs four transients at once.
-    set rings [dict create]
-    foreach mode {full meas} ringTimes [list $times $meas_times] \
-            period [list $full_period [expr {2.0 * $pass}]] targets [list $all $loop] {
-        foreach part {0 1} {
-            dict set rings ${mode}_$part [dict create mode $mode times $ringTimes period $period \
-                    targets [lindex [deal $targets 2] $part]]
-        }
-    }
-    set captures [capture_delays $rings]
-    dict set figures delays [dict create \
-            meas [dict merge $meas [dict get $captures full] [dict get $captures meas]] \
-            full [dict merge $full [dict get $captures full]]]
-    return $figures
 }
 
 # conversions on the top
@@ -526,7 +26,7 @@ proc convert::tap6_after {mode P} {
 }
 
 proc convert::plan {delays} {
-    variable loop_length
+    upvar #0 characterise::loop_length loop_length
     set plan {}
     if {[info exists ::env(LAPSEL_SWEEP)]} {
         return [sweep_plan $::env(LAPSEL_SWEEP) $delays]
@@ -545,8 +45,9 @@ proc convert::plan {delays} {
                 interval [dict get $near middle] P [dict get $near P]]
         set P16 [expr {($mode eq "meas" ? 2 : 0) + 16 * [dict get $loop_length $mode]}]
         lassign [predict::window $mode $table $P16] lo hi
+        set near [predict::nearest $mode $table [expr {($lo + $hi) / 2.0}]]
         lappend plan [dict create name long_error_$mode mode $mode \
-                interval [expr {($lo + $hi) / 2.0}] P $P16]
+                interval [dict get $near middle] P [dict get $near P]]
     }
 
     # a first conversion that leaves latch 6 at 0 (the case where a counter
@@ -602,8 +103,9 @@ proc convert::range_plan {delays} {
         for {set j 0} {$j < 20} {incr j} {
             set P [expr {int(round(8 + $j * ($last - 8) / 19.0))}]
             lassign [predict::window $mode $table $P] lo hi
-            lappend plan [dict create name sweep_range mode $mode P $P \
-                    interval [expr {($lo + $hi) / 2.0}]]
+            set near [predict::nearest $mode $table [expr {($lo + $hi) / 2.0}]]
+            lappend plan [dict create name sweep_range mode $mode P [dict get $near P] \
+                    interval [dict get $near middle]]
         }
     }
     return $plan
@@ -661,17 +163,6 @@ proc convert::top_run {plan name} {
     return [list $schedule [write_deck $name $body $control] $wanted]
 }
 
-# The items of a list dealt out in turn to `count` lists.
-proc convert::deal {items count} {
-    set hands [lrepeat $count {}]
-    set i 0
-    foreach item $items {
-        lset hands [expr {$i % $count}] end+1 $item
-        incr i
-    }
-    return $hands
-}
-
 # Conversions in `jobs` chunks run at once, each chunk one transient. The plan is dealt
 # out in turn, so that a sweep's long intervals are shared among the chunks.
 proc convert::convert_all {plan jobs} {
@@ -698,14 +189,14 @@ proc convert::convert_all {plan jobs} {
 }
 
 proc convert::read_conversion {values k} {
-    set half [expr {[env SIGNOFF_VDD] / 2.0}]
+    set vdd [env SIGNOFF_VDD]
     set taps {}
     for {set i 0} {$i < 7} {incr i} {
-        lappend taps [expr {[dict get $values tap${k}_$i] > $half}]
+        lappend taps [level [dict get $values tap${k}_$i] $vdd "tap$i of conversion $k"]
     }
     set count 0
     for {set i 5} {$i >= 0} {incr i -1} {
-        set count [expr {2 * $count + ([dict get $values count${k}_$i] > $half)}]
+        set count [expr {2 * $count + [level [dict get $values count${k}_$i] $vdd "count$i of conversion $k"]}]
     }
     return [dict create taps $taps count $count \
             measured [expr {[dict get $values stop$k] - [dict get $values start$k]}] \
@@ -728,12 +219,23 @@ proc convert::counter_period {corner} {
 proc convert::main {} {
     set corner [env SIGNOFF_CORNER]
 
-    set figures [characterise]
+    set figures [blocks]
     set delays [dict get $figures delays]
     foreach mode {meas full} {
         dict for {key value} [dict get $delays $mode] {
             puts [format "%s_%s_ps = %.3f" $mode [string map {. _} $key] [expr {$value * 1e12}]]
         }
+    }
+
+    # Effective element delays: the width of each code's window over the first two loops.
+    # A negative one is a bubble in the codes near it.
+    foreach mode {meas full} {
+        set smallest Inf
+        for {set P 1} {$P <= 2 * [dict get $characterise::loop_length $mode] + 2} {incr P} {
+            lassign [predict::window $mode [dict get $delays $mode] $P] lo hi
+            set smallest [expr {min($smallest, $hi - $lo)}]
+        }
+        puts [format "smallest_width_%s_ps = %.3f" $mode [expr {$smallest * 1e12}]]
     }
 
     set plan [plan $delays]
@@ -754,12 +256,21 @@ proc convert::main {} {
         set taps [dict get $entry taps]
         set count [dict get $entry count]
         set interval [dict get $entry measured]
-        set code [decode::code $mode $taps $count]
+        set name [dict get $entry name]
+        if {[catch {decode::code $mode $taps $count} code]} {
+            # A sweep records a garbled code as a miss; a figure cannot be read from one.
+            if {![string match sweep_* $name]} {
+                error $code
+            }
+            puts [format "sweep %s: mode %s, interval %.1f ps, taps %s, count %d, garbled: %s" \
+                    [string range $name 6 end] $mode [expr {$interval * 1e12}] [join $taps {}] $count $code]
+            incr garbled
+            continue
+        }
         set P [dict get $code P]
         # the code expected for the interval that the pins actually saw
         set expected [dict get [predict::nearest $mode $table $interval] P]
         lassign [predict::window $mode $table $P] lo hi
-        set name [dict get $entry name]
         puts [format "%s: mode %s, interval %.1f ps, taps %s, count %d, code (%d, %d) P %d flag %s, expected P %d, predicted interval of the code %.1f ps" \
                 $name $mode [expr {$interval * 1e12}] [join $taps {}] $count \
                 [dict get $code N] [dict get $code m] $P [dict get $code flag] $expected \
@@ -794,9 +305,13 @@ proc convert::main {} {
     if {[info exists largest]} {
         puts "sweep range: largest code error $largest elements over [llength $plan] conversions"
     }
+    if {[info exists garbled]} {
+        puts "sweep: $garbled garbled codes over [llength $plan] conversions"
+    }
     if {[info exists ::env(LAPSEL_SWEEP)] || [info exists ::env(LAPSEL_INTERVAL)]} {
         return
     }
+    puts "capture_slow_reads = $characterise::slow_reads"
     puts "missed_starts = [tcl::mathop::+ {*}[dict values $missed]]"
     set shortest_ps [expr {[dict get $figures ring_period] * 1e12}]
     puts [format "ring_period_ps = %.2f" $shortest_ps]

@@ -61,6 +61,41 @@ yosys abc -liberty $liberty {*}$dont_use_args
 yosys hilomap -singleton -hicell ${kit_prefix}conb_1 HI -locell ${kit_prefix}conb_1 LO
 yosys opt_clean -purge
 yosys check -assert
+
+# stage 1 clock
+
+# Synthesis clocks stage 1 from stage 0's Q_N, which also feeds stage 0's own D, the loop that
+# sets the counter's period. Stage 1 is moved to stage 0's Q through a clock inverter of its
+# own, which gained about 30 ps of routed setup slack at both ss corners.
+yosys write_json $json_path
+set fh [open $json_path r]
+set first [dict get [json::json2dict [read $fh]] modules $top]
+close $fh
+set count_bits [dict get $first ports count bits]
+set stage_cells [dict create]
+dict for {cell info} [dict get $first cells] {
+    set conn [dict get $info connections]
+    if {[dict exists $conn Q]} {
+        set k [lsearch -exact $count_bits [lindex [dict get $conn Q] 0]]
+        if {$k >= 0} { dict set stage_cells $k $cell }
+    }
+}
+foreach k {0 1} {
+    if {![dict exists $stage_cells $k]} { error "no flip-flop drives count\[$k\]" }
+}
+set stage0 [dict get $first cells [dict get $stage_cells 0] connections]
+set stage1 [dict get $first cells [dict get $stage_cells 1] connections]
+if {![dict exists $stage0 Q_N] || [dict get $stage1 CLK] ne [dict get $stage0 Q_N]} {
+    error "stage 1 is not clocked by stage 0's Q_N, so the stage 1 clock cannot be moved"
+}
+yosys cd $top
+yosys add -wire count0_b 1
+yosys connect -port [dict get $stage_cells 1] CLK count0_b
+yosys connect -set count0_b {count[0]}
+yosys insbuf -buf ${kit_prefix}clkinv_1 A Y w:count0_b
+yosys cd
+yosys check -assert
+
 yosys tee -q -o $stat_path stat -liberty $liberty
 yosys write_verilog -noattr $verilog_path
 yosys write_json $json_path

@@ -70,13 +70,23 @@ for {set k 0} {$k < 6} {incr k} {
 }
 
 # The clocks below assume the ripple of the counter netlist: stage 0 clocked by clk through
-# one inverter, and every later stage by the previous stage's Q_N, its D on its own Q_N.
-set clock_pins [full_names [get_pins -of_objects [get_nets [net_of_pin [lindex $stages 0]/CLK]]]]
-set clock_driver [lsearch -all -inline -glob $clock_pins */Y]
-if {[llength $clock_driver] != 1
-    || ![string match *inv* [get_property [get_cells [file dirname [lindex $clock_driver 0]]] ref_name]]
-    || [net_of_pin [file dirname [lindex $clock_driver 0]]/A] ne "clk"} {
+# one inverter, stage 1 by stage 0's Q through another, and every later stage by the previous
+# stage's Q_N, each D on its own Q_N.
+proc inverter_input {pin} {
+    set pins [full_names [get_pins -of_objects [get_nets [net_of_pin $pin]]]]
+    set driver [lsearch -all -inline -glob $pins */Y]
+    if {[llength $driver] != 1
+        || ![string match *inv* [get_property [get_cells [file dirname [lindex $driver 0]]] ref_name]]} {
+        return ""
+    }
+    net_of_pin [file dirname [lindex $driver 0]]/A
+}
+if {[inverter_input [lindex $stages 0]/CLK] ne "clk"} {
     puts stderr "counter_sta: stage 0 is not clocked by clk through one inverter"
+    exit 1
+}
+if {[inverter_input [lindex $stages 1]/CLK] ne [net_of_pin [lindex $stages 0]/Q]} {
+    puts stderr "counter_sta: stage 1 is not clocked by stage 0's Q through one inverter"
     exit 1
 }
 for {set k 0} {$k < 6} {incr k} {
@@ -85,7 +95,7 @@ for {set k 0} {$k < 6} {incr k} {
         puts stderr "counter_sta: stage $k ($stage) does not toggle from its own Q_N"
         exit 1
     }
-    if {$k > 0 && [net_of_pin $stage/CLK] ne [net_of_pin [lindex $stages [expr {$k - 1}]]/Q_N]} {
+    if {$k > 1 && [net_of_pin $stage/CLK] ne [net_of_pin [lindex $stages [expr {$k - 1}]]/Q_N]} {
         puts stderr "counter_sta: stage $k ($stage) is not clocked by the Q_N of stage [expr {$k - 1}]"
         exit 1
     }
@@ -93,31 +103,7 @@ for {set k 0} {$k < 6} {incr k} {
 
 # constraints
 
-create_clock -name clk -period $period [get_ports clk]
-
-# Each stage's Q_N is a clock at half its master's rate. Stage 0 toggles on the falling
-# edges of clk (master edges 2, 4, 6, ...), so its Q_N rises at edge 4. Later stages toggle
-# on the rising edges of the previous Q_N (edges 1, 3, 5, ...), so their Q_N rises at edge 3.
-set master clk
-set source [get_ports clk]
-set edges {4 6 8}
-for {set k 0} {$k < 6} {incr k} {
-    set stage [lindex $stages $k]
-    create_generated_clock -name count${k}_b -source $source -master_clock $master \
-        -edges $edges [get_pins $stage/Q_N]
-    set master count${k}_b
-    set source [get_pins $stage/Q_N]
-    set edges {3 5 7}
-}
-set_propagated_clock [all_clocks]
-
-# Clear is released only while the ring rests, a ring period before start, so it has no
-# timing against the counted clock.
-set_false_path -from [get_ports clear]
-
-set_input_transition 0.15 [all_inputs]
-set load [get_property [get_lib_pins $library/sky130_fd_sc_hd__inv_1/A] capacitance]
-set_load $load [all_outputs]
+source [file join $root rtl lapsel_counter_clocks.tcl]
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 

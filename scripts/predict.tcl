@@ -118,36 +118,40 @@ proc predict::nearest {mode delays target} {
     set length [LoopLength $mode]
     set last [LastCrossing $mode]
 
-    # walk the windows upward
-    set first [Crossing $mode 1]
-    set time [expr {[Delay $delays start] + [Delay $delays [dict get $first arc]]}]
-    set lo [expr {$time - [Capture $delays $first]}]
-    set past 0
-    for {set P 1} {$P <= $last} {incr P} {
-        set next [Crossing $mode [expr {$P + 1}]]
-        set time [expr {$time + [Delay $delays [dict get $next arc]]}]
-        set hi [expr {$time - [Capture $delays $next]}]
-        set middle [expr {($lo + $hi) / 2.0}]
-        set distance [expr {abs($middle - $target)}]
-        if {$P == 1 || $distance < $best(distance)} {
-            array set best [list P $P lo $lo hi $hi middle $middle distance $distance]
-        }
-
-        # Stop only after a whole loop of windows starts past the target,
-        # because unequal capture delays can make one window narrow or even
-        # inverted.
-        if {$lo - $target > $best(distance)} {
-            incr past
-            if {$past >= $length} {
-                break
-            }
-        } else {
-            set past 0
-        }
-        set lo $hi
+    # boundary k: the stop time from which crossing k is taken
+    set time [Delay $delays start]
+    set boundary {}
+    for {set k 1} {$k <= $last + 1} {incr k} {
+        set crossing [Crossing $mode $k]
+        set time [expr {$time + [Delay $delays [dict get $crossing arc]]}]
+        lappend boundary [expr {$time - [Capture $delays $crossing]}]
     }
-    if {$P > $last && $target > $hi} {
+    if {$target > [lindex $boundary end]} {
         error "target [format %g $target] s lies beyond the counter range of mode $mode"
+    }
+
+    # A stop reads code P cleanly only once every crossing up to P is taken and
+    # none after it, so a negative effective delay takes a bubble out of the
+    # windows on both sides of it. The next loop of crossings bounds the search,
+    # since capture paths differ by less than a loop.
+    set highest -Inf
+    for {set P 1} {$P <= $last} {incr P} {
+        set highest [expr {max($highest, [lindex $boundary [expr {$P - 1}]])}]
+        set lowest [tcl::mathfunc::min {*}[lrange $boundary $P [expr {$P + $length - 1}]]]
+        if {$lowest <= $highest} {
+            continue
+        }
+        set middle [expr {($highest + $lowest) / 2.0}]
+        set distance [expr {abs($middle - $target)}]
+        if {![info exists best] || $distance < $best(distance)} {
+            array set best [list P $P lo $highest hi $lowest middle $middle distance $distance]
+        }
+        if {$highest - $target > $best(distance)} {
+            break
+        }
+    }
+    if {![info exists best]} {
+        error "no code of mode $mode can be read cleanly"
     }
     return [dict create P $best(P) lo $best(lo) hi $best(hi) middle $best(middle)]
 }

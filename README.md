@@ -12,8 +12,11 @@ Delay Time Controllable Inverter" (Sections 3.2 to 3.4).
 Every analog block is transistors. The core (ring, selectors, tap latches and ctrl inverter) is
 drawn by one Magic script from the kit's device generators, and every bench simulates its
 extracted netlist (capacitance only) in place; the input buffers, reference and DACs are
-schematic. The real-number model, the calibration, the counter's own benches and flow and the
-datasheet are still to come (see `signoff/pending`).
+schematic. A timed real-number model in SystemVerilog, built from block delays that its bench
+measures on the extracted core in place at each corner, carries the reference's two-step
+calibration, which is product code in Tcl that a tester would run the same way on silicon. The
+counter has its own Icarus benches and goes through the kit's stock OpenROAD flow. The
+datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -42,16 +45,22 @@ both modes.
 | dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
 | tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
-| reference | `cells/lapsel_reference.spice` | unit currents (about 35 nA for dac_n, 45 nA for dac_p at tt) from long devices with gates at a rail |
+| reference | `cells/lapsel_reference.spice` | unit currents (35.7 nA for dac_n, 46.6 nA for dac_p at tt, bias bench of the CI run of 51c17da) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
 | core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, latches, ctrl inverter; drawn and extracted |
 | counter | `rtl/lapsel_counter.sv` | six toggle stages, falling edges of latched t6 |
 | lapsel | `cells/lapsel.spice` | the top |
+| model | `rtl/lapsel_model.sv`, `rtl/lapsel_model_tb.sv`, `scripts/model.tcl` | timed real-number model, its Icarus conversion server and Tcl wrapper |
+| calibration | `scripts/calibrate.tcl` | the two-step calibration of Sections 3.4.1 and 3.4.2 on any converter |
+| characterisation | `scripts/characterise.tcl` | ring arcs, capture paths and the DTC table in place, shared by the convert, model, agreement and DTC step benches |
 
 The counter is synthesised to sky130_fd_sc_hd by `scripts/counter_netlist.tcl` (every stage a
-dfrbp_1 with Q_N on D, stage 0 clocked through a clock inverter, stages 1 to 5 from the previous
-Q_N), and its netlist of kit cells (`cells/lapsel_counter.spice`, generated, checked against a
-fresh build in CI) is simulated inside the top.
+dfrbp_1 with Q_N on D, stage 0 clocked through a clock inverter, stage 1 from stage 0's Q through
+another, stages 2 to 5 from the previous Q_N), and its netlist of kit cells
+(`cells/lapsel_counter.spice`, generated, checked against a fresh build in CI) is simulated
+inside the top. `scripts/counter_flow.tcl` places and routes that netlist with the stock flow and
+times it with OpenSTA at the three Liberty corners of `rtl/lapsel_counter_clock.tcl`, with the
+clocks of `rtl/lapsel_counter_clocks.tcl`.
 
 ## Layout
 
@@ -89,64 +98,92 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 
 ## Results
 
-All figures are from `bash .ci/run` in a clean clone, whose `signoff run` simulates the top with
-the extracted core in place (input buffers, reference and DACs schematic; signoff prints the
-rows as met on the schematic for that reason). Worst over tt, ss_hot, ss_cold and ff_cold unless
-a corner is named; mismatch is 30 fixed-seed samples at tt. The run is the clean-clone run at commit 8fe4dd8. Since then the convert bench
-searches the capture paths in each mode and runs a deck again with a 2 ps maximum step when
-ngspice stops on a time-step failure. `signoff sim signoff/lapsel.toml convert` with those
-changes met every convert row at ss_hot (code at 800 ps 1 element off in measurement mode, 0 in
-full-loop mode, 16 loops 1 and 0, clock margin 33.0 ps) and at ss_cold all but the 16-loop
-measurement-mode row, which still reads 2 elements late. The clean-clone CI run of 5269b48 gave
-the same convert figures (tt and ff_cold all 0, clock margin 218.7 and 16.2 ps); the table below
-still holds the 8fe4dd8 figures for the other rows. A third power mend (gated tap outputs and
-halved bias currents, branch quiet-taps) met the power row at 0.778 mW in the clean-clone run of
-727be83 but read a bubble at ss_hot and was withdrawn (see `doc/design_notes.md`).
+Every figure here is from `bash .ci/run` in a clean clone of commit 51c17da (57.8 minutes on
+8 cores), whose `signoff run` simulates the top with the extracted core in place. The input
+buffers, reference and DACs are schematic, so signoff prints those rows as met on the schematic.
+The model rows are the timed model built from that bench's own characterisation of the extracted
+core at the corner. Worst over tt, ss_hot, ss_cold and ff_cold unless a corner is named; mismatch
+is 30 fixed-seed samples at tt. Later clean-clone runs printed the same figures: of commit
+4880690, whose benches take the core only from the sign-off netlist (121.1 minutes on another
+machine of 8 cores, over CI's two hours), and of commit 714d9f7, whose sweeps set their codes by
+`alter` (120.6 minutes on that machine, two other benches running beside it for its last 35), but
+for the bias settling times, taken at 0.5 ns steps there and up to 0.4 ns shorter. The DTC steps
+come from the clean-clone run of a4456bb, whose `dtc_step` is a command bench, up to 0.0004 ps
+from the deck bench's. Both tables give the bias and DTC step figures from those runs.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| mean element delay, measurement mode, codes 128 (extracted) | at most 150 ps | 143.5 ps (tt 87.1) | ss_cold | met |
+| mean element delay, measurement mode, codes 128 | at most 150 ps | 143.5 ps (tt 87.1) | ss_cold | met |
 | DTC range over mean, rising input (code_n) | at least 1.2 | 1.44 | ff_cold | met |
 | DTC range over mean, falling input (code_p) | at least 1.2 | 1.25 | ff_cold | met |
 | rising range, mismatch | at least 1.2 | 1.32 | tt sample 16 | met |
 | falling range, mismatch | at least 1.2 | 1.53 | tt sample 7 | met |
 | largest DTC step, rising input | at most 4 ps | 3.19 ps | ss_cold | met |
-| largest DTC step, falling input | at most 4 ps | 3.71 ps | ss_cold | met |
+| largest DTC step, falling input | at most 4 ps | 3.72 ps | ss_cold | met |
 | code at 800 ps, typical, both modes | exact | 0 elements off | tt | met |
-| code at 800 ps, both modes | within 1 element | 1 (full-loop) | ss_cold | met at tt, ss_cold, ff_cold; ss_hot 1, met since (see above) |
-| code near 16 loops, measurement mode | within 1 element | 2 (0 at tt and ff_cold) | ss_cold | missed, pending |
-| code near 16 loops, full-loop mode | within 1 element | 1 | ss_cold | met at tt, ss_cold, ff_cold; ss_hot 0, met since |
-| ring starts on the first start edge | 0 missed modes | 0 | tt, ss_cold, ff_cold | ss_hot 0, met since |
-| counter clock margin | at least 0 ps | 16.2 ps | ff_cold | ss_hot 33.0 ps, met since |
-| average power, ring running, codes 128 | at most 0.8 mW | 0.895 mW | tt | missed, pending |
-| bias settling after en (project row) | at most 1000 ns | 329 ns | ss_cold | met |
-| bias settling after a code step (project row) | at most 500 ns | 133 ns | ss_hot | met |
+| code at 800 ps, measurement mode | within 1 element | 1 (0 at tt and ff_cold) | ss_hot, ss_cold | met |
+| code at 800 ps, full-loop mode | within 1 element | 0 | all corners | met |
+| code near 16 loops, measurement mode | within 1 element | 0 | all corners | met |
+| code near 16 loops, full-loop mode | within 1 element | 0 | all corners | met |
+| ring starts on the first start edge | 0 missed modes | 0 | all corners | met |
+| counter clock margin | at least 0 ps | 16.2 ps | ff_cold | met |
+| average power, ring running, codes 128 | at most 0.8 mW | 0.902 mW | tt | missed, pending |
+| calibration error per element (model) | at most 5 ps (stretch 2) | 0.115 ps at tt, 0.078 ps at ff_cold; not measured at ss_hot and ss_cold | ss_hot, ss_cold | missed, pending: the calibration stops on a boundary it cannot bracket |
+| interval error after calibration, 500 to 1000 ps (model, stretch) | at most 5 ps | 0.116 ps at tt, 0.128 ps at ff_cold; not measured at ss_hot and ss_cold | | printed, as above |
+| model against the extracted ring, mean element delay | at most 5 % | 0.277 % | ss_hot | met |
+| counter bench, failures | 0 | 0 | Icarus | met |
+| counter reset, unknown outputs | 0 | 0 | Icarus | met |
+| counter flow, derate | at least 5 % | 5 % | stock flow | met |
+| counter setup slack, slow corners | at least 0 | 18.0 ps (ss_100C_1v60; ss_n40C_1v60 19.2 ps) | routed | met |
+| counter hold slack, slow corners | at least 0 | 847.5 ps | routed | met |
+| counter setup slack, fast corner | at least 0 | 232.3 ps | routed | met |
+| counter hold slack, fast corner | at least 0 | 257.1 ps | routed | met |
+| counter route violations | 0 | 0 | routed | met |
+| bias settling after en (project row) | at most 1000 ns | 329 ns | ss_hot | met |
+| bias settling after a code step (project row) | at most 500 ns | 133 ns | ss_cold | met |
+| DTC delay 500 ns after a full code step (project row) | at most 0.145 ps | 0.0005 ps | tt, ss_hot | met |
+| DTC range in the code-step runs, falling / rising (project rows) | at least 50 ps | 80.5 / 59.2 ps | ff_cold | met |
 | ring rests after en and start fall (project row) | 0 moving nodes | 0 | all corners | met |
+| DTC inverts with every bias current off (project row) | 1 | 1 | all corners | met |
 | ring comes up at rest after a supply ramp with en low (project row) | 0 wrong nodes | 0 | all corners | met |
-| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | 143.4 ps (tt 87.0), from the clean-clone run at 2594b76, whose core was the same | ss_cold | met |
-| model, agreement and counter rows | | not built yet | | pending |
+| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | 143.4 ps (tt 87.0) | ss_cold | met |
 
-Per corner, from the same run (ring and dtc_range benches):
+`signoff run signoff/lapsel.toml` ended SIGNOFF OPEN (32 of 34 rows met, the three planted faults
+caught) and `signoff run signoff/lapsel_core.toml` SIGNOFF PASS (DRC, LVS, extraction, the row
+and its planted fault).
 
-| corner | mean element delay | loop period | range ratio rise / fall |
-|---|---|---|---|
-| tt | 87.1 ps | 799 ps | 1.59 / 1.72 |
-| ss_hot | 129.6 ps | 1172 ps | 1.48 / 1.80 |
-| ss_cold | 143.5 ps | 1256 ps | 1.80 / 2.09 |
-| ff_cold | 63.4 ps | 596 ps | 1.44 / 1.25 |
+Per corner, from the same run:
 
-The mean element delay misses the plan's aim of 142.5 ps at ss_cold by 1 ps, and the falling
-ratio leaves the plan's window of 1.45 to 2.0 at ff_cold and ss_cold (see `doc/design_notes.md`).
-Power at tt splits as ring and buffers 245 uW, latches 389 uW, counter 138 uW, reference and
-DACs 122 uW; the unit current is 35.7 nA (dac_n) and 46.6 nA (dac_p) at tt. The counter's
-pre-route slack at the periods of `rtl/lapsel_counter_clock.tcl` is 5 ps (ss_100C_1v60), 6 ps
-(ss_n40C_1v60) and 227 ps (ff_n40C_1v95), `make counter-sta` (`doc/runs/counter_sta.txt`).
+| corner | mean element delay | loop period (meas.) | range ratio rise / fall | largest step rise / fall | calibration error | interval error | model agreement | clock margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 87.1 ps | 797 ps | 1.59 / 1.72 | 1.73 / 1.94 ps | 0.115 ps | 0.116 ps | 0.235 % | 218.7 ps |
+| ss_hot | 129.6 ps | 1170 ps | 1.48 / 1.80 | 2.34 / 2.90 ps | stops at P = 2, full-loop mode | not measured | 0.277 % | 33.0 ps |
+| ss_cold | 143.5 ps | 1254 ps | 1.80 / 2.09 | 3.19 / 3.72 ps | stops at P = 9, measurement mode | not measured | 0.246 % | 35.0 ps |
+| ff_cold | 63.4 ps | 594 ps | 1.44 / 1.25 | 1.13 / 1.13 ps | 0.078 ps | 0.128 ps | 0.185 % | 16.2 ps |
+
+At ss_hot and ss_cold some codes are not monotone in the interval: an element's effective delay
+(its own delay plus the capture path of the latch before it less its own) is negative there, and
+a conversion at the boundary reads a bubble (taps 0000101 at 661.2 ps at ss_hot, 0111110 at
+1441.2 ps at ss_cold). The calibration names that boundary and stops rather than guess. The
+convert bench's smallest code windows show the same: -14.3 ps (measurement) and -61.4 ps
+(full-loop) at ss_hot, -12.9 ps (measurement) at ss_cold.
+
+Power at tt splits as ring and buffers 245 uW, latches 389 uW, counter 145 uW, reference and DACs
+122 uW. The counter's pre-route slack is in `doc/runs/counter_sta.txt` (`make counter-sta`).
+At tt, `make calibrate` found the same calibration as the CI run (`doc/runs/calibrate_tt.txt`,
+38,290 conversions) and `make linearity` placed every interval of the model's transfer curve
+inside its own code's window (`doc/runs/linearity_tt.txt`). `make range-sweep` at tt
+(`doc/runs/range_tt.txt`, commit 5dab319) read 40 intervals over the counter's range with a
+largest code error of 2 elements: measurement mode reads 1 element late from about 25 ns and 2
+from about 32 ns, and full-loop mode up to 2 early, where the prediction from block delays has
+drifted by more than a code over that many loops.
 
 ## Use
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with read_slang, tclsh
-with tcllib, OpenSTA for the counter's timing run, and `signoff`, the sign-off tool installed on
-the machine. Only a run whose last line is SIGNOFF PASS is signed off. This step is not signed
+with tcllib, Icarus Verilog, OpenSTA, the OpenROAD flow scripts under `$FLOW_HOME` for the
+counter's flow, and `signoff`, the sign-off tool installed on the machine. The datasheet plots
+need Python with matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. This step is not signed
 off: its open items, each with its reason, are listed in `signoff/pending`.
 
 ```
@@ -154,6 +191,11 @@ make test                      # Tcl tests, counter build and check, layout, sig
 make layout                    # the core, drawn by Magic into build/layout
 make measure INTERVAL=800p     # one interval at tt on transistors: code and predicted interval
 make counter-sta               # the counter's pre-route timing at three Liberty corners
+make counter-bench             # the counter's Icarus bench and reset test
+make counter-flow              # the counter through the stock flow, routed timing and violations
+make calibrate                 # the model bench at tt; its calibration table into doc/runs/
+make linearity                 # the model's transfer curve at tt from the same run, into doc/runs/
+make plots                     # datasheet plots from a whole run in build/signoff (after make signoff)
 ```
 
 Longer runs, kept out of CI, record their output in `doc/runs/`. `make range-sweep` converts 20

@@ -125,7 +125,9 @@ drawn core (the clean-clone sign-off run), against 0.600 mW on the first cut's s
 389 uW (207 before), ring and buffers 245 uW (156), counter 138 uW, reference and DACs 122 uW.
 The latch input inverters sit at the ring nodes and drive dn about 10 um to the latch bodies,
 dn and the latch nodes behind it toggle every ring period, and the re-centred ring runs at
-1.25 GHz at tt. Three mends were tried and withdrawn, and the row stays in `signoff/pending`.
+1.25 GHz at tt. Three mends were tried and withdrawn, and the row stays in `signoff/pending`. With
+the counter's stage 1 clocked through a clock inverter, the clean-clone run of 51c17da read
+0.902 mW (counter 145 uW).
 
 1. Pulsed capture for latches 0 to 5, the plan's fallback. A stop pulse cell (three inverters,
    two matched NAND2) opened latches 0 to 5 only in a window after stop rose, and latch 6, which
@@ -414,3 +416,139 @@ and the drain of e2 and of e5.
 inverter and e2) had wells 5 nm apart after rounding, which both decks flag as nwell.2a. Fix:
 each block's well covers its whole width plus 0.55 um, up to a common top, so that neighbours
 overlap.
+
+## Capture search, model and counter
+
+**Late captures read as missed.** In the clean-clone run of f35a675 the 16-loop
+measurement-mode conversion at ss_cold read P 84 for 82 with the ring on time. The transparent
+latches close late there (latch 2's clk rose 573 ps after the stop pin and its tap settled 622 ps
+after it), and the capture search read each tap 0.6 ns after stop, so late captures read as
+missed and latch 2's falling capture path came out at -155.5 ps where the conversion shows at
+least +4.6 ps. Fix: the search reads 1.2 ns after stop and holds stop high to 1.3 ns, and a
+conversion whose tap or count bit is read off the rails (more than a tenth of the supply from
+either) fails the bench.
+
+**A guard on the capture reads stopped the search at ss_cold.** With the same rail test on every
+capture read, `signoff sim signoff/lapsel.toml convert --corner ss_cold` stopped in its second
+search step: tap 3 read 0.869 V at 1.62 V, 1.08 ns after the stop pin, with t3 rising 51.5 ps
+after it. That deck was run again with stop held high to 4.3 ns and tap 3 read from 0.6 to
+4 ns after the stop pin: 1.02, 1.17, 1.21, 1.29, 1.37, 1.61 and 1.62 V at 0.6, 0.9, 1.08, 1.5,
+2, 3 and 4 ns. A latch that closes near its node's edge regenerates with a time constant of
+about 1.4 ns at ss_cold (hvt keeper behind a stacked clock device), and the two runs of one
+probe, which differed only in their time steps, read 0.87 and 1.21 V at the same instant. A
+narrower guard, failing only within a fiftieth of the supply of mid-rail, stopped the next run
+on a read of 0.788 V. Because a bisection closes in on exactly the balanced stop time, no read
+time in reach of CI keeps its last probes on the rails. Fix: a capture read is taken by its side
+of mid-rail, which is the side it resolves to, and the convert bench prints how many reads were
+still between the rails (`capture_slow_reads`). The conversions themselves are read 10 ns after
+stop and keep the rail test. The samplers that replace the transparent latches are to resolve
+fast enough that the count goes to zero.
+
+**Counter setup slack negative after routing.** With the stock flow (`scripts/counter_flow.tcl`)
+the routed counter had -9.5 ps of setup slack at ss_100C_1v60 and -14.0 ps at ss_n40C_1v60,
+because stage 0's Q_N drove its own D and stage 1's clock. Fix: stage 1 is clocked from stage
+0's Q through a clock inverter of its own, written into the netlist by
+`scripts/counter_netlist.tcl`. Routed slack is then +18.0 and +19.2 ps, and +232.3 ps at
+ff_n40C_1v95.
+
+**A bubble at ss_hot from the interval the bench chose.** With the 1.2 ns read,
+`signoff sim signoff/lapsel.toml convert --corner ss_hot` stopped on taps 0100001 in the
+full-loop conversion near 800 ps, a bubble at t4, as the withdrawn quiet-taps run had. The
+full-loop capture paths there put t3's rising edge at -0.9 ps and t4's falling edge at +114.6 ps,
+so e4's effective delay on a rising input was about -32 ps: crossing 5 is taken from an earlier
+stop than crossing 4, and every stop between the two boundaries reads a bubble. The bench aimed
+at the middle of the window nearest 800 ps, and that window was the inverted one. Fix:
+`predict::nearest` only returns a code that can be read cleanly, whose window runs from the
+latest boundary of the crossings up to it to the earliest boundary of the crossings after it,
+and the long conversions and the range sweep take their intervals the same way. The convert
+bench prints the smallest window of each mode (`smallest_width_meas_ps`,
+`smallest_width_full_ps`), and a sweep records a garbled code as a miss instead of stopping.
+The bubble itself remains, between the two boundaries, until the samplers replace the latches.
+
+**Calibration stops at the slow corners.** On the model built at each corner, the calibration
+stopped at ss_hot in full-loop mode on boundary P = 2 (taps 0000101 at 661.2 ps, a bubble at t2)
+and at ss_cold in measurement mode on boundary P = 9 (taps 0111110 at 1441.2 ps, a bubble at
+t4). Both are negative effective delays of the transparent latches, which the calibration must
+not guess across, so the calibration row is listed in `signoff/pending` with these boundaries.
+
+**Calibration grid too short at ss_cold.** The interval grid first ended at 4096 points
+(21.8 ns), and 16 full loops take 23.7 ns at ss_cold on the extracted core, so the climb to
+boundary P = 108 never reached it. Fix: 8192 points (43.1 ns).
+
+**One window narrower than the grid step stopped the climb at tt.** In full-loop mode at tt e2's
+window on a falling t2 is about 1.4 ps wide, so the grid reads P - 1 and then P + 1, and the
+first climb stopped there. Fix: a bracket may step over one code (the reading below P may be
+P - 2); two codes skipped, a reading that falls back or a garbled code still stop it.
+
+**Code-step bench too slow at 5 ps steps.** The first code-step deck held its transient to a
+5 ps maximum step over 515 ns, about 2.5 CPU minutes a run and four runs a corner. With 20 ps
+the bench takes about 2.4 minutes a corner, and the step and held runs still agree to 0.0005 ps
+at tt, since both follow one time grid up to the step.
+
+**Schematic copy of the core in the bench decks.** `benches/top.inc`, `benches/dtc_place.inc`
+and `benches/code_step.sp` still included `cells/lapsel_core.spice` after the core was drawn.
+The sign-off netlist comes first in every deck, so ngspice ignored the copy ("redefinition of
+.subckt lapsel_core, ignored") and no figure came from it, but a deck that read the copy first
+would have simulated the schematic. Fix: the includes are gone and the core comes only from the
+sign-off netlist; the clean-clone run of 4880690 printed the same figures as that of 51c17da.
+
+## CI time
+
+**CI over its two-hour limit.** The clean-clone run of 4880690 took 121.1 minutes on eight cores
+here, and CI stopped its run at 7200 s in the planted-fault check. The spec check alone took
+6902 s, with eight benches running at once and the capture searches four transients each. Causes,
+from ngspice's `rusage` on copies of the decks at tt:
+- `alterparam` and `reset` re-parse the whole netlist: 2.0 s of subcircuit expansion and 0.7 s
+  of parsing a run, against 0.8 s for the DTC transient itself. The 512-run DTC sweeps of
+  `dtc_step` and of the model bench paid this every run, and `dtc_range` four times a sample.
+- `bias` ran 15 us at 0.1 ns steps (204 s at tt), for settling figures held to 500 and 1000 ns.
+
+Fixes: the codes and the mode go in by `alter` on their sources (`characterise::code_alters`
+for the model's table), which gives the same delays to the last printed digit at tt (dtc_step
+1.7286 and 1.9424 ps, dtc_range 1.59463 and 1.71779, the model's 512 table entries), at 0.7 s a
+run; `dtc_range`'s four DTC runs end 3.5 ns after start rises and its first run 2 ns after start
+falls, past the last edge each measures; `bias`
+takes 0.5 ns steps (settling 204.4 and 101.6 ns at tt, against 204.4 and 102.1). Listing the
+benches longest first in the configuration changed nothing: sign-off starts them in the order of
+the specification's rows.
+
+**Still as long after those fixes.** In the clean-clone run of 714d9f7, with the fixes above, the
+spec check took 6878 s against 6902 s (two benches of `signoff sim` at tt ran beside it in its
+last 35 minutes). Sign-off runs eight benches at once in the order of the rows, so the model
+bench, the longest, started only when `dtc_step` (one ngspice run of 512 transients a corner, 27
+to 40 minutes beside the convert bench's searches) and convert freed their places, 44 to 52
+minutes in, and at ff_cold it ran 63 minutes from there, its DTC table after its capture search.
+Fixes: `dtc_step` is a command bench (`scripts/dtc_step.tcl`) that runs `characterise::dtc_table`
+in four decks at once; the model bench starts its DTC decks beside its ring runs and capture
+search, at a lower priority (`characterise::dtc_launch`, `dtc_collect`); and the table's runs
+after a deck's first of each edge stop 150 ps after that edge instead of at 3 and 1.5 ns. At tt
+`dtc_step` read 1.7290 and 1.9420 ps (1.7286 and 1.9424 from the deck bench, whose sign-off deck
+differs from a command bench's), and the model bench wrote the same parameter file and
+calibration table as the run of 4880690.
+
+In the clean-clone run of a4456bb the model bench started 24 to 27 minutes in, against 44 to 52
+before. Its DTC decks, at the lower priority, had done 55 to 120 of their 128 runs each when its
+capture search ended, about 93 minutes in, so its DTC table still ended the spec check; the
+machine stayed loaded to the end (a load of 20 to 45 on eight cores), so the run is bound by the
+CPU that the capture searches take.
+
+**Compact capture pulses moved the tt calibration onto a bubble.** A capture search that
+scheduled each step afresh, each pulse aimed at its bracket's middle instead of leaving room for
+any aim in the search range, made the full-loop decks 8 % and the measurement-mode decks 17 %
+shorter. It moved the capture paths by up to 3.5 ps (t1 rising -41.6 to -45.1 ps, t6 falling
+55.4 to 57.9 ps), inside the search's 3.9 ps resolution, since its probes fell on other offsets.
+The model bench at tt then stopped on boundary P = 16 in full-loop mode (taps 0000101 at
+1961.2 ps, a bubble at t2): e2's window there is about 1.4 ps (DR23), narrower than the search
+resolves, so its sign follows where the bisection happens to probe. The change was dropped and
+the search schedules its pulses as before; the samplers that replace the latches are to widen
+that window.
+
+**Longer steps for the code-step bench are too coarse.** Tried to shorten `code_step`, whose
+four 515 ns runs a corner hold 20 ps maximum steps. In its held runs at tt (both codes fixed from
+the start, start 500 ns later), 200 ps and 1 ns steps moved the DTC delays by up to 90 ps from the
+20 ps run: both codes 255, falling input 146.0, 158.0 and 158.0 ps at 20, 200 and 1000 ps;
+both codes 0, rising input 206.7, 285.0 and 296.4 ps. At 20 ps the falling delays agree with
+`dtc_step`'s 5 ps runs to 2.3 ps (146.0 against 145.9 ps at code 255, 295.5 against 293.2 at
+code 0); the rising ones were not compared like for like, since `dtc_step` holds the other DAC at
+128. Step and held runs agreed to 0.0011 ps or better at every step length, since they share one
+grid up to the step. The bench keeps its 20 ps steps.
