@@ -13,7 +13,8 @@ if [ $# -ne 2 ]; then
 fi
 poll=$1
 deck=$2
-slots=${LAPSEL_SLOTS:-$(nproc)}
+# nproc alone would take signoff's OMP_NUM_THREADS=1 for the count
+slots=${LAPSEL_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 case $slots in
     ''|*[!0-9]*|0) echo "ngspice_slot.sh: LAPSEL_SLOTS must be a count, not '$slots'" >&2; exit 2 ;;
 esac

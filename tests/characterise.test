@@ -361,4 +361,18 @@ test slots-failed-run {a run that fails stops the bench, its slot freed for the 
     }
 } -result {1 1 {{x 1}}}
 
+test slots-default-count {with no LAPSEL_SLOTS, a slot a core, whatever OMP_NUM_THREADS says} -body {
+    with_fake_ngspice "" {
+        unset ::env(LAPSEL_SLOTS)
+        set ::env(OMP_NUM_THREADS) 1
+        try {
+            characterise::collect [characterise::launch $decks] {x x x}
+        } finally {
+            unset ::env(OMP_NUM_THREADS)
+        }
+        set cores [exec env -u OMP_NUM_THREADS nproc]
+        expr {[most_at_once [trace_lines]] == min(3, $cores)}
+    }
+} -result 1
+
 cleanupTests
