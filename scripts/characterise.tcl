@@ -78,10 +78,9 @@ proc characterise::simulate_all {decks wanted {jobs 1}} {
     return $results
 }
 
-# Starts every deck, each once it has a core (scripts/ngspice_slot.sh), and returns the
-# launch for collect. Launches may overlap: each counts its own decks down. A `niceness`
-# above 0 marks work that is waited for only later: it asks for a slot less often and runs
-# at a lower priority.
+# Starts ngspice on every deck at once, and returns the launch for collect. Launches
+# may overlap: each counts its own decks down. A `niceness` above 0 lowers the runs'
+# priority, for work that is waited for only later.
 proc characterise::launch {decks {niceness 0}} {
     variable root
     variable launches
@@ -89,10 +88,9 @@ proc characterise::launch {decks {niceness 0}} {
     set ::env(ROOT) $root
     set id [incr launches]
     set ::characterise::left$id [llength $decks]
-    set slot [file join $root scripts ngspice_slot.sh]
     foreach deck $decks {
         unset -nocomplain ::characterise::failure($deck)
-        set command [list $slot [expr {$niceness > 0 ? 2 : 0.25}] $deck]
+        set command [list ngspice -b $deck]
         if {$niceness > 0} {
             set command [list nice -n $niceness {*}$command]
         }
@@ -129,8 +127,7 @@ proc characterise::collect {launch wanted} {
                 lappend results [simulate [other_step $deck $next] $names]
                 continue
             }
-            set last [lindex [split [string trim $text] \n] end]
-            error "ngspice failed on $deck: $::characterise::failure($deck): $last"
+            error "ngspice failed on $deck: $::characterise::failure($deck)"
         }
         if {[catch {parse_log $text $names} values]} {
             error "$values; see $log"

@@ -270,109 +270,4 @@ test dtc-steps-garbled {a delay that is not a number fails} -body {
     characterise::dtc_steps [dict create rise $rise fall [ramp_table 300e-12 1e-12]]
 } -returnCodes error -result {DTC delay "x" (rise) is not a number}
 
-# slots: every deck waits for a core (scripts/ngspice_slot.sh), here with a stand-in ngspice
-
-proc with_fake_ngspice {slots script} {
-    set dir [file join /tmp lapsel_slot_test.[pid].[incr ::fake_runs]]
-    file delete -force $dir
-    file mkdir [file join $dir bin]
-    file copy [file join $::cases fake_ngspice.sh] [file join $dir bin ngspice]
-    set names {PATH TMPDIR FAKE_TRACE LAPSEL_SLOTS}
-    set saved {}
-    foreach name $names {
-        lappend saved [info exists ::env($name)] [expr {[info exists ::env($name)] ? $::env($name) : ""}]
-    }
-    set ::env(PATH) [file join $dir bin]:$::env(PATH)
-    set ::env(TMPDIR) $dir
-    set ::env(FAKE_TRACE) [file join $dir trace]
-    set ::env(LAPSEL_SLOTS) $slots
-    set decks {}
-    foreach name {a b c} {
-        set deck [file join $dir $name.sp]
-        set out [open $deck w]
-        puts $out "* $name"
-        close $out
-        lappend decks $deck
-    }
-    try {
-        uplevel 1 [list set decks $decks]
-        uplevel 1 $script
-    } finally {
-        foreach name $names {had value} $saved {
-            if {$had} { set ::env($name) $value } else { unset -nocomplain ::env($name) }
-        }
-        file delete -force $dir
-    }
-}
-
-proc trace_lines {} {
-    set in [open $::env(FAKE_TRACE)]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-    return $lines
-}
-
-# the most runs that the trace shows at once
-proc most_at_once {lines} {
-    set now 0
-    set most 0
-    foreach line $lines {
-        if {[string match "start *" $line]} {
-            incr now
-            if {$now > $most} { set most $now }
-        } else {
-            incr now -1
-        }
-    }
-    return $most
-}
-
-test slots-one {one slot: the decks run one after another, each read} -body {
-    with_fake_ngspice 1 {
-        set values [characterise::collect [characterise::launch $decks] {x x x}]
-        list $values [most_at_once [trace_lines]] [llength [trace_lines]]
-    }
-} -result {{{x 1} {x 1} {x 1}} 1 6}
-
-test slots-two {two slots: never more than two at once, niced work too} -body {
-    with_fake_ngspice 2 {
-        set first [characterise::launch [lrange $decks 0 1]]
-        set second [characterise::launch [lrange $decks 2 2] 10]
-        characterise::collect $first {x x}
-        characterise::collect $second {x}
-        list [expr {[most_at_once [trace_lines]] <= 2}] [llength [trace_lines]]
-    }
-} -result {1 6}
-
-test slots-garbled-count {a slot count that is not a count stops the bench} -body {
-    with_fake_ngspice two {
-        characterise::collect [characterise::launch [lrange $decks 0 0]] {x}
-    }
-} -returnCodes error -match glob -result {ngspice failed on *a.sp: *LAPSEL_SLOTS must be a count*}
-
-test slots-failed-run {a run that fails stops the bench, its slot freed for the next} -body {
-    with_fake_ngspice 1 {
-        set out [open [lindex $decks 0] w]
-        puts $out "* exit 1"
-        close $out
-        set failed [catch {characterise::collect [characterise::launch [lrange $decks 0 0]] {x}} message]
-        set values [characterise::collect [characterise::launch [lrange $decks 1 1]] {x}]
-        list $failed [string match "ngspice failed on *a.sp:*" $message] $values
-    }
-} -result {1 1 {{x 1}}}
-
-test slots-default-count {with no LAPSEL_SLOTS, a slot a core, whatever OMP_NUM_THREADS says} -body {
-    with_fake_ngspice "" {
-        unset ::env(LAPSEL_SLOTS)
-        set ::env(OMP_NUM_THREADS) 1
-        try {
-            characterise::collect [characterise::launch $decks] {x x x}
-        } finally {
-            unset ::env(OMP_NUM_THREADS)
-        }
-        set cores [exec env -u OMP_NUM_THREADS nproc]
-        expr {[most_at_once [trace_lines]] == min(3, $cores)}
-    }
-} -result 1
-
 cleanupTests
