@@ -45,7 +45,7 @@ both modes.
 | dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
 | tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
-| reference | `cells/lapsel_reference.spice` | unit currents (35.7 nA for dac_n, 46.6 nA for dac_p at tt, bias bench of the CI run of 51c17da) from long devices with gates at a rail |
+| reference | `cells/lapsel_reference.spice` | unit currents (35.7 nA for dac_n, 46.6 nA for dac_p at tt, bias bench of the CI run of 30d11b3) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
 | core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, latches, ctrl inverter; drawn and extracted |
 | counter | `rtl/lapsel_counter.sv` | six toggle stages, falling edges of latched t6 |
@@ -98,18 +98,13 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 
 ## Results
 
-Every figure here is from `bash .ci/run` in a clean clone of commit 51c17da (57.8 minutes on
-8 cores), whose `signoff run` simulates the top with the extracted core in place. The input
+Every figure here is from `bash .ci/run` in a clean clone of commit 30d11b3 (47.9 minutes on 8
+cores), whose `signoff run` simulates the top with the extracted core in place; the cells,
+benches, scripts and configuration at the end of this step are those of 30d11b3. The input
 buffers, reference and DACs are schematic, so signoff prints those rows as met on the schematic.
 The model rows are the timed model built from that bench's own characterisation of the extracted
 core at the corner. Worst over tt, ss_hot, ss_cold and ff_cold unless a corner is named; mismatch
-is 30 fixed-seed samples at tt. Later clean-clone runs printed the same figures: of commit
-4880690, whose benches take the core only from the sign-off netlist (121.1 minutes on another
-machine of 8 cores, over CI's two hours), and of commit 714d9f7, whose sweeps set their codes by
-`alter` (120.6 minutes on that machine, two other benches running beside it for its last 35), but
-for the bias settling times, taken at 0.5 ns steps there and up to 0.4 ns shorter. The DTC steps
-come from the clean-clone run of a4456bb, whose `dtc_step` is a command bench, up to 0.0004 ps
-from the deck bench's. Both tables give the bias and DTC step figures from those runs.
+is 30 fixed-seed samples at tt.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
@@ -169,14 +164,14 @@ convert bench's smallest code windows show the same: -14.3 ps (measurement) and 
 (full-loop) at ss_hot, -12.9 ps (measurement) at ss_cold.
 
 Power at tt splits as ring and buffers 245 uW, latches 389 uW, counter 145 uW, reference and DACs
-122 uW. The counter's pre-route slack is in `doc/runs/counter_sta.txt` (`make counter-sta`).
-At tt, `make calibrate` found the same calibration as the CI run (`doc/runs/calibrate_tt.txt`,
-38,290 conversions) and `make linearity` placed every interval of the model's transfer curve
-inside its own code's window (`doc/runs/linearity_tt.txt`). `make range-sweep` at tt
-(`doc/runs/range_tt.txt`, commit 5dab319) read 40 intervals over the counter's range with a
-largest code error of 2 elements: measurement mode reads 1 element late from about 25 ns and 2
-from about 32 ns, and full-loop mode up to 2 early, where the prediction from block delays has
-drifted by more than a code over that many loops.
+122 uW. The counter's pre-route slack is in `doc/runs/counter_sta.txt` (`make counter-sta`). At
+tt, `make calibrate` at commit 7b0d7b4 found the same calibration as the CI run
+(`doc/runs/calibrate_tt.txt`, 38,290 conversions) and `make linearity` placed every interval of
+the model's transfer curve inside its own code's window (`doc/runs/linearity_tt.txt`). `make
+range-sweep` at tt (`doc/runs/range_tt.txt`, commit 7b0d7b4) read 40 intervals over the counter's
+range with a largest code error of 2 elements: measurement mode reads 1 element late from about 25
+ns and 2 from about 32 ns, and full-loop mode up to 2 early, where the prediction from block
+delays has drifted by more than a code over that many loops.
 
 ## Use
 

@@ -57,7 +57,7 @@ A conversion is:
 
 1. Set ctrl, en and both codes. After en rises, wait 1 us before the first start; after a code
    changes, wait 500 ns.
-2. Lower stop and start, and let the ring rest (one ring period, 1254 ps at ss_cold in the CI run of 51c17da).
+2. Lower stop and start, and let the ring rest (one ring period, 1254 ps at ss_cold in the CI run of 30d11b3).
 3. Pulse clear high and release it at least one ring period before start rises.
 4. Raise start, then raise stop after the interval to be measured.
 5. Read tap and count 10 ns after stop rises. Lower start and stop for the next conversion.
@@ -93,12 +93,12 @@ An element's calibrated delay is its effective delay: its own delay plus the cap
 latch before it less its own. The interval of a code then follows from Eq. (2) of the reference
 as the first-pass sum plus the effective delays along the edge's path.
 
-**Example.** At tt (`make calibrate` at commit 5dab319, `doc/runs/calibrate_tt.txt`, on the
+**Example.** At tt (`make calibrate` at commit 7b0d7b4, `doc/runs/calibrate_tt.txt`, on the
 model built from the extracted core in place), step 1 took the increment of code_p 128 over
 code 255 as 30.55 ps, against 30.40 ps in the model, from 38,290 conversions in all. Step 2 found
 e3's falling effective delay at 66.76 ps (model 66.78 ps) and the first-pass sum at 351.41 ps
 (model 351.29 ps). Eq. (2) with those delays then placed the boundaries from 500 to 1000 ps
-within 0.12 ps of the model's own. The model bench at tt in the CI run of 51c17da gave the same
+within 0.12 ps of the model's own. The model bench at tt in the CI run of 30d11b3 gave the same
 figures.
 
 | element | edge | calibrated | model | error |
@@ -116,7 +116,7 @@ figures.
 | e6 | fall | 112.27 ps | 112.27 ps | 0.00 ps |
 
 The effective delays differ from the element delays by the capture paths of the transparent
-latches. In the model bench at tt of the CI run of 51c17da, e4 on a rising input takes 53.8 ps,
+latches. In the model bench at tt of the CI run of 30d11b3, e4 on a rising input takes 53.8 ps,
 and the latch of t3 samples a rising t3 75.8 ps after the stop pin while the latch of t4 samples
 a falling t4 87.8 ps after it, so the code window is 53.8 + 75.8 - 87.8 = 41.8 ps wide.
 
@@ -133,10 +133,8 @@ first cut, stop stepped by 2 ps across the first t6 edge read the same code at e
 
 ## Electrical characteristics
 
-From `bash .ci/run` in a clean clone of commit 51c17da (the sign-off run of
-`signoff/lapsel.toml`; the clean-clone runs of 4880690 and 714d9f7 printed the same figures, but
-for the bias settling rows, from the run of 714d9f7, and the DTC step row, from the clean-clone
-run of a4456bb), at the four corners of the specification: tt (1.80 V, 27 C), ss_hot
+From `bash .ci/run` in a clean clone of commit 30d11b3 (the sign-off run of
+`signoff/lapsel.toml`, 47.9 minutes on 8 cores), at the four corners of the specification: tt (1.80 V, 27 C), ss_hot
 (ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C), with high
 wire parasitics at the slow corners and low ones at the fast. The source column says
 what was simulated: *extracted* is the top with the drawn core's extracted netlist in place and

@@ -126,7 +126,7 @@ drawn core (the clean-clone sign-off run), against 0.600 mW on the first cut's s
 The latch input inverters sit at the ring nodes and drive dn about 10 um to the latch bodies,
 dn and the latch nodes behind it toggle every ring period, and the re-centred ring runs at
 1.25 GHz at tt. Three mends were tried and withdrawn, and the row stays in `signoff/pending`. With
-the counter's stage 1 clocked through a clock inverter, the clean-clone run of 51c17da read
+the counter's stage 1 clocked through a clock inverter, the clean-clone runs of this step read
 0.902 mW (counter 145 uW).
 
 1. Pulsed capture for latches 0 to 5, the plan's fallback. A stop pulse cell (three inverters,
@@ -490,12 +490,12 @@ and `benches/code_step.sp` still included `cells/lapsel_core.spice` after the co
 The sign-off netlist comes first in every deck, so ngspice ignored the copy ("redefinition of
 .subckt lapsel_core, ignored") and no figure came from it, but a deck that read the copy first
 would have simulated the schematic. Fix: the includes are gone and the core comes only from the
-sign-off netlist; the clean-clone run of 4880690 printed the same figures as that of 51c17da.
+sign-off netlist; the next clean-clone run printed the same figures as the one before the fix.
 
 ## CI time
 
-**CI over its two-hour limit.** The clean-clone run of 4880690 took 121.1 minutes on eight cores
-here, and CI stopped its run at 7200 s in the planted-fault check. The spec check alone took
+**CI over its two-hour limit.** The first clean-clone run with the model, agreement and counter
+benches took 121.1 minutes on another machine of eight cores, and CI stopped its run at 7200 s in the planted-fault check. The spec check alone took
 6902 s, with eight benches running at once and the capture searches four transients each. Causes,
 from ngspice's `rusage` on copies of the decks at tt:
 - `alterparam` and `reset` re-parse the whole netlist: 2.0 s of subcircuit expansion and 0.7 s
@@ -512,7 +512,7 @@ takes 0.5 ns steps (settling 204.4 and 101.6 ns at tt, against 204.4 and 102.1).
 benches longest first in the configuration changed nothing: sign-off starts them in the order of
 the specification's rows.
 
-**Still as long after those fixes.** In the clean-clone run of 714d9f7, with the fixes above, the
+**Still as long after those fixes.** In the next clean-clone run on that machine, with the fixes above, the
 spec check took 6878 s against 6902 s (two benches of `signoff sim` at tt ran beside it in its
 last 35 minutes). Sign-off runs eight benches at once in the order of the rows, so the model
 bench, the longest, started only when `dtc_step` (one ngspice run of 512 transients a corner, 27
@@ -524,9 +524,9 @@ search, at a lower priority (`characterise::dtc_launch`, `dtc_collect`); and the
 after a deck's first of each edge stop 150 ps after that edge instead of at 3 and 1.5 ns. At tt
 `dtc_step` read 1.7290 and 1.9420 ps (1.7286 and 1.9424 from the deck bench, whose sign-off deck
 differs from a command bench's), and the model bench wrote the same parameter file and
-calibration table as the run of 4880690.
+calibration table as the first run.
 
-In the clean-clone run of a4456bb the model bench started 24 to 27 minutes in, against 44 to 52
+In the clean-clone run after these fixes the model bench started 24 to 27 minutes in, against 44 to 52
 before. Its DTC decks, at the lower priority, had done 55 to 120 of their 128 runs each when its
 capture search ended, about 93 minutes in, so its DTC table still ended the spec check; the
 machine stayed loaded to the end (a load of 20 to 45 on eight cores), so the run is bound by the
@@ -552,3 +552,18 @@ both codes 0, rising input 206.7, 285.0 and 296.4 ps. At 20 ps the falling delay
 code 0); the rising ones were not compared like for like, since `dtc_step` holds the other DAC at
 128. Step and held runs agreed to 0.0011 ps or better at every step length, since they share one
 grid up to the step. The bench keeps its 20 ps steps.
+
+**Five runs a core.** The clean-clone run of 30d11b3, the tree of the last run above, took 47.9
+minutes on the eight cores of this machine against 108.8 minutes on the other, spec check 2739 s.
+Sampling the simulators every 15 s showed thirty to forty-eight runs on eight cores for the first
+46 minutes: signoff hands each bench one core and runs eight at once, but the convert and model
+benches start four capture decks a step and the model bench four DTC decks beside them. The
+capture searches took about 11,500 of the 18,000 CPU seconds sampled from the tenth minute on. One DTC deck of 128 runs
+took 65 s of CPU with eight copies at once and 94 s with 24 at once (about 140 s in the run).
+Tried: every deck waited for a slot, a file locked for the run's life, one a core. The first
+try counted the cores with `nproc`, which takes signoff's `OMP_NUM_THREADS=1` and gave one slot,
+so every deck ran in turn; that run was stopped. With eight slots (run of 9c6ee79) the decks took
+about a sixth less CPU and printed the same figures to the last digit, but the run took 3038 s,
+against 2875 s: each capture search, eight steps in turn, now waited for cores, and the last
+chains (ff_cold, one deck run again at 2 ps steps after a time-step stall) ran on three or four
+cores for the last ten minutes. The slots were withdrawn.
