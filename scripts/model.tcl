@@ -2,6 +2,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] predict.tcl]
+
 namespace eval model {
     namespace export build open convert ring bound close write_params read_params
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -18,12 +20,6 @@ namespace eval model {
 }
 
 # input checks
-
-proc model::CheckMode {mode} {
-    if {$mode ni {full meas}} {
-        error "unknown mode \"$mode\" (must be full or meas)"
-    }
-}
 
 proc model::CheckInteger {value what low high} {
     if {![regexp {^[0-9]+$} $value] || [scan $value %d] < $low || [scan $value %d] > $high} {
@@ -112,7 +108,7 @@ proc model::Answer {handle pattern} {
 }
 
 proc model::convert {handle mode code_p code_n interval} {
-    CheckMode $mode
+    predict::CheckMode $mode
     set code_p [CheckInteger $code_p code_p 0 255]
     set code_n [CheckInteger $code_n code_n 0 255]
     CheckSeconds $interval interval
@@ -122,7 +118,7 @@ proc model::convert {handle mode code_p code_n interval} {
 }
 
 proc model::ring {handle mode code_p code_n loops} {
-    CheckMode $mode
+    predict::CheckMode $mode
     set code_p [CheckInteger $code_p code_p 0 255]
     set code_n [CheckInteger $code_n code_n 0 255]
     set loops [CheckInteger $loops "loop count" 1 1000]
@@ -139,7 +135,7 @@ proc model::ring {handle mode code_p code_n loops} {
 }
 
 proc model::bound {handle mode code_p code_n P} {
-    CheckMode $mode
+    predict::CheckMode $mode
     set code_p [CheckInteger $code_p code_p 0 255]
     set code_n [CheckInteger $code_n code_n 0 255]
     set P [CheckInteger $P code 1 100000]
