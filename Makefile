@@ -9,7 +9,7 @@ CORNER ?= tt
 JOBS ?= 6
 
 .PHONY: all counter check-counter counter-sta test-scripts test-counter test signoff pending \
-	layout layout-plot measure dr4-sweep dr8-sweep carry-sweep range-sweep dr9-timing \
+	layout layout-plot measure dr4-sweep dr8-sweep carry-sweep range-sweep period-sweep dr9-timing \
 	counter-bench counter-flow calibrate linearity plots clean
 
 all: counter
@@ -84,7 +84,7 @@ measure: layout
 
 # runs too long for CI; results go to doc/runs/, one file a sweep and corner
 # (carry-sweep is meant for CORNER=ss_cold); conversions run JOBS transients at once
-dr4-sweep dr8-sweep carry-sweep range-sweep: layout
+dr4-sweep dr8-sweep carry-sweep range-sweep period-sweep: layout
 	mkdir -p doc/runs
 	LAPSEL_SWEEP=$(subst -sweep,,$@) LAPSEL_JOBS=$(JOBS) signoff sim signoff/lapsel.toml convert --corner $(CORNER) --samples 0 \
 		--out build/sweep/$@.$(CORNER) > /dev/null || true

@@ -576,3 +576,126 @@ agreement bench. The findings and what became of them:
      - Accepted as the specification's figure. The model's codes are compared with the
        transistors' through the convert rows, since the prediction and the model give the same
        boundaries (``tests/model.test``, within 0.01 ps).
+
+Review of the tap samplers
+--------------------------
+
+The change that replaces the transparent tap latches by edge samplers, one stop tree and a count
+gate on t6 went, before design work, to a reviewer who had no part in it and who read only the
+specification, the plan and the change, and who worked cases by hand. The design that followed
+is on branch tap-samplers and was not landed (design notes, tap samplers); the outcomes below
+describe that branch. The version reviewed compared each node with a shared reference (a self-biased inverter), froze tap 6's own SR latch
+at the gate's instant and let its sampler set it, and left the decoder as it was. The reviewer
+found sound the freeze 60 to 120 ps ahead of the sampling instant at ss, stop before start
+(count 0 and the rest pattern), the first conversion after clear, the clear that follows a
+reopening, the samplers' resolution against the 1.2 ns and 10 ns reads, kickback onto the ring
+nodes, and en low and ctrl changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 38 40
+
+   * - case
+     - severity
+     - failing case
+     - outcome
+   * - R13-1 runts
+     - serious
+     - With the counter clocked from tap 6's SR latch, t6 switching as the gate froze (or at the
+       sampling instant) could leave a runt on tap 6, and the counter could take one more fall
+       than the taps show. The code is then a ring period high and looks clean.
+     - Mended as proposed, on the branch. The counter counts the gated falls of t6 (``fall``), a parity stage in
+       the counter counts its gated rises (``rise``), and tap 6 is a plain sampler. Count and
+       parity give t6 at the gate's instant, and the decoder adds the one fall that lies between
+       the gate and the samplers. A runt on either clock is then harmless, because whichever way
+       the stage resolved, the decoder reads the same t6. Reopening the gate with t6 at rest adds
+       a rise (parity 1), which the clear before the next conversion removes. The branch adds
+       ``convert_t6_edge`` (stop in 2 ps steps across the first fall of t6 at every corner), the
+       planted fault ``decode_no_reconcile`` and the decoder's tests; none of them ran in place,
+       since the capture search failed first.
+   * - R13-2 input load
+     - moderate
+     - Gate area alone does not match the former input inverter's load, because the amplifier's
+       input device sits on a floating tail.
+     - Measured rather than matched by area: with the input inverter's pmos at 0.42 um beside the
+       amplifier's device, the loop elements were within 0.3% of the latches' at ss_cold
+       (schematic ring deck); the drawn core read 145.5 ps of mean element delay there.
+   * - R13-3 tail history
+     - minor
+     - The floating tail remembers whether the node was high.
+     - The amplifier now compares the node with its own inverted copy, so one input is always
+       high and charges the tail to the same level whatever the node did. The mode difference of
+       the capture paths is a row (``capture_history``); the first-pass capture of t3 and t5 was
+       not characterised apart.
+   * - R13-4 threshold
+     - moderate
+     - A reference off mid-rail moves rising and falling captures apart on the slow t1 edge, and
+       by up to about 17 ps over the DTC code range.
+     - The shared reference is gone (see R13-3), and the threshold is the input inverter's
+       switching point, as for the former latch. t1's capture path is still characterised at code
+       128 only, as before.
+   * - R13-5 reference
+     - minor
+     - The reference capacitor had no size, no start-up row and stayed on with en low.
+     - Moot: there is no reference in the samplers.
+   * - R13-6 power
+     - minor
+     - The estimate counted t0 and t1 as toggling and tap 6 at 40 fJ; recomputed about 0.62 mW.
+     - The power bench read 0.749 mW at tt on the branch's extracted core.
+   * - R13-7 planted fault
+     - minor
+     - A freeze moved by one inverter may fail nothing.
+     - The planted fault is in the decoder instead (``decode_no_reconcile``: the added fall left
+       out), caught by ``convert_t6_edge``.
+
+The branch's design as built (samplers comparing the node with its own copy, the two-inverter
+stop tree, the count gate and the counter's parity stage with the decoder rule) then went to a
+second reviewer, again with only the specification, the plan and a description of the change.
+The reviewer found sound every order of a t6 edge against the gate's freeze and the samplers'
+instant, either settled state of stage 0 or of the parity stage, the parity rule through the
+counter's wrap, the first pass, stop before start, and the freeze leading the sampling instant.
+Every finding is open, because the branch was not landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 38 40
+
+   * - case
+     - severity
+     - failing case
+     - outcome
+   * - R13b-1 stage 1
+     - serious
+     - A second fall of t6 exactly at the freeze can leave stage 0 resolving back to 1 while its
+       output dips far enough to toggle stage 1: count 3 and parity 1 for 3 edges of t6, decoded
+       as count 4, a code four loops long and not flagged.
+     - Open. Proposed: flag codes whose edge lies just past a fall of t6, and step stop in 1 ps
+       across both t6 edges in both modes at every corner.
+   * - R13b-2 clear order
+     - moderate
+     - A clear pulsed while stop is still high leaves parity at 1 after the reopening, so later
+       codes ending with t6 low decode two loops long.
+     - Open. Proposed: hold the parity stage cleared while start is low.
+   * - R13b-3 search
+     - moderate
+     - Probes up to 60 ps off their aim still update the bracket, which is narrower than that after
+       two halvings; block delays taken within stop pulses read about 7% long.
+     - Open. Proposed: re-aim whenever a probe leaves the middle half of its bracket, and take
+       block delays only with stop low (as the characterisation does now).
+   * - R13b-4 tap energy
+     - minor
+     - 166 uW is about 29 fJ a period for each toggling sampler, against the plan's 15 fJ.
+     - Open.
+   * - R13b-5 mean delay
+     - minor
+     - 145.5 ps at ss_cold is over the plan's 142.5 ps; no ss_hot figure.
+     - Open.
+   * - R13b-6 db6 load
+     - minor
+     - The count gate loads only db6, so sampler 6 takes t6 later than the others take their
+       nodes.
+     - Open. Proposed: matching dummy loads on db0 to db5.
+   * - R13b-7 wrap
+     - minor
+     - The reconciled count can reach 64, which must not be taken modulo 64.
+     - The branch's decoder works in integers; the range stays the counter's 126 loops.

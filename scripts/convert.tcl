@@ -84,13 +84,30 @@ proc convert::sweep_plan {kind delays} {
         range {
             return [range_plan $delays]
         }
-        default { error "unknown sweep \"$kind\" (dr4, dr8, carry or range)" }
+        period {
+            return [period_plan $delays]
+        }
+        default { error "unknown sweep \"$kind\" (dr4, dr8, carry, range or period)" }
     }
     lassign $steps first last size
     set plan {}
     for {set step $first} {$step <= $last} {incr step} {
         lappend plan [dict create name sweep_$kind mode meas \
                 interval [expr {$boundary + $step * $size}] boundary $boundary]
+    }
+    return $plan
+}
+
+# Stop in 2 ps steps over one measurement-mode ring period, from the start of the second loop
+# (P 7) to the same place one period on (P 17), so every element and edge of the loop is crossed.
+proc convert::period_plan {delays} {
+    set table [dict get $delays meas]
+    set first [lindex [predict::window meas $table 7] 0]
+    set last [lindex [predict::window meas $table 17] 0]
+    set plan {}
+    for {set k 0} {$first + $k * 2e-12 < $last} {incr k} {
+        lappend plan [dict create name sweep_period mode meas \
+                interval [expr {$first + $k * 2e-12}] boundary $first]
     }
     return $plan
 }
@@ -205,6 +222,54 @@ proc convert::read_conversion {values k} {
 
 # figures
 
+proc convert::smallest_width {mode table} {
+    upvar #0 characterise::loop_length loop_length
+    set smallest Inf
+    for {set P 1} {$P <= 2 * [dict get $loop_length $mode] + 2} {incr P} {
+        lassign [predict::window $mode $table $P] lo hi
+        set smallest [expr {min($smallest, $hi - $lo)}]
+    }
+    return $smallest
+}
+
+# Largest change of a capture path between the modes, on the taps whose node is driven
+# alike in both (t3 to t6).
+proc convert::mode_difference {delays} {
+    set largest 0.0
+    foreach tap {t3 t4 t5 t6} {
+        foreach edge {rise fall} {
+            set key capture.$tap.$edge
+            foreach mode {meas full} {
+                if {![dict exists $delays $mode $key]} {
+                    error "no $key in the $mode delays"
+                }
+            }
+            set difference [expr {abs([dict get $delays meas $key] - [dict get $delays full $key])}]
+            set largest [expr {max($largest, $difference)}]
+        }
+    }
+    return $largest
+}
+
+# Misses of a period sweep, from {interval P error} of each valid code: steps where P fell as
+# the interval grew, and codes more than one element from the prediction.
+proc convert::period_misses {codes} {
+    set backward 0
+    set far 0
+    set last ""
+    foreach code [lsort -real -index 0 $codes] {
+        lassign $code interval P error
+        if {$last ne "" && $P < $last} {
+            incr backward
+        }
+        if {abs($error) > 1} {
+            incr far
+        }
+        set last $P
+    }
+    return [list $backward $far]
+}
+
 proc convert::counter_period {corner} {
     variable root
     uplevel #0 [list source [file join $root rtl lapsel_counter_clock.tcl]]
@@ -229,14 +294,14 @@ proc convert::main {} {
 
     # Effective element delays: the width of each code's window over the first two loops.
     # A negative one is a bubble in the codes near it.
+    set widths {}
     foreach mode {meas full} {
-        set smallest Inf
-        for {set P 1} {$P <= 2 * [dict get $characterise::loop_length $mode] + 2} {incr P} {
-            lassign [predict::window $mode [dict get $delays $mode] $P] lo hi
-            set smallest [expr {min($smallest, $hi - $lo)}]
-        }
+        set smallest [smallest_width $mode [dict get $delays $mode]]
         puts [format "smallest_width_%s_ps = %.3f" $mode [expr {$smallest * 1e12}]]
+        lappend widths $smallest
     }
+    puts [format "smallest_width_ratio = %.4f" [expr {[tcl::mathfunc::min {*}$widths] / [dict get $figures mean_delay]}]]
+    puts [format "capture_mode_difference_ps = %.3f" [expr {1e12 * [mode_difference $delays]}]]
 
     set plan [plan $delays]
     set jobs 1
@@ -275,6 +340,9 @@ proc convert::main {} {
                 $name $mode [expr {$interval * 1e12}] [join $taps {}] $count \
                 [dict get $code N] [dict get $code m] $P [dict get $code flag] $expected \
                 [expr {($lo + $hi) / 2.0 * 1e12}]]
+        if {$name eq "sweep_period"} {
+            lappend period_codes [list $interval $P [expr {$P - $expected}]]
+        }
         if {[dict exists $entry boundary]} {
             puts [format "sweep %s: stop %+.1f ps from the predicted boundary, code P %d, flag %s, count %d" \
                     [string range $name 6 end] [expr {($interval - [dict get $entry boundary]) * 1e12}] \
@@ -307,6 +375,10 @@ proc convert::main {} {
     }
     if {[info exists garbled]} {
         puts "sweep: $garbled garbled codes over [llength $plan] conversions"
+    }
+    if {[info exists period_codes]} {
+        lassign [period_misses $period_codes] backward far
+        puts "sweep period: $backward steps where the code went back, $far codes more than one element from the prediction, over [llength $period_codes] valid codes"
     }
     if {[info exists ::env(LAPSEL_SWEEP)] || [info exists ::env(LAPSEL_INTERVAL)]} {
         return

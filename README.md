@@ -197,6 +197,6 @@ Longer runs, kept out of CI, record their output in `doc/runs/`. `make range-swe
 intervals a mode spread over the counter's range at tt and prints each code error.
 `make carry-sweep CORNER=ss_cold` steps stop by 1 ps across the 32nd fall of t6, where the count
 goes from 31 to 32. `make dr4-sweep` steps stop by 1 ps across a code boundary near 800 ps and
-`make dr8-sweep` by 2 ps across the first t6 edge. `make dr9-timing` runs the whole sign-off on
+`make dr8-sweep` by 2 ps across the first t6 edge, and `make period-sweep` by 2 ps across one measurement-mode ring period (not run yet). `make dr9-timing` runs the whole sign-off on
 two cores. `doc/design_review.rst` has the review's cases and where each is covered, and
 `doc/design_notes.md` the failures met on the way.

@@ -567,3 +567,81 @@ about a sixth less CPU and printed the same figures to the last digit, but the r
 against 2875 s: each capture search, eight steps in turn, now waited for cores, and the last
 chains (ff_cold, one deck run again at 2 ps steps after a time-step stall) ran on three or four
 cores for the last ten minutes. The slots were withdrawn.
+
+## Tap samplers (branch tap-samplers, not landed)
+
+A first cut of the edge samplers that are to replace the transparent latches is on branch
+tap-samplers: each tap a StrongARM sense amplifier that compares its node with the node's own
+inverted copy, an SR latch and the tap buffer; one stop tree (stop, then `open`, then `clk`) for
+all seven; a count gate on t6 that gives the counter its falls (`fall`) and a new parity stage in
+the counter its rises (`rise`), with the decoder adding the one fall of t6 that can lie between
+the gate's instant and the samplers'. The core was redrawn with them (DRC and LVS clean), and on
+the extracted core the power bench read 0.749 mW at tt (ring 245 uW, taps 166 uW, counter with
+its parity stage 216 uW, reference and DACs 122 uW) and the core bench 145.5 ps of mean element
+delay at ss_cold. It was not landed, because the convert bench's capture search failed in place
+at tt and ss_cold (last entry below). The standalone figures below come from a deck of 61
+samplers, each fed a ramp 5 ps later than the last, clocked through a copy of the stop tree;
+"rise" and "fall" give how late after the stop pin a node crossing mid-rail is still taken.
+
+**A shared reference was too weak.** The first sampler compared the node with vref, a
+self-biased inverter near the ring's switching point (0.85 V at tt, 0.67 V at ss_cold). With the
+node low only the reference side discharges, through a device whose gate sits near its
+threshold: at tt its output was still at 1.62 V 300 ps after clk rose, and at ss_cold it would
+be slower still, while the ring moves on. The node is now compared with its inverted copy, so
+one side of the amplifier always has its gate at a rail.
+
+**Rising and falling nodes were taken up to 100 ps apart.** Comparing the two inverted copies
+(the node through one and two inverters) took rising nodes 90 to 108 ps later than falling ones
+(80 ps edges, tt and ss_cold). The node against one copy took them 30 ps earlier at tt. A wider
+node-side device (0.84 um) brought that to 15 ps, but slowed the ring by 8.8% at ss_cold
+(schematic), and the drawn core reached 152.6 ps of mean element delay there, over the 150 ps
+limit. The node side is back at the minimum and the copy side is made longer instead: with the
+input inverter's pmos at 0.42 um, lengths of 0.15, 0.6 and 0.8 um gave -20, +25 and +55 ps at tt.
+0.45 um was chosen. The ring's falling outputs are faster than its rising ones, so a capture
+that takes rising nodes slightly later widens its narrowest windows. On the schematic core at tt
+(node side 0.84 um, copy side 0.15 um) the capture paths spread only from 212 to 278 ps over
+every tap and edge, against -104 to 90 ps for the latches, but the narrowest window was 16.6 ps
+in measurement mode, against the 43.5 ps (half the mean element delay) that the plan asks for.
+
+**The input inverter's pmos was halved.** With the former input inverter (pmos 0.84 um) and the
+amplifier's device on each node, the loop elements were 6.5% slower than with the latches at
+ss_cold (schematic). With the pmos at 0.42 um they are within 0.3% of the latches' (e3 to e6)
+and the DTC 3.8% faster, so the loop and the counter's timing stay where they were.
+
+**Stop pulses slow the ring.** While clk is high a sense amplifier's input device conducts to
+ground and loads its node more, so each 1.3 ns stop pulse of the capture search delayed the
+ring's later crossings by about 90 ps in full-loop mode and 70 ps in measurement mode. The first
+step's later probes then landed hundreds of ps off their aim, where the node had already moved
+on, and one capture path came out at 743 ps. A probe more than 60 ps off its aim is now re-aimed
+from its measured crossing and takes no part in the bracket (the convert bench prints how many,
+`capture_stray_probes`). The samplers also take their nodes about 250 ps after the stop pin at tt
+(two stop-tree stages and the amplifier), so the search range moved from -700 to 300 ps to -100
+to 700 ps.
+
+**The count cannot be reconciled from the code alone.** With the count frozen at the gate's
+instant and the taps taken at the samplers', a fall of t6 between the two leaves the same taps
+(edge just past t6) as a fall just before the gate, with a count one lower. The first plan made
+tap 6's own SR latch follow t6 until the gate froze it and let its sampler set it, which a
+reviewer showed can leave a runt that the counter takes. The parity stage in the counter gives
+t6 at the gate's instant instead (count and parity), and the decoder adds the one fall between.
+
+**Wider inputs did not fit the ring's floorplan.** The 0.45 um copy-side device widened each
+input block by 0.3 um, so the inputs of t0 and t1 overlapped and t5's input had to step 1 um
+from its node. e0 now stands 0.9 um off the DTC and e4 to e6 2.95 um apart (2.5 before). Magic
+also left the script painting inside a device cell when a size was first needed in mid-drawing,
+so every device cell is made before the core.
+
+**In place, a low node is decided too slowly.** On the extracted core the clk net carries
+about 60 fF (35 fF of it wiring), and with one 4 um driver it rose over about 150 ps, 200 ps
+after the stop pin at tt; the driver is now two in parallel and `open`'s inverter twice as
+wide, which brought the rise to about 100 ps. The capture search still failed at tt (t2 falling
+in measurement mode ran out of its range) and at ss_cold (t0 falling, full-loop mode); at
+ff_cold it finished, with capture paths of 250 to 349 ps, a narrowest window of -2.9 ps
+(full-loop mode) and 45.4 ps between the modes on t3 to t6. A
+transient of one probe showed why: with t3 low when clk rose, the amplifier's copy side, through
+the long 0.45 um device, pulled o2 down so weakly that after 200 ps it stood at 0.49 V against
+the cross-coupled pmos, the node rose again meanwhile, and the tap kept its previous value. The
+long device that centres the rising and falling captures is the one that decides a low node, so
+the next try must centre them without weakening either side (an asymmetric precharge of d1 and
+d2, or a stronger regenerating pair), and keep the decision well inside a measurement loop at
+ff_cold (about 280 ps).
