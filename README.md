@@ -163,6 +163,13 @@ a conversion at the boundary reads a bubble (taps 0000101 at 661.2 ps at ss_hot,
 convert bench's smallest code windows show the same: -14.3 ps (measurement) and -61.4 ps
 (full-loop) at ss_hot, -12.9 ps (measurement) at ss_cold.
 
+The convert bench now also prints the smallest of those windows over the mean element delay and
+the largest difference of a latch's capture path between the modes on t3 to t6, the two figures
+that the planned edge samplers are to bring to at least 0.5 and at most 10 ps. In the clean-clone
+CI run of 8a3cb4b (every other figure the same as in the run of 30d11b3) they read 0.012 and
+35.1 ps at tt, -0.478 and 83.1 ps at ss_hot, -0.090 and 93.8 ps at ss_cold, 0.239 and 19.7 ps at
+ff_cold. A first cut of the samplers is on branch tap-samplers (see the design notes).
+
 Power at tt splits as ring and buffers 245 uW, latches 389 uW, counter 145 uW, reference and DACs
 122 uW. The counter's pre-route slack is in `doc/runs/counter_sta.txt` (`make counter-sta`). At
 tt, `make calibrate` at commit 7b0d7b4 found the same calibration as the CI run

@@ -583,6 +583,12 @@ at tt and ss_cold (last entry below). The standalone figures below come from a d
 samplers, each fed a ramp 5 ps later than the last, clocked through a copy of the stop tree;
 "rise" and "fall" give how late after the stop pin a node crossing mid-rail is still taken.
 
+For comparison, the transparent latches on main give, in the clean-clone CI run of 8a3cb4b, a
+smallest effective element delay of 0.012 of the mean element delay at tt, -0.478 at ss_hot,
+-0.090 at ss_cold and 0.239 at ff_cold, and capture paths 35.1, 83.1, 93.8 and 19.7 ps apart
+between the modes on t3 to t6 (convert bench, `smallest_width_ratio` and
+`capture_mode_difference_ps`).
+
 **A shared reference was too weak.** The first sampler compared the node with vref, a
 self-biased inverter near the ring's switching point (0.85 V at tt, 0.67 V at ss_cold). With the
 node low only the reference side discharges, through a device whose gate sits near its
