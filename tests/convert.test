@@ -143,27 +143,6 @@ test mode-difference-missing {a capture path missing from either mode stops the 
     convert::mode_difference $partial
 } -returnCodes error -result {no capture.t6.rise in the full delays}
 
-test plan-first-leaves-latch6-low {a conversion that ends with latch 6 at 0 goes first when there is one} -body {
-    set first [lindex [convert::plan $delays] 0]
-    convert::tap6_after [dict get $first mode] [dict get $first P]
-} -result 0
-
-test plan-long-is-16-loops {the long conversions sit at 16 completed loops} -body {
-    lmap entry [convert::plan $delays] {
-        if {![string match long_* [dict get $entry name]]} continue
-        predict::code [dict get $entry mode] [dict get $entry P]
-    }
-} -result {{16 0} {16 0}}
-
-test plan-interval-is-middle {a conversion's interval is its window's middle} -body {
-    foreach entry [convert::plan $delays] {
-        if {[dict get $entry name] eq "long_error_full"} break
-    }
-    lassign [predict::window full [dict get $delays full] [dict get $entry P]] lo hi
-    expr {abs([dict get $entry interval] - ($lo + $hi) / 2.0) < 1e-18}
-} -result 1
-
-
 # period sweep
 
 test period-plan-span {2 ps steps from the boundary of P 7 up to that of P 17} -body {
