@@ -579,7 +579,10 @@ the gate's instant and the samplers'. The core was redrawn with them (DRC and LV
 the extracted core the power bench read 0.749 mW at tt (ring 245 uW, taps 166 uW, counter with
 its parity stage 216 uW, reference and DACs 122 uW) and the core bench 145.5 ps of mean element
 delay at ss_cold. It was not landed, because the convert bench's capture search failed in place
-at tt and ss_cold (last entry below). The standalone figures below come from a deck of 61
+at tt and ss_cold (last entry below). These in-place figures come from `signoff sim` runs of
+working trees on the way to branch commit d233345 (power and core bench with the sizes of that
+commit but one 4 um clk driver; convert with the driver doubled, as committed), not from a CI run.
+The standalone figures below come from a deck of 61
 samplers, each fed a ramp 5 ps later than the last, clocked through a copy of the stop tree;
 "rise" and "fall" give how late after the stop pin a node crossing mid-rail is still taken.
 
