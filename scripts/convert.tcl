@@ -323,42 +323,46 @@ proc convert::main {} {
         set interval [dict get $entry measured]
         set name [dict get $entry name]
         if {[catch {decode::code $mode $taps $count} code]} {
-            # A sweep records a garbled code as a miss; a figure cannot be read from one.
-            if {![string match sweep_* $name]} {
-                error $code
+            if {[string match sweep_* $name]} {
+                puts [format "sweep %s: mode %s, interval %.1f ps, taps %s, count %d, garbled: %s" \
+                        [string range $name 6 end] $mode [expr {$interval * 1e12}] [join $taps {}] $count $code]
+                incr garbled
+                continue
             }
-            puts [format "sweep %s: mode %s, interval %.1f ps, taps %s, count %d, garbled: %s" \
-                    [string range $name 6 end] $mode [expr {$interval * 1e12}] [join $taps {}] $count $code]
-            incr garbled
-            continue
-        }
-        set P [dict get $code P]
-        # the code expected for the interval that the pins actually saw
-        set expected [dict get [predict::nearest $mode $table $interval] P]
-        lassign [predict::window $mode $table $P] lo hi
-        puts [format "%s: mode %s, interval %.1f ps, taps %s, count %d, code (%d, %d) P %d flag %s, expected P %d, predicted interval of the code %.1f ps" \
-                $name $mode [expr {$interval * 1e12}] [join $taps {}] $count \
-                [dict get $code N] [dict get $code m] $P [dict get $code flag] $expected \
-                [expr {($lo + $hi) / 2.0 * 1e12}]]
-        if {$name eq "sweep_period"} {
-            lappend period_codes [list $interval $P [expr {$P - $expected}]]
-        }
-        if {[dict exists $entry boundary]} {
-            puts [format "sweep %s: stop %+.1f ps from the predicted boundary, code P %d, flag %s, count %d" \
-                    [string range $name 6 end] [expr {($interval - [dict get $entry boundary]) * 1e12}] \
-                    $P [dict get $code flag] $count]
-            continue
-        }
-        if {$name eq "sweep_range"} {
-            set error [expr {$P - $expected}]
-            puts [format "sweep range: mode %s, interval %.1f ns, code P %d, expected P %d, error %d" \
-                    $mode [expr {$interval * 1e9}] $P $expected $error]
-            if {![info exists largest] || abs($error) > $largest} {
-                set largest [expr {abs($error)}]
+            # A garbled code in a row is a miss of a whole loop, beyond either limit.
+            puts [format "%s: mode %s, interval %.1f ps, taps %s, count %d, not decoded (%s), expected P %d" \
+                    $name $mode [expr {$interval * 1e12}] [join $taps {}] $count $code [dict get $entry P]]
+            set error [dict get $characterise::loop_length $mode]
+        } else {
+            set P [dict get $code P]
+            # the code expected for the interval that the pins actually saw
+            set expected [dict get [predict::nearest $mode $table $interval] P]
+            lassign [predict::window $mode $table $P] lo hi
+            puts [format "%s: mode %s, interval %.1f ps, taps %s, count %d, code (%d, %d) P %d flag %s, expected P %d, predicted interval of the code %.1f ps" \
+                    $name $mode [expr {$interval * 1e12}] [join $taps {}] $count \
+                    [dict get $code N] [dict get $code m] $P [dict get $code flag] $expected \
+                    [expr {($lo + $hi) / 2.0 * 1e12}]]
+            if {$name eq "sweep_period"} {
+                lappend period_codes [list $interval $P [expr {$P - $expected}]]
             }
-            continue
+            if {[dict exists $entry boundary]} {
+                puts [format "sweep %s: stop %+.1f ps from the predicted boundary, code P %d, flag %s, count %d" \
+                        [string range $name 6 end] [expr {($interval - [dict get $entry boundary]) * 1e12}] \
+                        $P [dict get $code flag] $count]
+                continue
+            }
+            if {$name eq "sweep_range"} {
+                set error [expr {$P - $expected}]
+                puts [format "sweep range: mode %s, interval %.1f ns, code P %d, expected P %d, error %d" \
+                        $mode [expr {$interval * 1e9}] $P $expected $error]
+                if {![info exists largest] || abs($error) > $largest} {
+                    set largest [expr {abs($error)}]
+                }
+                continue
+            }
+            set error [expr {abs($P - $expected)}]
         }
-        puts "$name = [expr {abs($P - $expected)}]"
+        puts "$name = $error"
         if {$k == 1} {
             puts "first_tap6 = [lindex $taps 6]"
         }

@@ -118,7 +118,9 @@ proc predict::nearest {mode delays target} {
     set length [LoopLength $mode]
     set last [LastCrossing $mode]
 
-    # boundary k: the stop time from which crossing k is taken
+    # Window P runs from boundary P to boundary P + 1, the stop times from which crossing P
+    # and the next one are taken. Unequal capture paths can make it narrow or inverted, and
+    # an inverted window is still the element's: a stop at its middle reads a bubble.
     set time [Delay $delays start]
     set boundary {}
     for {set k 1} {$k <= $last + 1} {incr k} {
@@ -130,28 +132,23 @@ proc predict::nearest {mode delays target} {
         error "target [format %g $target] s lies beyond the counter range of mode $mode"
     }
 
-    # A stop reads code P cleanly only once every crossing up to P is taken and
-    # none after it, so a negative effective delay takes a bubble out of the
-    # windows on both sides of it. The next loop of crossings bounds the search,
-    # since capture paths differ by less than a loop.
-    set highest -Inf
+    # a whole loop of windows past the target ends the search
+    set past 0
     for {set P 1} {$P <= $last} {incr P} {
-        set highest [expr {max($highest, [lindex $boundary [expr {$P - 1}]])}]
-        set lowest [tcl::mathfunc::min {*}[lrange $boundary $P [expr {$P + $length - 1}]]]
-        if {$lowest <= $highest} {
-            continue
-        }
-        set middle [expr {($highest + $lowest) / 2.0}]
+        set lo [lindex $boundary [expr {$P - 1}]]
+        set hi [lindex $boundary $P]
+        set middle [expr {($lo + $hi) / 2.0}]
         set distance [expr {abs($middle - $target)}]
-        if {![info exists best] || $distance < $best(distance)} {
-            array set best [list P $P lo $highest hi $lowest middle $middle distance $distance]
+        if {$P == 1 || $distance < $best(distance)} {
+            array set best [list P $P lo $lo hi $hi middle $middle distance $distance]
         }
-        if {$highest - $target > $best(distance)} {
-            break
+        if {min($lo, $hi) - $target > $best(distance)} {
+            if {[incr past] >= $length} {
+                break
+            }
+        } else {
+            set past 0
         }
-    }
-    if {![info exists best]} {
-        error "no code of mode $mode can be read cleanly"
     }
     return [dict create P $best(P) lo $best(lo) hi $best(hi) middle $best(middle)]
 }

@@ -302,34 +302,27 @@ test predict-6.8 {nearest returns the middle} -body {
     dict get [predict::nearest full $full [ps 331.1]] middle
 } -match approx -result [ps 366.5]
 
-test predict-6.8.1 {a bubble takes codes out of the windows on both sides} -body {
+test predict-6.8.1 {an inverted window is still its element's, and is returned when nearest} -body {
     # t4 sampled 200 ps late: crossing 5 (t4 falling) is taken before crossing 4,
-    # so the stop times between the two boundaries read a bubble
+    # so window 4 is inverted and a stop at its middle reads a bubble
     set late $full
     dict set late capture.t4.fall [expr {[dict get $full capture.t4.fall] + 200e-12}]
     lassign [predict::window full $late 4] lo4 hi4
     set found [predict::nearest full $late [expr {($lo4 + $hi4) / 2.0}]]
-    set P [dict get $found P]
-    # every crossing up to P taken at the window's bottom, none after it before its top
-    set clean 1
-    for {set k 1} {$k <= $P + 7} {incr k} {
-        set boundary [lindex [predict::window full $late $k] 0]
-        if {($k <= $P && $boundary > [dict get $found lo]) || ($k > $P && $boundary < [dict get $found hi])} {
-            set clean 0
-        }
-    }
-    list [expr {$hi4 < $lo4}] [expr {$P in {3 4}}] $clean [expr {[dict get $found hi] > [dict get $found lo]}]
-} -result {1 0 1 1}
+    list [expr {$hi4 < $lo4}] [dict get $found P] [expr {[dict get $found lo] == $lo4 && [dict get $found hi] == $hi4}]
+} -result {1 4 1}
 
-test predict-6.9 {nearest agrees with a scan of every window} -body {
+test predict-6.9 {nearest agrees with a scan of every window, inverted ones included} -body {
+    set late $full
+    dict set late capture.t4.fall [expr {[dict get $full capture.t4.fall] + 200e-12}]
     set wrong {}
-    foreach mode {full meas} delays [list $full $meas] {
-        foreach target [ps 0 200 1000 2345 5600] {
+    foreach mode {full meas full} delays [list $full $meas $late] {
+        foreach target [ps 0 200 350 1000 2345 5600] {
             set best {}
             for {set P 1} {$P <= 90} {incr P} {
                 lassign [predict::window $mode $delays $P] lo hi
                 set distance [expr {abs(($lo + $hi) / 2.0 - $target)}]
-                if {$hi > $lo && ($best eq {} || $distance < [lindex $best 1])} {
+                if {$best eq {} || $distance < [lindex $best 1]} {
                     set best [list $P $distance]
                 }
             }
