@@ -699,3 +699,20 @@ Every finding is open, because the branch was not landed.
      - minor
      - The reconciled count can reach 64, which must not be taken modulo 64.
      - The branch's decoder works in integers; the range stays the counter's 126 loops.
+
+Tap latch input
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 38 40
+
+   * - case
+     - severity
+     - failing case
+     - outcome
+   * - 800 ps bubble
+     - serious
+     - Full-loop P = 4 near 800 ps at ss_hot read taps 0100001: capture paths followed node slew.
+     - Mended by a second input inverter in each latch; convert rows and smallest window at every
+       corner.

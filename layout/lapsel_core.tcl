@@ -27,6 +27,11 @@ array set size {
     clk2_p    {pfet_01v8_hvt 1.68 0.15 1}
     in_n      {nfet_01v8 0.42 0.15 1}
     in_p      {pfet_01v8_hvt 0.84 0.15 1}
+    in2_n     {nfet_01v8 0.84 0.15 1}
+    in2_p     {pfet_01v8_hvt 1.68 0.15 1}
+    gate_n    {nfet_01v8 1.26 0.15 1}
+    gate_p    {pfet_01v8_hvt 0.42 0.15 1}
+    hold_p    {pfet_01v8_hvt 0.84 0.15 1}
     min_n     {nfet_01v8 0.42 0.15 1}
     min_p     {pfet_01v8_hvt 0.42 0.15 1}
     out_n     {nfet_01v8 0.42 0.15 1}
@@ -435,7 +440,7 @@ proc ptap {x y} {
 }
 
 # tap latch: transmission gate, keeper, feedback, output, local clock; dn comes in on its
-# own track from the input inverter, which sits at the ring node
+# own track from the input inverters, which sit at the ring node
 proc latch {x mirror k dn_index stop_index} {
     global pitch
     set p "l${k}_"
@@ -445,7 +450,7 @@ proc latch {x mirror k dn_index stop_index} {
     block_begin $x $mirror [expr {6 * $pitch + 0.74}] vdd_tap $stop_index
     array set ::outer_tracks [list n,${p}x 0 n,${p}nk 1 p,${p}x 0 p,${p}pk 1]
     set c 0.37
-    column $c [list min_n ${p}clkb ${p}x ${p}dn] [list min_p ${p}clk ${p}x ${p}dn]
+    column $c [list gate_n ${p}clkb ${p}x ${p}dn] [list gate_p ${p}clk ${p}x ${p}dn]
     link ${p}clk [expr {$c + $pitch / 2.0}]
     set c [expr {$c + $pitch}]
     column $c [list min_n ${p}clk ${p}x ${p}nk] [list min_p ${p}clkb ${p}x ${p}pk]
@@ -453,14 +458,21 @@ proc latch {x mirror k dn_index stop_index} {
     set c [expr {$c + $pitch}]
     column $c [list min_n ${p}xb ${p}nk vss] [list min_p ${p}xb ${p}pk vdd_tap]
     set c [expr {$c + $pitch}]
-    column $c [list min_n ${p}x vss ${p}xb] [list min_p ${p}x vdd_tap ${p}xb]
+    column $c [list min_n ${p}x vss ${p}xb] [list hold_p ${p}x vdd_tap ${p}xb]
     set c [expr {$c + $pitch}]
-    column $c [list out_n ${p}x vss q$k] [list out_p ${p}x vdd_tap q$k]
+    column $c [list out_n ${p}xb vss q$k] [list out_p ${p}xb vdd_tap q$k]
     set tap_x [expr {$c + $pitch / 2.0}]
     set c [expr {$c + $pitch}]
     column $c [list clk1_n ${p}stop vss ${p}clkb] [list clk1_p ${p}stop vdd_tap ${p}clkb]
     set c [expr {$c + $pitch}]
     column $c [list clk2_n ${p}clkb vss ${p}clk] [list clk2_p ${p}clkb vdd_tap ${p}clk]
+
+    # The outer latches' dn runs over the inner latch to reach its own; each inner dn runs on
+    # over its own latch as far, so that every tap's dn carries about the same wire and no
+    # latch takes its node later than its neighbours.
+    if {$dn_index == 7} {
+        point ${p}dn [expr {6 * $pitch + 0.37}] [mid $dn_index]
+    }
 
     # stop tap from the trunk on the vdd_tap rail, away from the ring nodes' taps
     set ry $::block(rail_y)
@@ -474,29 +486,47 @@ proc latch {x mirror k dn_index stop_index} {
     return [expr {$x + 6 * $pitch + 0.74}]
 }
 
-# A latch's input inverter sits across the vss rail from its node's driver, gate contact
-# toward the rail, so the ring node reaches it by an m3 hop of about 2.5 um from the driver's
-# nmos drain. Its pmos sits just above the nmos in a tongue of the latch well.
-proc latch_input {pad_x k dn_index} {
-    global size block
+# A latch's input inverters sit across the vss rail from its node's driver. The first takes
+# the node on a gate contact toward the rail, reached by an m3 hop of about 2.5 um from the
+# driver's nmos drain; the second stands one column toward the latch (side -1 left, 1 right)
+# and takes n1 on a gate contact in the gap between its devices. Each pmos sits just above
+# its nmos in a tongue of the latch well. Returns the block's left and right x.
+proc latch_input {pad_x k dn_index side} {
+    global size block pitch
     set dn l${k}_dn
     set ::mid_tracks($dn) $dn_index
-    set c 0.37
-    block_begin [expr {$pad_x - 0.28 - $c}] 0 0.74 vdd_tap $::row_top
+    set c [expr {$side > 0 ? 0.37 : 0.37 + $pitch}]
+    set c2 [expr {$c + $side * $pitch}]
+    set width [expr {0.74 + $pitch}]
+    block_begin [expr {$pad_x - 0.28 - $c}] 0 $width vdd_tap $::row_top
     lassign $size(in_n) n_model n_w n_l n_nf
     lassign $size(in_p) p_model p_w p_l p_nf
+    lassign $size(in2_n) n2_model n2_w n2_l n2_nf
+    lassign $size(in2_p) p2_model p2_w p2_l p2_nf
     set pad_y 0.65
     set n_bottom [expr {$pad_y + 0.4}]
-    set n_c [expr {$n_bottom + $n_w / 2.0}]
-    set p_bottom [expr {$n_bottom + $n_w + 0.72}]
-    set p_c [expr {$p_bottom + $p_w / 2.0}]
-    place $n_model $n_w $n_l $n_nf $c $n_c
-    place $p_model $p_w $p_l $p_nf $c $p_c
+    set n_top [expr {$n_bottom + max($n_w, $n2_w)}]
+    set p_bottom [expr {$n_top + 0.72}]
+    set gap_y [expr {$n_top + 0.36}]
     set sd [expr {$n_l / 2.0 + 0.145}]
-    lappend block(devices) [list n $c [expr {$sd + 0.145}] $n_w] [list p $c [expr {$sd + 0.145}] $p_w]
+    foreach x [list $c $c2] nd [list [list $n_model $n_w $n_l $n_nf] [list $n2_model $n2_w $n2_l $n2_nf]] \
+            pd [list [list $p_model $p_w $p_l $p_nf] [list $p2_model $p2_w $p2_l $p2_nf]] {
+        lassign $nd model w l nf
+        place $model $w $l $nf $x [expr {$n_bottom + $w / 2.0}]
+        lappend block(devices) [list n $x [expr {$sd + 0.145}] $w]
+        lassign $pd model w l nf
+        place $model $w $l $nf $x [expr {$p_bottom + $w / 2.0}]
+        lappend block(devices) [list p $x [expr {$sd + 0.145}] $w]
+        lappend ::tongues [list [gx [expr {$x - 0.92}]] [gy [expr {$p_bottom - 0.35}]] \
+            [gx [expr {$x + 0.62}]] [gy $block(y_pb)]]
+    }
+    set nc1 [expr {$n_bottom + $n_w / 2.0}]
+    set pc1 [expr {$p_bottom + $p_w / 2.0}]
+    set nc2 [expr {$n_bottom + $n2_w / 2.0}]
+    set pc2 [expr {$p_bottom + $p2_w / 2.0}]
     lappend block(n_bottoms) $n_bottom
 
-    # gate: one poly from the pad to the pmos
+    # first gate: one poly from the pad to the pmos
     rect poly [expr {$c - $n_l / 2.0}] $pad_y [expr {$c + $n_l / 2.0}] $p_bottom
     rect poly [expr {$c - $n_l / 2.0}] [expr {$pad_y - 0.135}] [expr {$c + 0.445}] [expr {$pad_y + 0.135}]
     poly_pad [expr {$c + 0.28}] $pad_y
@@ -504,17 +534,30 @@ proc latch_input {pad_x k dn_index} {
     via2 [expr {$c + 0.28}] $pad_y
     set ::latch_in($k) [list [gx [expr {$c + 0.28}]] [gy $pad_y]]
 
-    # sources to the rails, drains joined up to dn's track
-    rect metal1 [expr {$c - $sd - 0.115}] 0 [expr {$c - $sd + 0.115}] $n_c
-    lappend block(rail_stubs) [list [expr {$c - $sd}] $p_c]
+    # first inverter: sources to the rails, drains joined into n1
+    rect metal1 [expr {$c - $sd - 0.115}] 0 [expr {$c - $sd + 0.115}] $nc1
+    lappend block(rail_stubs) [list [expr {$c - $sd}] $pc1]
+    rect metal1 [expr {$c + $sd - 0.115}] $nc1 [expr {$c + $sd + 0.115}] $pc1
+
+    # second gate: contact in the gap on the first inverter's side, n1 across on m1
+    set pad2 [expr {$c2 - $side * 0.28}]
+    rect poly [expr {$c2 - $n2_l / 2.0}] $n_top [expr {$c2 + $n2_l / 2.0}] $p_bottom
+    rect poly [expr {min($pad2, $c2) - 0.165}] [expr {$gap_y - 0.135}] [expr {max($pad2, $c2) + 0.165}] [expr {$gap_y + 0.135}]
+    poly_pad $pad2 $gap_y
+    rect metal1 [expr {min($c + $sd, $pad2) - 0.115}] [expr {$gap_y - 0.115}] \
+        [expr {max($c + $sd, $pad2) + 0.115}] [expr {$gap_y + 0.115}]
+
+    # second inverter: sources toward the first, drains joined up to dn's track
+    set s2 [expr {$c2 - $side * $sd}]
+    set d2 [expr {$c2 + $side * $sd}]
+    rect metal1 [expr {$s2 - 0.115}] 0 [expr {$s2 + 0.115}] $nc2
+    lappend block(rail_stubs) [list $s2 $pc2]
     set ty [mid $dn_index]
-    rect metal1 [expr {$c + $sd - 0.115}] $n_c [expr {$c + $sd + 0.115}] [expr {max($ty, $p_c)}]
-    via1 [expr {$c + $sd}] $ty
-    point $dn [expr {$c + $sd}] $ty
-    lappend ::tongues [list [gx [expr {$c - 0.92}]] [gy [expr {$p_bottom - 0.35}]] \
-        [gx [expr {$c + 0.62}]] [gy $block(y_pb)]]
+    rect metal1 [expr {$d2 - 0.115}] $nc2 [expr {$d2 + 0.115}] [expr {max($ty, $pc2)}]
+    via1 $d2 $ty
+    point $dn $d2 $ty
     block_end
-    return [gx 0.74]
+    return [list [gx 0] [gx $width]]
 }
 
 # m3 from a ring node's driver drain across the vss rail to its latch input, with a short
@@ -669,6 +712,14 @@ set rail_dummies {}
 set ntaps {}
 set tongues {}
 
+# Every device cell is made before the core: a cell first made in mid-drawing left Magic
+# painting inside it instead of the core.
+foreach key [array names size] { device_cell {*}$size($key) }
+foreach kind {n p} {
+    lassign $starve($kind) model w l units
+    device_cell $model $w $l [expr {$units + 2}]
+}
+
 load lapsel_core
 snap internal
 
@@ -685,7 +736,7 @@ set ring_base [expr {2.8 + max(0.0, [widest {ring_n e0_n e2_n dtc_nw ctrl_n}] - 
 set ring_wmax [widest {ring_p e0_pb e0_pa e2_pb e2_pa dtc_pw ctrl_p}]
 set ring_wmax [expr {max($ring_wmax, [lindex $starve(p) 1])}]
 set ring_h [expr {$ring_base + 3 * $track_pitch + 0.65 + $ring_wmax + 1.6}]
-set latch_wmax [widest {clk1_p clk2_p in_p min_p out_p}]
+set latch_wmax [widest {clk1_p clk2_p in_p in2_p gate_p hold_p min_p out_p}]
 set latch_h [expr {3.3 + 9 * $track_pitch + 0.65 + $latch_wmax + 1.6}]
 set latch_w [expr {6 * $pitch + 0.74}]
 
@@ -719,11 +770,10 @@ foreach k {0 1 2 3} { set ring_y(bottom,$k) [track_y $k] }
 proc drain_x {net} { return [lindex $::node_drain($net) 0] }
 row_begin latch_top $ring_h 1 9 $latch_wmax
 lassign [input_pads [list [drain_x t1] [drain_x t0] [drain_x t2] [drain_x t3]]] pad1 pad0 pad2 pad3
-latch_input $pad1 1 7
-latch_input $pad0 0 9
-latch_input $pad2 2 7
-set end [latch_input $pad3 3 9]
-set start [expr {$pad1 - 0.65 - 1.0}]
+set start [expr {[lindex [latch_input $pad1 1 7 -1] 0] - 1.0}]
+latch_input $pad0 0 9 -1
+latch_input $pad2 2 7 1
+set end [lindex [latch_input $pad3 3 9 1] 1]
 latch [expr {$start - 2 * $latch_w - 1.0}] 1 0 9 8
 latch [expr {$start - $latch_w}] 1 1 7 8
 latch [expr {$end + 1.0}] 0 2 7 8
@@ -731,10 +781,9 @@ latch [expr {$end + 2.0 + $latch_w}] 0 3 9 8
 
 row_begin latch_bottom -$ring_h -1 9 $latch_wmax
 lassign [input_pads [list [drain_x t6] [drain_x t5] [drain_x t4]]] pad6 pad5 pad4
-latch_input $pad6 6 9
-latch_input $pad5 5 7
-set end [latch_input $pad4 4 7]
-set start [expr {$pad6 - 0.65 - 1.0}]
+set start [expr {[lindex [latch_input $pad6 6 9 -1] 0] - 1.0}]
+latch_input $pad5 5 7 -1
+set end [lindex [latch_input $pad4 4 7 1] 1]
 latch [expr {$start - 2 * $latch_w - 1.0}] 1 6 9 8
 latch [expr {$start - $latch_w}] 1 5 7 8
 latch [expr {$end + 1.0}] 0 4 7 8

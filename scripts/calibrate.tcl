@@ -416,10 +416,13 @@ proc calibrate::elements {convert increments args} {
         dict set delays $arc [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     }
 
-    # The first-pass sum comes from the first ten boundaries only, because
-    # near 16 loops it would carry eight times the error of a loop's sum.
+    # The first-pass sum comes from the first ten boundaries from P = 3 on only, because
+    # near 16 loops it would carry eight times the error of a loop's sum. At the slow
+    # corners the first pass ends above the grid's origin, and its own boundaries
+    # (P 1 and 2) are not first-pass sums.
     set sums {}
-    foreach P [lrange [dict keys $boundary] 0 9] {
+    set covered [lmap P [dict keys $boundary] {expr {$P >= 3 ? $P : [continue]}}]
+    foreach P [lrange $covered 0 9] {
         lappend sums [expr {[dict get $boundary $P] - [PathSum $delays 4 $P]}]
     }
     set first [expr {[tcl::mathop::+ {*}$sums] / [llength $sums]}]
@@ -439,10 +442,9 @@ proc calibrate::interval_check {convert delays {from 500e-12} {to 1000e-12}} {
     set low [TimeProbe $convert $from]
     set high [TimeProbe $convert $to]
     set rows {}
-    for {set P [expr {$low + 1}]} {$P <= $high} {incr P} {
-        if {$P < 3} {
-            error "[Label meas $P 255 255] lies in the first pass, which Eq. (2) does not cover"
-        }
+    # Eq. (2) starts at the first-pass sum, so the first pass's own boundaries (P 1 and 2),
+    # which lie above 500 ps at the slow corners, are left out.
+    for {set P [expr {max($low + 1, 3)}]} {$P <= $high} {incr P} {
         set label [Label meas $P 255 255]
         set probe [list [namespace which TimeProbe] $convert]
         lassign [Search $label $probe [namespace which TimePlace] $P $from $to $fine 0] lo - hi -

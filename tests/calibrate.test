@@ -387,6 +387,16 @@ test calibrate-6.3 {element step with doubled code_p increments is off} -body {
     expr {abs([dict get $found first] - [dict get $truth first]) > 1e-12}
 } -result 1
 
+test calibrate-6.3.1 {first-pass sum right when the first pass ends past the grid's origin} -body {
+    # start 300 ps later puts boundary P 2 at 584 ps, above the grid's 500 ps; counted as a
+    # first-pass sum it would pull the average about 5 ps low
+    set late [dict replace $meas start [expr {[dict get $meas start] + 300e-12}]]
+    set lateFake [makeFake late $late $full $rise $fall]
+    set found [dict get [calibrate::elements $lateFake [dict get [goodResult] increments]] delays]
+    set truth [dict get [calibrate::truth meas $late $rise $fall 255 255] first]
+    list [expr {abs([dict get $found first] - $truth) < 1e-12}] [expr {[dict get $found first] > 600e-12}]
+} -result {1 1}
+
 test calibrate-6.4 {converter boundaries match predict's windows} -body {
     set delays [calibrate::apply_codes $meas $rise $fall 255 255]
     lmap row [dict get [goodResult] intervals] {
@@ -395,6 +405,12 @@ test calibrate-6.4 {converter boundaries match predict's windows} -body {
         list $P [expr {abs($found - $expected) < 0.01e-12}]
     }
 } -result {{5 1} {6 1} {7 1} {8 1} {9 1} {10 1}}
+
+test calibrate-6.4.1 {the interval check leaves out the first pass's boundaries} -body {
+    set delays [dict get [goodResult] delays]
+    # boundaries P 1 to 4 lie at 128, 284, 337 and 446 ps
+    lmap row [calibrate::interval_check $good $delays 100e-12 500e-12] {lindex $row 0}
+} -result {3 4}
 
 test calibrate-6.5 {interval and DTC figures} -body {
     set result [goodResult]

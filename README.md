@@ -44,7 +44,7 @@ both modes.
 | ornand | `cells/lapsel_ornand.spice` | OAI21 selector, e0 (strong B pull-up) and e2 (small B pull-up, to keep t1 light) |
 | dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
-| tap_latch | `cells/lapsel_tap_latch.spice` | inverter, transmission gate, local two-phase clock |
+| tap_latch | `cells/lapsel_tap_latch.spice` | two input inverters, transmission gate, local two-phase clock |
 | reference | `cells/lapsel_reference.spice` | unit currents (35.7 nA for dac_n, 46.6 nA for dac_p at tt, bias bench of the CI run of 30d11b3) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
 | core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, latches, ctrl inverter; drawn and extracted |
@@ -69,9 +69,10 @@ clocks of `rtl/lapsel_counter_clocks.tcl`.
 `make layout` runs `layout/lapsel_core.tcl` in Magic and writes the core into `build/layout`.
 The ring is folded into a U so that t6 returns in one short hop: the DTC, e0, e2 and e3 on top,
 e6 to e4 below, back to back on one vdd rail and one well. Latches 0 to 3 sit above and 6 to 4
-below, each across a vss rail from its node with its input inverter nearest the node, in wells
-of their own on vdd_tap. stop comes from one spine with equal taps to the seven latches, and the
-DTC's starve devices are arrays of the DAC diodes' unit with a dummy at each end. Device sizes
+below, each across a vss rail from its node with its two input inverters nearest the node, in
+wells of their own on vdd_tap. The inner latches' dn runs on over their own latch as far as the
+outer latches' dn runs over them, so every dn carries about the same wire. stop comes from one
+spine with equal taps to the seven latches, and the DTC's starve devices are arrays of the DAC diodes' unit with a dummy at each end. Device sizes
 sit in the `size` and `starve` tables at the top of the script and must follow the cells.
 `signoff/lapsel_core.toml` holds DRC, LVS, one row on the core alone and the planted layout
 fault; `make layout-plot` redraws the picture.

@@ -417,6 +417,12 @@ inverter and e2) had wells 5 nm apart after rounding, which both decks flag as n
 each block's well covers its whole width plus 0.55 um, up to a common top, so that neighbours
 overlap.
 
+**A device cell made in mid-drawing swallowed the core.** With the two-inverter latch, a size
+first needed in the latch inputs (a standard-Vt pmos of 0.84 um in one trial) was generated while
+the core was being painted; Magic then reported circular structures, kept painting inside the
+device cell and saved no core. Fix: every cell of the `size` and `starve` tables is made before
+the core is loaded.
+
 ## Capture search, model and counter
 
 **Late captures read as missed.** In the clean-clone run of f35a675 the 16-loop
@@ -457,19 +463,32 @@ full-loop conversion near 800 ps, a bubble at t4, as the withdrawn quiet-taps ru
 full-loop capture paths there put t3's rising edge at -0.9 ps and t4's falling edge at +114.6 ps,
 so e4's effective delay on a rising input was about -32 ps: crossing 5 is taken from an earlier
 stop than crossing 4, and every stop between the two boundaries reads a bubble. The bench aimed
-at the middle of the window nearest 800 ps, and that window was the inverted one. Fix:
-`predict::nearest` only returns a code that can be read cleanly, whose window runs from the
-latest boundary of the crossings up to it to the earliest boundary of the crossings after it,
-and the long conversions and the range sweep take their intervals the same way. The convert
-bench prints the smallest window of each mode (`smallest_width_meas_ps`,
+at the middle of the window nearest 800 ps, and that window was the inverted one. The first
+answer was wrong: `predict::nearest` was made to return only a code that can be read cleanly, so
+the bench stepped over the inverted window, converted at a neighbouring element and met the
+row, which could then no longer see the fault it is there to catch. That aim is withdrawn. The
+800 ps and 16-loop conversions take the element whose predicted window has its middle nearest
+the target, inverted or not, and a garbled code there counts as a miss of a whole loop. On the
+transparent latches of the time the convert bench at ss_hot then read P = 4 at 833.7 ps as taps
+0100001 (`code_error_full = 7`), and the latches themselves were mended (next section). The
+convert bench prints the smallest window of each mode (`smallest_width_meas_ps`,
 `smallest_width_full_ps`), and a sweep records a garbled code as a miss instead of stopping.
-The bubble itself remains, between the two boundaries, until the samplers replace the latches.
 
 **Calibration stops at the slow corners.** On the model built at each corner, the calibration
 stopped at ss_hot in full-loop mode on boundary P = 2 (taps 0000101 at 661.2 ps, a bubble at t2)
 and at ss_cold in measurement mode on boundary P = 9 (taps 0111110 at 1441.2 ps, a bubble at
-t4). Both are negative effective delays of the transparent latches, which the calibration must
-not guess across, so the calibration row is listed in `signoff/pending` with these boundaries.
+t4). Both were negative effective delays of the transparent latches, which the calibration must
+not guess across. With the two-inverter latch (tap latch capture paths, below) it runs through
+at every corner.
+
+**The first pass ended above the grid's origin at the slow corners.** Once the calibration ran
+through at ss_hot, the model bench stopped in its interval check (boundary P = 2 lies in the
+first pass, which Eq. (2) does not cover) and, run past that, read a first-pass sum 11.5 ps low
+(4.2 ps at ss_cold). There the first pass takes about 617 ps, so the grid's first boundaries
+(P = 1 and 2, from 500 ps) belong to the first pass itself, and the sum was averaged over them
+too. Fix: the first-pass sum and the interval check take boundaries from P = 3 on, as the
+transfer curve already did. The model bench then read a calibration error of 0.105, 0.122,
+0.084 and 0.058 ps at tt, ss_hot, ss_cold and ff_cold (`signoff sim` of the working tree).
 
 **Calibration grid too short at ss_cold.** The interval grid first ended at 4096 points
 (21.8 ns), and 16 full loops take 23.7 ns at ss_cold on the extracted core, so the climb to
@@ -491,6 +510,62 @@ The sign-off netlist comes first in every deck, so ngspice ignored the copy ("re
 .subckt lapsel_core, ignored") and no figure came from it, but a deck that read the copy first
 would have simulated the schematic. Fix: the includes are gone and the core comes only from the
 sign-off netlist; the next clean-clone run printed the same figures as the one before the fix.
+
+## Tap latch capture paths
+
+**One input inverter set the capture path by its lag.** A free-running ring transient of the
+extracted core at ss_hot, with each latch's x saved (an exploratory deck), showed x crossing
+mid-rail 160 to 245 ps after a rising node and 290 to 370 ps after a falling one, and 420 and
+590 ps after t1's two edges. The input inverter drove the run of dn to the latch, the gate and
+x behind it, so its delay grew with the node's slew, and the latch took a slow node much later
+than a fast one. The capture paths in full-loop mode ran from -181 ps (t1, both edges, the
+starved DTC output) to +115 ps (t4 falling), and t3's rising path read -0.9 ps in full-loop mode
+against +82 ps in measurement mode, where t2 comes through e2's A1 arc instead of its slow B arc
+(convert bench, ss_hot). Windows of -61 ps (e2) and -32 ps (e4) followed.
+
+The latch was reworked in an exploratory deck first: the extracted ring with the drawn latches
+replaced by a schematic one with estimated wiring (dn and x 3 fF), run through the convert
+bench's own characterisation. That deck read the landed latch's narrowest windows 30 to 50 ps
+off the drawn core's, so each choice below was then taken on the drawn core with `signoff sim
+signoff/lapsel.toml convert`. Tried, in order:
+
+1. The input gate on the node itself, the hold inverter deciding (a standalone deck of 61 to 81
+   latch copies an edge, each fed through ring inverters): at ss_cold slow node edges (30 fF) were
+   taken up to 185 ps from fast ones and rising from falling ones 118 ps apart. Dropped.
+2. One input inverter with a faster gate (nmos 0.84, standard-Vt pmos 0.42): smallest windows
+   -42 ps at ss_hot (full-loop mode) and -3.8 ps at ss_cold (exploratory deck). Dropped.
+3. Two input inverters: the first, as before, loads the node and drives only the second, which
+   drives the run, the gate and x. With the second at 0.84/0.42 hvt dn rose too slowly at
+   ss_cold (-12 ps, exploratory deck); with a standard-Vt pmos of 0.84 rising nodes were taken
+   too late at ss_hot (-2.8 ps, drawn core). Kept at 1.68/0.84 hvt.
+4. The input gate of the two-inverter latch. A standard-Vt pmos of 0.42, with its lower
+   threshold, stays on longer as clk rises, and on the drawn core rising nodes were taken 60 to
+   70 ps after falling ones at ss_hot and e4's window on a falling input was 10.6 ps; a pmos
+   gated by stop itself closed too early (-130 ps). An hvt pmos of 0.42 gave at least 0.25 of the mean element delay
+   at every corner, and widening the nmos from 0.84 to 1.26 um, which takes falling nodes later,
+   at least 0.29.
+5. The outer latches' dn ran over the inner latch, 4.1 and 3.9 fF against 2.4 to 3.0 fF, and
+   those latches took their nodes 10 to 20 ps earlier. Each inner dn now runs on over its own
+   latch (3.2 to 4.2 fF), which took tt from 0.19 to 0.28.
+
+Smallest window over the mean element delay, from the convert bench on the drawn core (the
+landed latch from the clean-clone CI run of 8a3cb4b, the new one from `signoff sim` of the
+working tree before commit):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| one input inverter | 0.012 | -0.478 | -0.090 | 0.239 |
+| two input inverters | 0.349 | 0.426 | 0.292 | 0.312 |
+
+Every conversion of the bench then read its expected code at all four corners. The change has
+two costs. The ring is slower: e1 on a rising input went from 216 to 250 ps at ss_hot and the
+loop elements slowed by about 1.3%. We put this down to the first inverter switching its light
+node quickly, so that its gate-drain capacitance couples a faster swing back onto the ring
+node, which the starved t1 feels most. The mean element delay
+at ss_cold went from 143.5 to 147.3 ps (ring bench) against the 150 ps limit, and the ring
+period at ff_cold from 594 to 602.5 ps, which widens the counter's clock margin. Power at tt went
+from 0.902 to 1.152 mW (power bench), the latches from 389 to 640 uW: the second inverter's gate
+and drain, the wider gate and the run now driven harder toggle every ring period.
 
 ## CI time
 
