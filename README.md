@@ -66,16 +66,16 @@ clocks of `rtl/lapsel_counter_clocks.tcl`.
 
 ![core layout](doc/lapsel_core_layout.png)
 
-`make layout` runs `layout/lapsel_core.tcl` in Magic and writes the core into `build/layout`.
-The ring is folded into a U so that t6 returns in one short hop: the DTC, e0, e2 and e3 on top,
-e6 to e4 below, back to back on one vdd rail and one well. Latches 0 to 3 sit above and 6 to 4
-below, each across a vss rail from its node with its two input inverters nearest the node, in
-wells of their own on vdd_tap. The inner latches' dn runs on over their own latch as far as the
-outer latches' dn runs over them, so every dn carries about the same wire. stop comes from one
-spine with equal taps to the seven latches, and the DTC's starve devices are arrays of the DAC diodes' unit with a dummy at each end. Device sizes
-sit in the `size` and `starve` tables at the top of the script and must follow the cells.
-`signoff/lapsel_core.toml` holds DRC, LVS, one row on the core alone and the planted layout
-fault; `make layout-plot` redraws the picture.
+`make layout` runs `layout/lapsel_core.tcl` in Magic and writes the core into `build/layout`. The
+ring is folded into a U so that t6 returns in one short hop: the DTC, e0, e2 and e3 on top, e6 to
+e4 below, back to back on one vdd rail and one well. Latches 0 to 3 sit above and 6 to 4 below,
+each across a vss rail from its node with its two input inverters nearest the node, in wells of
+their own on vdd_tap. The inner latches' dn runs on over their own latch as far as the outer
+latches' dn runs over them, so every dn carries about the same wire. stop comes from one spine
+with equal taps to the seven latches, and the DTC's starve devices are arrays of the DAC diodes'
+unit with a dummy at each end. Device sizes sit in the `size` and `starve` tables at the top of
+the script and must follow the cells. `signoff/lapsel_core.toml` holds DRC, LVS, one row on the
+core alone and the planted layout fault; `make layout-plot` redraws the picture.
 
 ## Ports
 
@@ -99,9 +99,8 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 
 ## Results
 
-Every figure here is from `bash .ci/run` in a clean clone of commit 30d11b3 (47.9 minutes on 8
-cores), whose `signoff run` simulates the top with the extracted core in place; the cells,
-benches, scripts and configuration at the end of this step are those of 30d11b3. The input
+Every figure here is from `bash .ci/run` in a clean clone of commit d631aae (34.6 minutes on 8
+cores), whose `signoff run` simulates the top with the extracted core in place. The input
 buffers, reference and DACs are schematic, so signoff prints those rows as met on the schematic.
 The model rows are the timed model built from that bench's own characterisation of the extracted
 core at the corner. Worst over tt, ss_hot, ss_cold and ff_cold unless a corner is named; mismatch
@@ -109,23 +108,23 @@ is 30 fixed-seed samples at tt.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| mean element delay, measurement mode, codes 128 | at most 150 ps | 143.5 ps (tt 87.1) | ss_cold | met |
-| DTC range over mean, rising input (code_n) | at least 1.2 | 1.44 | ff_cold | met |
-| DTC range over mean, falling input (code_p) | at least 1.2 | 1.25 | ff_cold | met |
-| rising range, mismatch | at least 1.2 | 1.32 | tt sample 16 | met |
-| falling range, mismatch | at least 1.2 | 1.53 | tt sample 7 | met |
-| largest DTC step, rising input | at most 4 ps | 3.19 ps | ss_cold | met |
-| largest DTC step, falling input | at most 4 ps | 3.72 ps | ss_cold | met |
+| mean element delay, measurement mode, codes 128 | at most 150 ps | 147.3 ps (tt 86.8) | ss_cold | met |
+| DTC range over mean, rising input (code_n, code_p 128) | at least 1.2 | 1.45 | ff_cold | met |
+| DTC range over mean, falling input (code_p, code_n 128) | at least 1.2 | 1.27 | ff_cold | met |
+| rising range, mismatch | at least 1.2 | 1.37 | tt sample 16 | met |
+| falling range, mismatch | at least 1.2 | 1.60 | tt sample 15 | met |
+| largest DTC step, rising input | at most 4 ps | 3.25 ps | ss_cold | met |
+| largest DTC step, falling input | at most 4 ps | 3.74 ps | ss_cold | met |
 | code at 800 ps, typical, both modes | exact | 0 elements off | tt | met |
-| code at 800 ps, measurement mode | within 1 element | 1 (0 at tt and ff_cold) | ss_hot, ss_cold | met |
+| code at 800 ps, measurement mode | within 1 element | 0 | all corners | met |
 | code at 800 ps, full-loop mode | within 1 element | 0 | all corners | met |
 | code near 16 loops, measurement mode | within 1 element | 0 | all corners | met |
 | code near 16 loops, full-loop mode | within 1 element | 0 | all corners | met |
 | ring starts on the first start edge | 0 missed modes | 0 | all corners | met |
-| counter clock margin | at least 0 ps | 16.2 ps | ff_cold | met |
-| average power, ring running, codes 128 | at most 0.8 mW | 0.902 mW | tt | missed, pending |
-| calibration error per element (model) | at most 5 ps (stretch 2) | 0.115 ps at tt, 0.078 ps at ff_cold; not measured at ss_hot and ss_cold | ss_hot, ss_cold | missed, pending: the calibration stops on a boundary it cannot bracket |
-| interval error after calibration, 500 to 1000 ps (model, stretch) | at most 5 ps | 0.116 ps at tt, 0.128 ps at ff_cold; not measured at ss_hot and ss_cold | | printed, as above |
+| counter clock margin | at least 0 ps | 24.6 ps | ff_cold | met |
+| average power, ring running, codes 128 | at most 0.8 mW | 1.152 mW | tt | missed, pending |
+| calibration error per element (model) | at most 5 ps (stretch 2) | 0.122 ps | ss_hot | met |
+| interval error after calibration, 500 to 1000 ps (model, stretch) | at most 5 ps | 0.142 ps | ss_hot | met |
 | model against the extracted ring, mean element delay | at most 5 % | 0.277 % | ss_hot | met |
 | counter bench, failures | 0 | 0 | Icarus | met |
 | counter reset, unknown outputs | 0 | 0 | Icarus | met |
@@ -137,49 +136,47 @@ is 30 fixed-seed samples at tt.
 | counter route violations | 0 | 0 | routed | met |
 | bias settling after en (project row) | at most 1000 ns | 329 ns | ss_hot | met |
 | bias settling after a code step (project row) | at most 500 ns | 133 ns | ss_cold | met |
-| DTC delay 500 ns after a full code step (project row) | at most 0.145 ps | 0.0005 ps | tt, ss_hot | met |
-| DTC range in the code-step runs, falling / rising (project rows) | at least 50 ps | 80.5 / 59.2 ps | ff_cold | met |
+| DTC delay 500 ns after a full code step (project row) | at most 0.145 ps | 0.0004 ps | tt, ss_cold | met |
+| DTC range in the code-step runs, falling / rising (project rows) | at least 50 ps | 82.8 / 61.0 ps | ff_cold | met |
 | ring rests after en and start fall (project row) | 0 moving nodes | 0 | all corners | met |
 | DTC inverts with every bias current off (project row) | 1 | 1 | all corners | met |
 | ring comes up at rest after a supply ramp with en low (project row) | 0 wrong nodes | 0 | all corners | met |
-| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | 143.4 ps (tt 87.0) | ss_cold | met |
+| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | 146.8 ps (tt 87.0) | ss_cold | met |
 
-`signoff run signoff/lapsel.toml` ended SIGNOFF OPEN (32 of 34 rows met, the three planted faults
+`signoff run signoff/lapsel.toml` ended SIGNOFF OPEN (33 of 34 rows met, the three planted faults
 caught) and `signoff run signoff/lapsel_core.toml` SIGNOFF PASS (DRC, LVS, extraction, the row
 and its planted fault).
 
-Per corner, from the same run:
+Per corner, from the same run. The smallest window is the narrowest code window over the first
+two loops of either mode, an element's effective delay (its own delay plus the capture path of
+the latch before it less its own), over the mean element delay:
 
-| corner | mean element delay | loop period (meas.) | range ratio rise / fall | largest step rise / fall | calibration error | interval error | model agreement | clock margin |
-|---|---|---|---|---|---|---|---|---|
-| tt | 87.1 ps | 797 ps | 1.59 / 1.72 | 1.73 / 1.94 ps | 0.115 ps | 0.116 ps | 0.235 % | 218.7 ps |
-| ss_hot | 129.6 ps | 1170 ps | 1.48 / 1.80 | 2.34 / 2.90 ps | stops at P = 2, full-loop mode | not measured | 0.277 % | 33.0 ps |
-| ss_cold | 143.5 ps | 1254 ps | 1.80 / 2.09 | 3.19 / 3.72 ps | stops at P = 9, measurement mode | not measured | 0.246 % | 35.0 ps |
-| ff_cold | 63.4 ps | 594 ps | 1.44 / 1.25 | 1.13 / 1.13 ps | 0.078 ps | 0.128 ps | 0.185 % | 16.2 ps |
+| corner | mean element delay | loop period (meas.) | range ratio rise / fall | largest step rise / fall | smallest window | calibration error | interval error | model agreement | clock margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 86.8 ps | 809 ps | 1.64 / 1.75 | 1.77 / 1.98 ps | 0.349 | 0.105 ps | 0.117 ps | 0.240 % | 228.9 ps |
+| ss_hot | 129.1 ps | 1186 ps | 1.56 / 1.83 | 2.44 / 2.95 ps | 0.426 | 0.122 ps | 0.142 ps | 0.277 % | 47.0 ps |
+| ss_cold | 147.3 ps | 1272 ps | 1.79 / 2.05 | 3.25 / 3.74 ps | 0.292 | 0.084 ps | 0.048 ps | 0.257 % | 50.2 ps |
+| ff_cold | 64.3 ps | 604 ps | 1.45 / 1.27 | 1.17 / 1.17 ps | 0.312 | 0.058 ps | 0.082 ps | 0.173 % | 24.6 ps |
 
-At ss_hot and ss_cold some codes are not monotone in the interval: an element's effective delay
-(its own delay plus the capture path of the latch before it less its own) is negative there, and
-a conversion at the boundary reads a bubble (taps 0000101 at 661.2 ps at ss_hot, 0111110 at
-1441.2 ps at ss_cold). The calibration names that boundary and stops rather than guess. The
-convert bench's smallest code windows show the same: -14.3 ps (measurement) and -61.4 ps
-(full-loop) at ss_hot, -12.9 ps (measurement) at ss_cold.
+Every code window is positive with margin at every corner, in both modes, so no interval reads
+a bubble and the calibration brackets every boundary. Each tap latch has two input inverters:
+the first loads the node and drives only the second, so the latch takes a slow node (the DTC's
+t1, or t2 through e2's B arc in full-loop mode) about as late after its mid-rail crossing as a
+fast one. With a single input inverter the smallest window was -0.478 of the mean element delay
+at ss_hot, where the full-loop conversion near 800 ps read a bubble (design notes, tap latch
+capture paths).
 
-The convert bench now also prints the smallest of those windows over the mean element delay and
-the largest difference of a latch's capture path between the modes on t3 to t6, the two figures
-that the planned edge samplers are to bring to at least 0.5 and at most 10 ps. In the clean-clone
-CI run of 8a3cb4b (every other figure the same as in the run of 30d11b3) they read 0.012 and
-35.1 ps at tt, -0.478 and 83.1 ps at ss_hot, -0.090 and 93.8 ps at ss_cold, 0.239 and 19.7 ps at
-ff_cold. A first cut of the samplers is on branch tap-samplers (see the design notes).
-
-Power at tt splits as ring and buffers 245 uW, latches 389 uW, counter 145 uW, reference and DACs
-122 uW. The counter's pre-route slack is in `doc/runs/counter_sta.txt` (`make counter-sta`). At
-tt, `make calibrate` at commit 7b0d7b4 found the same calibration as the CI run
-(`doc/runs/calibrate_tt.txt`, 38,290 conversions) and `make linearity` placed every interval of
-the model's transfer curve inside its own code's window (`doc/runs/linearity_tt.txt`). `make
-range-sweep` at tt (`doc/runs/range_tt.txt`, commit 7b0d7b4) read 40 intervals over the counter's
-range with a largest code error of 2 elements: measurement mode reads 1 element late from about 25
-ns and 2 from about 32 ns, and full-loop mode up to 2 early, where the prediction from block
-delays has drifted by more than a code over that many loops.
+Power at tt splits as ring and buffers 246 uW, latches 640 uW, counter 144 uW, reference and DACs
+122 uW. The two-inverter latches cost 0.25 mW over the single-inverter ones, and the row stays in
+`signoff/pending`. The counter's pre-route slack is in `doc/runs/counter_sta.txt` (`make
+counter-sta`). At tt, `make calibrate` on the tree of commit d631aae found the same calibration as
+the CI run (`doc/runs/calibrate_tt.txt`, 38,682 conversions) and `make linearity` placed every
+interval of the model's transfer curve inside its own code's window (`doc/runs/linearity_tt.txt`).
+`make range-sweep` at tt (`doc/runs/range_tt.txt`, commit 7b0d7b4, single-inverter latches) read
+40 intervals over the counter's range with a largest code error of 2 elements: measurement mode
+reads 1 element late from about 25 ns and 2 from about 32 ns, and full-loop mode up to 2 early,
+where the prediction from block delays has drifted by more than a code over that many loops. It
+has not been run on the two-inverter latches.
 
 ## Use
 

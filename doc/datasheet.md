@@ -48,7 +48,7 @@ the ring starts on the first start edge in both modes.
 |---|---|---|---|
 | supply | 1.62 V | 1.80 V | 1.98 V |
 | temperature | -40 C | 27 C | 125 C |
-| interval, measurement mode | the first-pass sum (351 ps at tt, `make calibrate`) | | 126 loops (the counter's range) |
+| interval, measurement mode | the first-pass sum (364 ps at tt, `make calibrate`) | | 126 loops (the counter's range) |
 | load on each output | | one kit inverter (sky130_fd_sc_hd__inv_1) | |
 
 ## Conversion sequence
@@ -57,7 +57,7 @@ A conversion is:
 
 1. Set ctrl, en and both codes. After en rises, wait 1 us before the first start; after a code
    changes, wait 500 ns.
-2. Lower stop and start, and let the ring rest (one ring period, 1254 ps at ss_cold in the CI run of 30d11b3).
+2. Lower stop and start, and let the ring rest (one ring period, 1272 ps at ss_cold in the CI run of d631aae).
 3. Pulse clear high and release it at least one ring period before start rises.
 4. Raise start, then raise stop after the interval to be measured.
 5. Read tap and count 10 ns after stop rises. Lower start and stop for the next conversion.
@@ -74,7 +74,7 @@ mode P = 7N + m, with P the number of element crossings the edge made.
 The calibration follows the reference's two steps and runs on any converter, a tester on
 silicon or the timed model (`scripts/calibrate.tcl`). Its interval source steps in 5.2 ps from
 500 ps, as the reference's clock generator does, and each code boundary is found by bisection on
-that grid (38,290 conversions for the whole calibration at tt, `make calibrate`).
+that grid (38,682 conversions for the whole calibration at tt, `make calibrate`).
 
 1. DTC increments, full-loop mode (Section 3.4.1). With both codes at 255, find the grid interval
    at which the code first reaches (N, m), for N = 14, 15 and 16 with m = 1 and 2. Lower one
@@ -93,32 +93,33 @@ An element's calibrated delay is its effective delay: its own delay plus the cap
 latch before it less its own. The interval of a code then follows from Eq. (2) of the reference
 as the first-pass sum plus the effective delays along the edge's path.
 
-**Example.** At tt (`make calibrate` at commit 7b0d7b4, `doc/runs/calibrate_tt.txt`, on the
-model built from the extracted core in place), step 1 took the increment of code_p 128 over
-code 255 as 30.55 ps, against 30.40 ps in the model, from 38,290 conversions in all. Step 2 found
-e3's falling effective delay at 66.76 ps (model 66.78 ps) and the first-pass sum at 351.41 ps
-(model 351.29 ps). Eq. (2) with those delays then placed the boundaries from 500 to 1000 ps
-within 0.12 ps of the model's own. The model bench at tt in the CI run of 30d11b3 gave the same
-figures.
+**Example.** At tt (`make calibrate` on the tree of commit d631aae, `doc/runs/calibrate_tt.txt`,
+on the model built from the extracted core in place), step 1 took the increment of code_p 128
+over code 255 as 31.42 ps, against 31.34 ps in the model, from 38,682 conversions in all. Step 2
+found e3's falling effective delay at 55.47 ps (model 55.42 ps) and the first-pass sum at
+363.74 ps (model 363.83 ps). Eq. (2) with those delays then placed the boundaries from 500 to
+1000 ps within 0.12 ps of the model's own. The model bench at tt in the CI run of d631aae gave
+the same table.
 
 | element | edge | calibrated | model | error |
 |---|---|---|---|---|
-| first pass | | 351.41 ps | 351.29 ps | 0.12 ps |
-| e2 (A1) | rise | 83.82 ps | 83.80 ps | 0.02 ps |
-| e2 (A1) | fall | 130.31 ps | 130.24 ps | 0.07 ps |
-| e3 | rise | 75.05 ps | 75.05 ps | 0.00 ps |
-| e3 | fall | 66.76 ps | 66.78 ps | -0.01 ps |
-| e4 | rise | 41.87 ps | 41.88 ps | -0.01 ps |
-| e4 | fall | 48.01 ps | 48.06 ps | -0.05 ps |
-| e5 | rise | 70.17 ps | 70.15 ps | 0.02 ps |
-| e5 | fall | 63.30 ps | 63.30 ps | 0.01 ps |
-| e6 | rise | 110.04 ps | 110.09 ps | -0.05 ps |
-| e6 | fall | 112.27 ps | 112.27 ps | 0.00 ps |
+| first pass | | 363.74 ps | 363.83 ps | -0.09 ps |
+| e2 (A1) | rise | 111.25 ps | 111.21 ps | 0.04 ps |
+| e2 (A1) | fall | 129.13 ps | 129.11 ps | 0.02 ps |
+| e3 | rise | 81.23 ps | 81.23 ps | 0.00 ps |
+| e3 | fall | 55.47 ps | 55.42 ps | 0.05 ps |
+| e4 | rise | 68.67 ps | 68.77 ps | -0.10 ps |
+| e4 | fall | 30.25 ps | 30.27 ps | -0.02 ps |
+| e5 | rise | 82.71 ps | 82.66 ps | 0.05 ps |
+| e5 | fall | 53.27 ps | 53.23 ps | 0.04 ps |
+| e6 | rise | 106.46 ps | 106.47 ps | -0.01 ps |
+| e6 | fall | 93.46 ps | 93.51 ps | -0.05 ps |
 
-The effective delays differ from the element delays by the capture paths of the transparent
-latches. In the model bench at tt of the CI run of 30d11b3, e4 on a rising input takes 53.8 ps,
-and the latch of t3 samples a rising t3 75.8 ps after the stop pin while the latch of t4 samples
-a falling t4 87.8 ps after it, so the code window is 53.8 + 75.8 - 87.8 = 41.8 ps wide.
+The effective delays differ from the element delays by the capture paths of the latches. In the
+model bench at tt of the CI run of d631aae, e4 on a rising input takes 54.8 ps, and the latch of
+t3 samples a rising t3 79.8 ps after the stop pin while the latch of t4 samples a falling t4
+65.9 ps after it, so the code window is 54.8 + 79.8 - 65.9 = 68.7 ps wide. Every window in either
+mode is at least 0.29 of the mean element delay at every corner (electrical characteristics).
 
 The calibration stops, naming the boundary, where the codes are not monotone in the interval: a
 boundary that two skipped codes, a reading that falls back or a garbled code (a bubble in the
@@ -133,43 +134,43 @@ first cut, stop stepped by 2 ps across the first t6 edge read the same code at e
 
 ## Electrical characteristics
 
-From `bash .ci/run` in a clean clone of commit 30d11b3 (the sign-off run of
-`signoff/lapsel.toml`, 47.9 minutes on 8 cores), at the four corners of the specification: tt (1.80 V, 27 C), ss_hot
-(ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C), with high
-wire parasitics at the slow corners and low ones at the fast. The source column says
-what was simulated: *extracted* is the top with the drawn core's extracted netlist in place and
-the input buffers, reference and DACs as schematic; *model* is the timed model that the model
+From `bash .ci/run` in a clean clone of commit d631aae (the sign-off run of
+`signoff/lapsel.toml`, 34.6 minutes on 8 cores), at the four corners of the specification: tt
+(1.80 V, 27 C), ss_hot (ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V,
+-40 C), with high wire parasitics at the slow corners and low ones at the fast. The source column
+says what was simulated: *extracted* is the top with the drawn core's extracted netlist in place
+and the input buffers, reference and DACs as schematic; *model* is the timed model that the model
 bench builds from its own characterisation of that extracted core at the corner; *routed* is the
 counter after the stock flow, timed at the Liberty corner paired with the analog one.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| mean element delay, measurement mode, codes 128 | 87.1 | 129.6 | 143.5 | 63.4 | ps | extracted |
-| ring period, measurement mode, codes 128 | 797 | 1170 | 1254 | 594 | ps | extracted |
-| DTC delay, rising input, code_n 0 / 255 | 263.4 / 124.6 | 386.7 / 194.3 | 482.9 / 224.1 | 170.6 / 79.1 | ps | extracted |
-| DTC delay, falling input, code_p 0 / 255 | 293.2 / 145.9 | 455.0 / 227.5 | 580.0 / 284.9 | 176.3 / 97.1 | ps | extracted |
-| DTC range over mean element delay, rising / falling | 1.59 / 1.72 | 1.48 / 1.80 | 1.80 / 2.09 | 1.44 / 1.25 | | extracted |
-| largest DTC step, rising / falling | 1.73 / 1.94 | 2.34 / 2.90 | 3.19 / 3.72 | 1.13 / 1.13 | ps | extracted |
-| DTC step from code 254 to 255, rising / falling | 0.17 / 0.14 | 0.22 / 0.23 | 0.31 / 0.33 | 0.10 / 0.06 | ps | extracted |
+| mean element delay, measurement mode, codes 128 | 86.8 | 129.1 | 147.3 | 64.3 | ps | extracted |
+| ring period, measurement mode, codes 128 | 809 | 1186 | 1272 | 604 | ps | extracted |
+| DTC delay, rising input, code_n 0 / 255 | 270.0 / 127.4 | 399.7 / 198.7 | 491.6 / 228.2 | 173.9 / 80.6 | ps | extracted |
+| DTC delay, falling input, code_p 0 / 255 | 298.0 / 148.3 | 462.0 / 231.4 | 585.6 / 288.8 | 179.9 / 98.5 | ps | extracted |
+| DTC range over mean element delay, rising / falling | 1.64 / 1.75 | 1.56 / 1.83 | 1.79 / 2.05 | 1.45 / 1.27 | | extracted |
+| largest DTC step, rising / falling | 1.77 / 1.98 | 2.44 / 2.95 | 3.25 / 3.74 | 1.17 / 1.17 | ps | extracted |
+| DTC step from code 254 to 255, rising / falling | 0.17 / 0.14 | 0.24 / 0.24 | 0.31 / 0.34 | 0.11 / 0.06 | ps | extracted |
 | bias settling after en rises, to 2 mV | 204 | 329 | 295 | 121 | ns | extracted |
 | bias settling after a full code step, to 2 mV | 102 | 106 | 133 | 68 | ns | extracted |
-| DTC delay error 500 ns after a full code step | 0.0005 | 0.0005 | 0.0004 | 0.0002 | ps | extracted |
-| code error at 800 ps, measurement / full-loop | 0 / 0 | 1 / 0 | 1 / 0 | 0 / 0 | elements | extracted |
+| DTC delay error 500 ns after a full code step | 0.0004 | 0.0003 | 0.0004 | 0.0001 | ps | extracted |
+| smallest code window over the mean element delay, both modes | 0.349 | 0.426 | 0.292 | 0.312 | | extracted |
+| code error at 800 ps, measurement / full-loop | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | elements | extracted |
 | code error near 16 loops, measurement / full-loop | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | elements | extracted |
-| counter clock margin (shortest ring period less the timed counter period) | 218.7 | 33.0 | 35.0 | 16.2 | ps | extracted |
-| average power, ring running, codes 128 | 0.902 | | | | mW | extracted |
-| model mean element delay against the extracted ring | 0.235 | 0.277 | 0.246 | 0.185 | % | model |
-| calibration error, worst element | 0.115 | stops at P = 2 | stops at P = 9 | 0.078 | ps | model |
-| interval error after calibration, 500 to 1000 ps | 0.116 | not measured | not measured | 0.128 | ps | model |
+| counter clock margin (shortest ring period less the timed counter period) | 228.9 | 47.0 | 50.2 | 24.6 | ps | extracted |
+| average power, ring running, codes 128 | 1.152 | | | | mW | extracted |
+| model mean element delay against the extracted ring | 0.240 | 0.277 | 0.257 | 0.173 | % | model |
+| calibration error, worst element | 0.105 | 0.122 | 0.084 | 0.058 | ps | model |
+| interval error after calibration, 500 to 1000 ps | 0.117 | 0.142 | 0.048 | 0.082 | ps | model |
 | counter setup / hold slack at ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | | 18.0 / 858.0 | 19.2 / 847.5 | 232.3 / 257.1 | ps | routed |
 
-The power limit is 0.8 mW at tt, and 0.902 mW misses it: ring and buffers take 245 uW, the
-latches 389 uW, the counter 145 uW and the reference and DACs 122 uW. The calibration stops at
-ss_hot and ss_cold on a boundary it cannot bracket, because there an element's effective delay
-is negative and a conversion at the boundary reads a bubble (taps 0000101 at 661.2 ps at ss_hot,
-full-loop mode; 0111110 at 1441.2 ps at ss_cold, measurement mode). Both are open in
-`signoff/pending`. The core alone, extracted, gives a mean element delay of 143.4 ps at ss_cold
-and 87.0 ps at tt (`signoff/lapsel_core.toml`, same run); its area is 2105 um2.
+The power limit is 0.8 mW at tt, and 1.152 mW misses it: ring and buffers take 246 uW, the
+latches 640 uW, the counter 144 uW and the reference and DACs 122 uW. The row is open in
+`signoff/pending`. At ss_hot and ss_cold the first pass takes about 600 ps, so the interval
+error there covers the boundaries from P = 3 to 1000 ps. The core alone, extracted, gives a mean
+element delay of 146.8 ps at ss_cold and 87.0 ps at tt (`signoff/lapsel_core.toml`, same run);
+its area is 2207 um2.
 
 ## Plots
 

@@ -565,7 +565,9 @@ node, which the starved t1 feels most. The mean element delay
 at ss_cold went from 143.5 to 147.3 ps (ring bench) against the 150 ps limit, and the ring
 period at ff_cold from 594 to 602.5 ps, which widens the counter's clock margin. Power at tt went
 from 0.902 to 1.152 mW (power bench), the latches from 389 to 640 uW: the second inverter's gate
-and drain, the wider gate and the run now driven harder toggle every ring period.
+and drain, the wider gate and the run now driven harder toggle every ring period. The
+clean-clone CI run of d631aae (34.6 minutes on 8 cores) printed the same figures at every corner
+and met every row but power.
 
 ## CI time
 
