@@ -23,6 +23,10 @@ namespace eval calibrate {
 
     # measurement-mode loops for the element step
     variable loops 16
+
+    # Eq. (2) covers measurement-mode boundaries from the end of the first pass on; at the
+    # slow corners boundaries 1 and 2 lie above the grid's origin
+    variable first_covered 3
 }
 
 # input checks
@@ -383,6 +387,7 @@ proc calibrate::PathSum {delays from to} {
 
 proc calibrate::elements {convert increments args} {
     variable loops
+    variable first_covered
     set options [dict merge [dict create -loops $loops] $args]
     if {[dict size $options] != 1} {
         error "unknown option in \"$args\" (must be -loops)"
@@ -416,12 +421,10 @@ proc calibrate::elements {convert increments args} {
         dict set delays $arc [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     }
 
-    # The first-pass sum comes from the first ten boundaries from P = 3 on only, because
-    # near 16 loops it would carry eight times the error of a loop's sum. At the slow
-    # corners the first pass ends above the grid's origin, and its own boundaries
-    # (P 1 and 2) are not first-pass sums.
+    # The first-pass sum comes from the first ten boundaries that Eq. (2) covers, because
+    # near 16 loops it would carry eight times the error of a loop's sum.
     set sums {}
-    set covered [lmap P [dict keys $boundary] {expr {$P >= 3 ? $P : [continue]}}]
+    set covered [lmap P [dict keys $boundary] {expr {$P >= $first_covered ? $P : [continue]}}]
     foreach P [lrange $covered 0 9] {
         lappend sums [expr {[dict get $boundary $P] - [PathSum $delays 4 $P]}]
     }
@@ -439,12 +442,11 @@ proc calibrate::predicted_boundary {delays P} {
 # Eq. (2) with calibrated delays against the converter's own boundaries
 proc calibrate::interval_check {convert delays {from 500e-12} {to 1000e-12}} {
     variable fine
+    variable first_covered
     set low [TimeProbe $convert $from]
     set high [TimeProbe $convert $to]
     set rows {}
-    # Eq. (2) starts at the first-pass sum, so the first pass's own boundaries (P 1 and 2),
-    # which lie above 500 ps at the slow corners, are left out.
-    for {set P [expr {max($low + 1, 3)}]} {$P <= $high} {incr P} {
+    for {set P [expr {max($low + 1, $first_covered)}]} {$P <= $high} {incr P} {
         set label [Label meas $P 255 255]
         set probe [list [namespace which TimeProbe] $convert]
         lassign [Search $label $probe [namespace which TimePlace] $P $from $to $fine 0] lo - hi -

@@ -125,8 +125,7 @@ proc model_bench::transfer {handle result} {
         if {$P > $last} {
             break
         }
-        # Eq. (2) starts at the first-pass sum
-        if {$P < 3} {
+        if {$P < $calibrate::first_covered} {
             continue
         }
         set lo [calibrate::predicted_boundary $delays $P]
