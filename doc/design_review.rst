@@ -716,3 +716,20 @@ Tap latch input
      - Full-loop P = 4 near 800 ps at ss_hot read taps 0100001: capture paths followed node slew.
      - Mended by a second input inverter in each latch; convert rows and smallest window at every
        corner.
+
+DTC range at the fast corner
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 38 40
+
+   * - case
+     - severity
+     - failing case
+     - outcome
+   * - fast falling range
+     - moderate
+     - ff, 1.98 V, 125 C, 30 samples: falling range 1.129 times the mean element delay.
+     - Mended: dac_p master 78% nmos-tracking, its pmos mirror at L = 4;
+       row dtc_range_fall_mismatch_fast.

@@ -315,6 +315,50 @@ one: in the run with the nmos starve device at 1.75 times the DAC current, the n
    the row because the nominal ratio is higher, and part of the spread is the ring-phase term
    described under DTC and bias.
 
+**Falling range under mismatch at the fast corner.** The falling-input range (code_p) had
+little margin at ff and 1.98 V: 1.269 nominal at -40 C and 1.207 at 125 C, and over the 30
+mismatch samples it fell to 1.155 and 1.129, 12 of 60 samples under 1.2 (`dtc_range`, ff_cold,
+30 samples at -40 and 125 C, the project row `dtc_range_fall_mismatch_fast`). The locked
+mismatch rows run at tt, where the falling ratio was 1.72. Two causes:
+
+- Tracking. The dac_p master took 40% of its current from the reference's hvt pmos, whose
+  current grows 3.6 times from ss_cold to ff_cold, against 2.6 times for the nmos-tracking
+  current and 2.8 for the ring's drive (vdd over its mean element delay); at ff and 125 C the
+  pmos current still grows 3.6 times, the nmos one 1.5 times (operating points of the
+  reference, dac_p and a starve copy, code 0).
+- Gain. Code 255 is not fully starved at ff (its delay is 91 ps, of which about 50 ps is the
+  unstarved edge), so the range moves about 1.5 times as fast as the code-0 current: a 4.8%
+  lower current raised the ff_cold ratio by 8%.
+
+The mismatch spread splits as found by rerunning fixed-seed samples with one group's mismatch
+made negligible (`mult` raised to 1e6 on those instances, which leaves every other draw in
+place) and by operating-point samples of the reference, dac_p and a starve copy. On attempt
+1's circuit below, at ff_cold and code 0: the dac_p
+diode against the DTC's pmos starve device (pfet_01v8_lvt, whose Vt mismatch coefficient is
+twice the other pmos flavours') about 2.8% of the code-0 current, the reference's pmos mirror
+xdn2/xcn2 2.5% (20 and 40 units of 0.42/1 in weak inversion), the dac_p offset group 1.2%.
+Attempts, each at ff_cold with 30 samples at -40 and 125 C:
+
+1. The pmos-tracking device as two in series (half its current) and the nmos-tracking copy at
+   2:1, so the dac_p master carries 78% nmos-tracking current, its units renormalised at
+   ss_cold (237): nominal 1.371 and 1.542, but the lowest samples 1.205 and 1.392, because the
+   weak-inversion mirror now carried more of the current (spread 6% at -40 C).
+2. As 1 with the mirror xdn2/xcn2 at L = 4 and 221 units: lowest 1.240 and 1.401, nominal
+   1.365 and 1.518; largest falling step 3.757 ps at ss_cold and 3.397 ps at ss_hot
+   (`dtc_step`).
+3. As 2 with the dac_p sinks and master 0.84 wide: the current's spread fell from 3.1 to 2.8%,
+   but the units then carry 1% more at ff_cold, and the lowest sample fell to 1.228. Dropped.
+
+Kept: attempt 2 with 224 units, 1.3% less current a unit, which spends part of the step's margin
+on the range: lowest samples 1.263 (-40 C) and 1.429 (125 C), nominal 1.391 and 1.547; largest
+falling step 3.81 ps at ss_cold and 3.45 ps at ss_hot; mean element delay 147.6 ps at ss_cold
+(`dtc_range`, `dtc_step` and `ring`, extracted core). The rising twin row reads 1.232 at worst
+(-40 C), its least margin of any DTC row. Not tried: diode and starve units of 0.5/2.0, which
+halve the mirror's spread but leave vbp at 0.21 V at ss_cold and code 255, where the sinks lose
+7% of their current (operating point); a diode of eight units at twice the DAC current
+(spread 3.1 to 2.95%, 40 uW more at tt); a diode of 1/2 units, whose ratio to the 0.5/1 starve
+units moves by 20% towards ff.
+
 ## Drawn core
 
 **Extracted ring far slower than the schematic.** The first drawn core matched the schematic, but
