@@ -45,7 +45,7 @@ both modes.
 | dtc_inv | `cells/lapsel_dtc_inv.spice` | current-starved inverter, six starve units a side of the DAC diodes' 0.5/1.0 unit |
 | ring_inv | `cells/lapsel_ring_inv.spice` | loop inverter, e3 to e6 |
 | tap_latch | `cells/lapsel_tap_latch.spice` | two input inverters, transmission gate, local two-phase clock |
-| reference | `cells/lapsel_reference.spice` | unit currents (35.7 nA for dac_n, 46.6 nA for dac_p at tt, bias bench of the CI run of 30d11b3) from long devices with gates at a rail |
+| reference | `cells/lapsel_reference.spice` | unit currents (35.7 nA for dac_n, 42.7 nA for dac_p at tt, bias bench of the CI run of 96864a9) from long devices with gates at a rail |
 | dac_p, dac_n | `cells/lapsel_dac_p.spice`, `cells/lapsel_dac_n.spice` | 255 offset units plus 2 to 256 switched units into a diode |
 | core | `cells/lapsel_core.spice`, `layout/lapsel_core.tcl` | ring, latches, ctrl inverter; drawn and extracted |
 | counter | `rtl/lapsel_counter.sv` | six toggle stages, falling edges of latched t6 |
@@ -99,33 +99,35 @@ raise stop after the interval; read tap and count. `scripts/decode.tcl` turns ta
 
 ## Results
 
-Every figure here is from `bash .ci/run` in a clean clone of commit d631aae (34.6 minutes on 8
+Every figure here is from `bash .ci/run` in a clean clone of commit 96864a9 (102.8 minutes on 8
 cores), whose `signoff run` simulates the top with the extracted core in place. The input
 buffers, reference and DACs are schematic, so signoff prints those rows as met on the schematic.
 The model rows are the timed model built from that bench's own characterisation of the extracted
 core at the corner. Worst over tt, ss_hot, ss_cold and ff_cold unless a corner is named; mismatch
-is 30 fixed-seed samples at tt.
+is 30 fixed-seed samples at tt, and at ff, 1.98 V, -40 and 125 C for the two fast-corner rows.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| mean element delay, measurement mode, codes 128 | at most 150 ps | 147.3 ps (tt 86.8) | ss_cold | met |
-| DTC range over mean, rising input (code_n, code_p 128) | at least 1.2 | 1.45 | ff_cold | met |
-| DTC range over mean, falling input (code_p, code_n 128) | at least 1.2 | 1.27 | ff_cold | met |
-| rising range, mismatch | at least 1.2 | 1.37 | tt sample 16 | met |
-| falling range, mismatch | at least 1.2 | 1.60 | tt sample 15 | met |
+| mean element delay, measurement mode, codes 128 | at most 150 ps | 147.6 ps (tt 87.3) | ss_cold | met |
+| DTC range over mean, rising input (code_n, code_p 128) | at least 1.2 | 1.43 | ff_cold | met |
+| DTC range over mean, falling input (code_p, code_n 128) | at least 1.2 | 1.39 | ff_cold | met |
+| rising range, mismatch | at least 1.2 | 1.35 | tt sample 28 | met |
+| falling range, mismatch | at least 1.2 | 1.78 | tt sample 4 | met |
+| rising range, mismatch at ff, 1.98 V, -40 and 125 C (project row) | at least 1.2 | 1.23 | -40 C sample 20 | met |
+| falling range, mismatch at ff, 1.98 V, -40 and 125 C (project row) | at least 1.2 | 1.26 | -40 C sample 4 | met |
 | largest DTC step, rising input | at most 4 ps | 3.25 ps | ss_cold | met |
-| largest DTC step, falling input | at most 4 ps | 3.74 ps | ss_cold | met |
+| largest DTC step, falling input | at most 4 ps | 3.81 ps | ss_cold | met |
 | code at 800 ps, typical, both modes | exact | 0 elements off | tt | met |
 | code at 800 ps, measurement mode | within 1 element | 0 | all corners | met |
 | code at 800 ps, full-loop mode | within 1 element | 0 | all corners | met |
 | code near 16 loops, measurement mode | within 1 element | 0 | all corners | met |
 | code near 16 loops, full-loop mode | within 1 element | 0 | all corners | met |
 | ring starts on the first start edge | 0 missed modes | 0 | all corners | met |
-| counter clock margin | at least 0 ps | 24.6 ps | ff_cold | met |
-| average power, ring running, codes 128 | at most 0.8 mW | 1.152 mW | tt | missed, pending |
-| calibration error per element (model) | at most 5 ps (stretch 2) | 0.122 ps | ss_hot | met |
-| interval error after calibration, 500 to 1000 ps (model, stretch) | at most 5 ps | 0.142 ps | ss_hot | met |
-| model against the extracted ring, mean element delay | at most 5 % | 0.277 % | ss_hot | met |
+| counter clock margin | at least 0 ps | 24.4 ps | ff_cold | met |
+| average power, ring running, codes 128 | at most 0.8 mW | 1.147 mW | tt | missed, pending |
+| calibration error per element (model) | at most 5 ps (stretch 2) | 0.162 ps | ff_cold | met |
+| interval error after calibration, 500 to 1000 ps (model, stretch) | at most 5 ps | 0.150 ps | ff_cold | met |
+| model against the extracted ring, mean element delay | at most 5 % | 0.316 % | ss_hot | met |
 | counter bench, failures | 0 | 0 | Icarus | met |
 | counter reset, unknown outputs | 0 | 0 | Icarus | met |
 | counter flow, derate | at least 5 % | 5 % | stock flow | met |
@@ -134,16 +136,16 @@ is 30 fixed-seed samples at tt.
 | counter setup slack, fast corner | at least 0 | 232.3 ps | routed | met |
 | counter hold slack, fast corner | at least 0 | 257.1 ps | routed | met |
 | counter route violations | 0 | 0 | routed | met |
-| bias settling after en (project row) | at most 1000 ns | 329 ns | ss_hot | met |
-| bias settling after a code step (project row) | at most 500 ns | 133 ns | ss_cold | met |
-| DTC delay 500 ns after a full code step (project row) | at most 0.145 ps | 0.0004 ps | tt, ss_cold | met |
-| DTC range in the code-step runs, falling / rising (project rows) | at least 50 ps | 82.8 / 61.0 ps | ff_cold | met |
+| bias settling after en (project row) | at most 1000 ns | 452 ns | ss_hot | met |
+| bias settling after a code step (project row) | at most 500 ns | 143 ns | ss_hot | met |
+| DTC delay 500 ns after a full code step (project row) | at most 0.145 ps | 0.0005 ps | tt | met |
+| DTC range in the code-step runs, falling / rising (project rows) | at least 50 ps | 91.4 / 57.1 ps | ff_cold | met |
 | ring rests after en and start fall (project row) | 0 moving nodes | 0 | all corners | met |
 | DTC inverts with every bias current off (project row) | 1 | 1 | all corners | met |
 | ring comes up at rest after a supply ramp with en low (project row) | 0 wrong nodes | 0 | all corners | met |
-| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | 146.8 ps (tt 87.0) | ss_cold | met |
+| core alone, mean element delay (`signoff/lapsel_core.toml`, extracted) | at most 150 ps | 147.1 ps (tt 87.5) | ss_cold | met |
 
-`signoff run signoff/lapsel.toml` ended SIGNOFF OPEN (33 of 34 rows met, the three planted faults
+`signoff run signoff/lapsel.toml` ended SIGNOFF OPEN (35 of 36 rows met, the three planted faults
 caught) and `signoff run signoff/lapsel_core.toml` SIGNOFF PASS (DRC, LVS, extraction, the row
 and its planted fault).
 
@@ -153,10 +155,10 @@ the latch before it less its own), over the mean element delay:
 
 | corner | mean element delay | loop period (meas.) | range ratio rise / fall | largest step rise / fall | smallest window | calibration error | interval error | model agreement | clock margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 86.8 ps | 809 ps | 1.64 / 1.75 | 1.77 / 1.98 ps | 0.349 | 0.105 ps | 0.117 ps | 0.240 % | 228.9 ps |
-| ss_hot | 129.1 ps | 1186 ps | 1.56 / 1.83 | 2.44 / 2.95 ps | 0.426 | 0.122 ps | 0.142 ps | 0.277 % | 47.0 ps |
-| ss_cold | 147.3 ps | 1272 ps | 1.79 / 2.05 | 3.25 / 3.74 ps | 0.292 | 0.084 ps | 0.048 ps | 0.257 % | 50.2 ps |
-| ff_cold | 64.3 ps | 604 ps | 1.45 / 1.27 | 1.17 / 1.17 ps | 0.312 | 0.058 ps | 0.082 ps | 0.173 % | 24.6 ps |
+| tt | 87.3 ps | 809 ps | 1.60 / 1.96 | 1.73 / 2.22 ps | 0.345 | 0.069 ps | 0.080 ps | 0.262 % | 228.7 ps |
+| ss_hot | 130.6 ps | 1186 ps | 1.48 / 2.14 | 2.34 / 3.45 ps | 0.419 | 0.064 ps | 0.070 ps | 0.316 % | 46.7 ps |
+| ss_cold | 147.6 ps | 1272 ps | 1.78 / 2.08 | 3.25 / 3.81 ps | 0.301 | 0.090 ps | 0.065 ps | 0.260 % | 50.1 ps |
+| ff_cold | 64.5 ps | 604 ps | 1.43 / 1.39 | 1.16 / 1.30 ps | 0.317 | 0.162 ps | 0.150 ps | 0.182 % | 24.4 ps |
 
 Every code window is positive with margin at every corner, in both modes, so no interval reads
 a bubble and the calibration brackets every boundary. Each tap latch has two input inverters:
@@ -166,11 +168,16 @@ fast one. With a single input inverter the smallest window was -0.478 of the mea
 at ss_hot, where the full-loop conversion near 800 ps read a bubble (design notes, tap latch
 capture paths).
 
-Power at tt splits as ring and buffers 246 uW, latches 640 uW, counter 144 uW, reference and DACs
-122 uW. The two-inverter latches cost 0.25 mW over the single-inverter ones, and the row stays in
+The dac_p master takes about four fifths of its current from the reference's nmos-tracking
+side, since the pmos-tracking current grows fastest towards ff at 1.98 V, and its pmos mirror
+runs at L = 4 out of weak inversion; with that the falling DTC range holds under mismatch at ff,
+1.98 V, -40 and 125 C (design notes, falling range under mismatch at the fast corner).
+
+Power at tt splits as ring and buffers 246 uW, latches 641 uW, counter 143 uW, reference and DACs
+117 uW. The two-inverter latches cost 0.25 mW over the single-inverter ones, and the row stays in
 `signoff/pending`. The counter's pre-route slack is in `doc/runs/counter_sta.txt` (`make
-counter-sta`). At tt, `make calibrate` on the tree of commit d631aae found the same calibration as
-the CI run (`doc/runs/calibrate_tt.txt`, 38,682 conversions) and `make linearity` placed every
+counter-sta`). At tt, `make calibrate` on the tree of commit 96864a9 found the same calibration as
+the CI run (`doc/runs/calibrate_tt.txt`, 39,082 conversions) and `make linearity` placed every
 interval of the model's transfer curve inside its own code's window (`doc/runs/linearity_tt.txt`).
 `make range-sweep` at tt (`doc/runs/range_tt.txt`, commit 7b0d7b4, single-inverter latches) read
 40 intervals over the counter's range with a largest code error of 2 elements: measurement mode

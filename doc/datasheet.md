@@ -57,7 +57,7 @@ A conversion is:
 
 1. Set ctrl, en and both codes. After en rises, wait 1 us before the first start; after a code
    changes, wait 500 ns.
-2. Lower stop and start, and let the ring rest (one ring period, 1272 ps at ss_cold in the CI run of d631aae).
+2. Lower stop and start, and let the ring rest (one ring period, 1272 ps at ss_cold in the CI run of 96864a9).
 3. Pulse clear high and release it at least one ring period before start rises.
 4. Raise start, then raise stop after the interval to be measured.
 5. Read tap and count 10 ns after stop rises. Lower start and stop for the next conversion.
@@ -67,59 +67,33 @@ against its rest level gives the thermometer of the last loop; latched t6 gives 
 and the count the completed pairs of loops. In measurement mode P = 2 + 5N + m and in full-loop
 mode P = 7N + m, with P the number of element crossings the edge made.
 
-**Example.** In measurement mode, taps 0110101 and count 8 decode to (16, 0), P = 82.
-
-## Calibration
-
-The calibration follows the reference's two steps and runs on any converter, a tester on
-silicon or the timed model (`scripts/calibrate.tcl`). Its interval source steps in 5.2 ps from
-500 ps, as the reference's clock generator does, and each code boundary is found by bisection on
-that grid (38,682 conversions for the whole calibration at tt, `make calibrate`).
-
-1. DTC increments, full-loop mode (Section 3.4.1). With both codes at 255, find the grid interval
-   at which the code first reaches (N, m), for N = 14, 15 and 16 with m = 1 and 2. Lower one
-   code to C and find the same boundary again. The boundary moved by the increment of code C
-   times the DTC passes of that polarity: the DTC is passed N + 1 times when m is 2 or more and
-   N times otherwise, and the passes alternate from a falling first pass (code_p). At (16, 2)
-   code_p is divided by 9 and code_n by 8, at (16, 1) both by 8. The six boundaries are averaged.
-2. Element delays, measurement mode (Section 3.4.2). For every boundary up to 16 loops, take a
-   grid interval T that reads P or more, then lower code_p until the code drops below P. The
-   boundary at codes 255 is T less the increment at that code, known from step 1 to a fraction
-   of a picosecond. Each loop element's effective delay is the difference of two neighbouring
-   boundaries, averaged over the loops. The start path, e0, the DTC's first pass and e2's first
-   pass are measured as one sum, as the reference does.
-
-An element's calibrated delay is its effective delay: its own delay plus the capture path of the
-latch before it less its own. The interval of a code then follows from Eq. (2) of the reference
-as the first-pass sum plus the effective delays along the edge's path.
-
-**Example.** At tt (`make calibrate` on the tree of commit d631aae, `doc/runs/calibrate_tt.txt`,
+**Example.** At tt (`make calibrate` on the tree of commit 96864a9, `doc/runs/calibrate_tt.txt`,
 on the model built from the extracted core in place), step 1 took the increment of code_p 128
-over code 255 as 31.42 ps, against 31.34 ps in the model, from 38,682 conversions in all. Step 2
-found e3's falling effective delay at 55.47 ps (model 55.42 ps) and the first-pass sum at
-363.74 ps (model 363.83 ps). Eq. (2) with those delays then placed the boundaries from 500 to
-1000 ps within 0.12 ps of the model's own. The model bench at tt in the CI run of d631aae gave
+over code 255 as 35.96 ps, against 36.11 ps in the model, from 39,082 conversions in all. Step 2
+found e3's falling effective delay at 55.85 ps (model 55.78 ps) and the first-pass sum at
+373.31 ps (model 373.29 ps). Eq. (2) with those delays then placed the boundaries from 500 to
+1000 ps within 0.08 ps of the model's own. The model bench at tt in the CI run of 96864a9 gave
 the same table.
 
 | element | edge | calibrated | model | error |
 |---|---|---|---|---|
-| first pass | | 363.74 ps | 363.83 ps | -0.09 ps |
-| e2 (A1) | rise | 111.25 ps | 111.21 ps | 0.04 ps |
-| e2 (A1) | fall | 129.13 ps | 129.11 ps | 0.02 ps |
-| e3 | rise | 81.23 ps | 81.23 ps | 0.00 ps |
-| e3 | fall | 55.47 ps | 55.42 ps | 0.05 ps |
-| e4 | rise | 68.67 ps | 68.77 ps | -0.10 ps |
-| e4 | fall | 30.25 ps | 30.27 ps | -0.02 ps |
-| e5 | rise | 82.71 ps | 82.66 ps | 0.05 ps |
-| e5 | fall | 53.27 ps | 53.23 ps | 0.04 ps |
-| e6 | rise | 106.46 ps | 106.47 ps | -0.01 ps |
-| e6 | fall | 93.46 ps | 93.51 ps | -0.05 ps |
+| first pass | | 373.31 ps | 373.29 ps | 0.02 ps |
+| e2 (A1) | rise | 111.45 ps | 111.48 ps | -0.03 ps |
+| e2 (A1) | fall | 129.43 ps | 129.44 ps | -0.01 ps |
+| e3 | rise | 81.17 ps | 81.16 ps | 0.01 ps |
+| e3 | fall | 55.85 ps | 55.78 ps | 0.07 ps |
+| e4 | rise | 68.61 ps | 68.65 ps | -0.04 ps |
+| e4 | fall | 30.10 ps | 30.07 ps | 0.02 ps |
+| e5 | rise | 82.65 ps | 82.63 ps | 0.02 ps |
+| e5 | fall | 53.10 ps | 53.14 ps | -0.04 ps |
+| e6 | rise | 106.32 ps | 106.28 ps | 0.03 ps |
+| e6 | fall | 93.47 ps | 93.52 ps | -0.05 ps |
 
 The effective delays differ from the element delays by the capture paths of the latches. In the
-model bench at tt of the CI run of d631aae, e4 on a rising input takes 54.8 ps, and the latch of
+convert bench at tt of the CI run of 96864a9, e4 on a rising input takes 54.8 ps, and the latch of
 t3 samples a rising t3 79.8 ps after the stop pin while the latch of t4 samples a falling t4
-65.9 ps after it, so the code window is 54.8 + 79.8 - 65.9 = 68.7 ps wide. Every window in either
-mode is at least 0.29 of the mean element delay at every corner (electrical characteristics).
+66.0 ps after it, so the code window is 54.8 + 79.8 - 66.0 = 68.6 ps wide. Every window in either
+mode is at least 0.30 of the mean element delay at every corner (electrical characteristics).
 
 The calibration stops, naming the boundary, where the codes are not monotone in the interval: a
 boundary that two skipped codes, a reading that falls back or a garbled code (a bubble in the
@@ -134,8 +108,8 @@ first cut, stop stepped by 2 ps across the first t6 edge read the same code at e
 
 ## Electrical characteristics
 
-From `bash .ci/run` in a clean clone of commit d631aae (the sign-off run of
-`signoff/lapsel.toml`, 34.6 minutes on 8 cores), at the four corners of the specification: tt
+From `bash .ci/run` in a clean clone of commit 96864a9 (the sign-off run of
+`signoff/lapsel.toml`, 102.8 minutes on 8 cores), at the four corners of the specification: tt
 (1.80 V, 27 C), ss_hot (ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V,
 -40 C), with high wire parasitics at the slow corners and low ones at the fast. The source column
 says what was simulated: *extracted* is the top with the drawn core's extracted netlist in place
@@ -145,31 +119,34 @@ counter after the stock flow, timed at the Liberty corner paired with the analog
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit | source |
 |---|---|---|---|---|---|---|
-| mean element delay, measurement mode, codes 128 | 86.8 | 129.1 | 147.3 | 64.3 | ps | extracted |
+| mean element delay, measurement mode, codes 128 | 87.3 | 130.6 | 147.6 | 64.5 | ps | extracted |
 | ring period, measurement mode, codes 128 | 809 | 1186 | 1272 | 604 | ps | extracted |
-| DTC delay, rising input, code_n 0 / 255 | 270.0 / 127.4 | 399.7 / 198.7 | 491.6 / 228.2 | 173.9 / 80.6 | ps | extracted |
-| DTC delay, falling input, code_p 0 / 255 | 298.0 / 148.3 | 462.0 / 231.4 | 585.6 / 288.8 | 179.9 / 98.5 | ps | extracted |
-| DTC range over mean element delay, rising / falling | 1.64 / 1.75 | 1.56 / 1.83 | 1.79 / 2.05 | 1.45 / 1.27 | | extracted |
-| largest DTC step, rising / falling | 1.77 / 1.98 | 2.44 / 2.95 | 3.25 / 3.74 | 1.17 / 1.17 | ps | extracted |
-| DTC step from code 254 to 255, rising / falling | 0.17 / 0.14 | 0.24 / 0.24 | 0.31 / 0.34 | 0.11 / 0.06 | ps | extracted |
-| bias settling after en rises, to 2 mV | 204 | 329 | 295 | 121 | ns | extracted |
-| bias settling after a full code step, to 2 mV | 102 | 106 | 133 | 68 | ns | extracted |
-| DTC delay error 500 ns after a full code step | 0.0004 | 0.0003 | 0.0004 | 0.0001 | ps | extracted |
-| smallest code window over the mean element delay, both modes | 0.349 | 0.426 | 0.292 | 0.312 | | extracted |
+| DTC delay, rising input, code_n 0 / 255 | 265.0 / 125.7 | 387.4 / 194.7 | 490.8 / 227.9 | 172.1 / 80.0 | ps | extracted |
+| DTC delay, falling input, code_p 0 / 255 | 323.0 / 153.9 | 519.9 / 246.0 | 593.8 / 291.0 | 190.0 / 100.2 | ps | extracted |
+| DTC range over mean element delay, rising / falling | 1.60 / 1.96 | 1.48 / 2.14 | 1.78 / 2.08 | 1.43 / 1.39 | | extracted |
+| lowest DTC range over 30 mismatch samples, rising / falling | 1.35 / 1.78 | | | 1.23 / 1.26 (1.26 / 1.43 at 125 C) | | extracted |
+| largest DTC step, rising / falling | 1.73 / 2.22 | 2.34 / 3.45 | 3.25 / 3.81 | 1.16 / 1.30 | ps | extracted |
+| DTC step from code 254 to 255, rising / falling | 0.17 / 0.17 | 0.22 / 0.30 | 0.31 / 0.34 | 0.10 / 0.07 | ps | extracted |
+| bias settling after en rises, to 2 mV | 274 | 452 | 376 | 161 | ns | extracted |
+| bias settling after a full code step, to 2 mV | 99 | 143 | 133 | 67 | ns | extracted |
+| DTC delay error 500 ns after a full code step | 0.0005 | 0.0003 | 0.0003 | 0.0003 | ps | extracted |
+| smallest code window over the mean element delay, both modes | 0.345 | 0.419 | 0.301 | 0.317 | | extracted |
 | code error at 800 ps, measurement / full-loop | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | elements | extracted |
 | code error near 16 loops, measurement / full-loop | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | elements | extracted |
-| counter clock margin (shortest ring period less the timed counter period) | 228.9 | 47.0 | 50.2 | 24.6 | ps | extracted |
-| average power, ring running, codes 128 | 1.152 | | | | mW | extracted |
-| model mean element delay against the extracted ring | 0.240 | 0.277 | 0.257 | 0.173 | % | model |
-| calibration error, worst element | 0.105 | 0.122 | 0.084 | 0.058 | ps | model |
-| interval error after calibration, 500 to 1000 ps | 0.117 | 0.142 | 0.048 | 0.082 | ps | model |
+| counter clock margin (shortest ring period less the timed counter period) | 228.7 | 46.7 | 50.1 | 24.4 | ps | extracted |
+| average power, ring running, codes 128 | 1.147 | | | | mW | extracted |
+| model mean element delay against the extracted ring | 0.262 | 0.316 | 0.260 | 0.182 | % | model |
+| calibration error, worst element | 0.069 | 0.064 | 0.090 | 0.162 | ps | model |
+| interval error after calibration, 500 to 1000 ps | 0.080 | 0.070 | 0.065 | 0.150 | ps | model |
 | counter setup / hold slack at ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | | 18.0 / 858.0 | 19.2 / 847.5 | 232.3 / 257.1 | ps | routed |
 
-The power limit is 0.8 mW at tt, and 1.152 mW misses it: ring and buffers take 246 uW, the
-latches 640 uW, the counter 144 uW and the reference and DACs 122 uW. The row is open in
+The lowest mismatch ranges are over 30 fixed-seed samples of the kit's mismatch, at tt and, in
+the ff_cold column, at ff and 1.98 V at -40 C and (in brackets) 125 C. The power limit is 0.8 mW
+at tt, and 1.147 mW misses it: ring and buffers take 246 uW, the
+latches 641 uW, the counter 143 uW and the reference and DACs 117 uW. The row is open in
 `signoff/pending`. At ss_hot and ss_cold the first pass takes about 600 ps, so the interval
 error there covers the boundaries from P = 3 to 1000 ps. The core alone, extracted, gives a mean
-element delay of 146.8 ps at ss_cold and 87.0 ps at tt (`signoff/lapsel_core.toml`, same run);
+element delay of 147.1 ps at ss_cold and 87.5 ps at tt (`signoff/lapsel_core.toml`, same run);
 its area is 2207 um2.
 
 ## Plots
