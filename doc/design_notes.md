@@ -689,6 +689,15 @@ against 2875 s: each capture search, eight steps in turn, now waited for cores, 
 chains (ff_cold, one deck run again at 2 ps steps after a time-step stall) ran on three or four
 cores for the last ten minutes. The slots were withdrawn.
 
+**The run of 96864a9 took 102.8 minutes.** The clean-clone run of the reference with a mostly
+nmos-tracking dac_p master took 6168 s, against 2281 s for the landed tree before it; its spec
+check took 5928 s, and the convert and model benches 55 to 65 minutes a corner. The change adds
+60 `dtc_range` runs for the two fast-corner mismatch rows, about a minute of CPU each. One
+capture deck of that run (convert, tt, measurement mode, step 3) took 33.7 s alone on the new
+reference and 37.2 s with the former one pasted in, so the reference does not slow the decks.
+The run's last 18 minutes shared the machine with `make calibrate`. The rest of the difference
+is not explained yet; the run stays inside CI's two hours by 17 minutes.
+
 ## Tap samplers (branch tap-samplers, not landed)
 
 A first cut of the edge samplers that are to replace the transparent latches is on branch
