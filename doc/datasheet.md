@@ -67,6 +67,32 @@ against its rest level gives the thermometer of the last loop; latched t6 gives 
 and the count the completed pairs of loops. In measurement mode P = 2 + 5N + m and in full-loop
 mode P = 7N + m, with P the number of element crossings the edge made.
 
+**Example.** In measurement mode, taps 0110101 and count 8 decode to (16, 0), P = 82.
+
+## Calibration
+
+The calibration follows the reference's two steps and runs on any converter, a tester on
+silicon or the timed model (`scripts/calibrate.tcl`). Its interval source steps in 5.2 ps from
+500 ps, as the reference's clock generator does, and each code boundary is found by bisection on
+that grid (39,082 conversions for the whole calibration at tt, `make calibrate`).
+
+1. DTC increments, full-loop mode (Section 3.4.1). With both codes at 255, find the grid interval
+   at which the code first reaches (N, m), for N = 14, 15 and 16 with m = 1 and 2. Lower one
+   code to C and find the same boundary again. The boundary moved by the increment of code C
+   times the DTC passes of that polarity: the DTC is passed N + 1 times when m is 2 or more and
+   N times otherwise, and the passes alternate from a falling first pass (code_p). At (16, 2)
+   code_p is divided by 9 and code_n by 8, at (16, 1) both by 8. The six boundaries are averaged.
+2. Element delays, measurement mode (Section 3.4.2). For every boundary up to 16 loops, take a
+   grid interval T that reads P or more, then lower code_p until the code drops below P. The
+   boundary at codes 255 is T less the increment at that code, known from step 1 to a fraction
+   of a picosecond. Each loop element's effective delay is the difference of two neighbouring
+   boundaries, averaged over the loops. The start path, e0, the DTC's first pass and e2's first
+   pass are measured as one sum, as the reference does.
+
+An element's calibrated delay is its effective delay: its own delay plus the capture path of the
+latch before it less its own. The interval of a code then follows from Eq. (2) of the reference
+as the first-pass sum plus the effective delays along the edge's path.
+
 **Example.** At tt (`make calibrate` on the tree of commit 96864a9, `doc/runs/calibrate_tt.txt`,
 on the model built from the extracted core in place), step 1 took the increment of code_p 128
 over code 255 as 35.96 ps, against 36.11 ps in the model, from 39,082 conversions in all. Step 2
@@ -142,8 +168,8 @@ counter after the stock flow, timed at the Liberty corner paired with the analog
 
 The lowest mismatch ranges are over 30 fixed-seed samples of the kit's mismatch, at tt and, in
 the ff_cold column, at ff and 1.98 V at -40 C and (in brackets) 125 C. The power limit is 0.8 mW
-at tt, and 1.147 mW misses it: ring and buffers take 246 uW, the
-latches 641 uW, the counter 143 uW and the reference and DACs 117 uW. The row is open in
+at tt, and 1.147 mW misses it: ring and buffers take 246 uW, the latches 641 uW, the counter
+143 uW and the reference and DACs 117 uW. The row is open in
 `signoff/pending`. At ss_hot and ss_cold the first pass takes about 600 ps, so the interval
 error there covers the boundaries from P = 3 to 1000 ps. The core alone, extracted, gives a mean
 element delay of 147.1 ps at ss_cold and 87.5 ps at tt (`signoff/lapsel_core.toml`, same run);

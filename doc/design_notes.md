@@ -333,10 +333,10 @@ mismatch rows run at tt, where the falling ratio was 1.72. Two causes:
 The mismatch spread splits as found by rerunning fixed-seed samples with one group's mismatch
 made negligible (`mult` raised to 1e6 on those instances, which leaves every other draw in
 place) and by operating-point samples of the reference, dac_p and a starve copy. On attempt
-1's circuit below, at ff_cold and code 0: the dac_p
-diode against the DTC's pmos starve device (pfet_01v8_lvt, whose Vt mismatch coefficient is
-twice the other pmos flavours') about 2.8% of the code-0 current, the reference's pmos mirror
-xdn2/xcn2 2.5% (20 and 40 units of 0.42/1 in weak inversion), the dac_p offset group 1.2%.
+1's circuit below, at ff_cold and code 0: the dac_p diode against the DTC's pmos starve device
+(pfet_01v8_lvt, whose Vt mismatch coefficient is twice the other pmos flavours') about 2.8% of
+the code-0 current, the reference's pmos mirror xdn2/xcn2 2.5% (20 and 40 units of 0.42/1 in
+weak inversion), the dac_p offset group 1.2%.
 Attempts, each at ff_cold with 30 samples at -40 and 125 C:
 
 1. The pmos-tracking device as two in series (half its current) and the nmos-tracking copy at
