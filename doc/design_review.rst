@@ -733,3 +733,19 @@ DTC range at the fast corner
      - ff, 1.98 V, 125 C, 30 samples: falling range 1.129 times the mean element delay.
      - Mended: dac_p master 78% nmos-tracking, its pmos mirror at L = 4;
        row dtc_range_fall_mismatch_fast.
+
+Datasheet conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 38 40
+
+   * - case
+     - severity
+     - failing case
+     - outcome
+   * - DTC rows, clear
+     - moderate
+     - DTC rows named no setting of the other code; clear had no minimum width.
+     - Mended in the datasheet and README: other code 128 in the DTC rows, clear high at least 1 ns.

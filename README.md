@@ -88,13 +88,13 @@ core alone and the planted layout fault; `make layout-plot` redraws the picture.
 | ctrl | input | 0 full-loop mode, 1 measurement mode; change only while start is low |
 | code_p[7:0], code_n[7:0] | input | DAC codes; static during a conversion, and 500 ns before start after a change |
 | en | input | 1 enables reference and DACs, 1 us before the first start; 0 turns every bias current off and makes the DTC a plain inverter |
-| clear | input | 1 clears the counter; release it after stop is low and the ring rests, one ring period before start |
+| clear | input | 1 for at least 1 ns clears the counter (asynchronous); release it after stop is low and the ring rests, one ring period before start |
 | tap[6:0] | output | latched t0..t6 |
 | count[5:0] | output | falling edges of latched t6; valid 10 ns after stop |
 
-A conversion is: set ctrl, en and the codes; lower stop and start; pulse clear; raise start;
-raise stop after the interval; read tap and count. `scripts/decode.tcl` turns taps and count into
-(N, m), and flags codes whose edge lay at e6, where latch 6 can resolve late.
+A conversion is: set ctrl, en and the codes; lower stop and start; pulse clear for at least 1 ns;
+raise start; raise stop after the interval; read tap and count. `scripts/decode.tcl` turns taps
+and count into (N, m), and flags codes whose edge lay at e6, where latch 6 can resolve late.
 `scripts/predict.tcl` gives the interval of a code from block delays.
 
 ## Results
@@ -109,8 +109,8 @@ is 30 fixed-seed samples at tt, and at ff, 1.98 V, -40 and 125 C for the two fas
 | row | limit | result | where | status |
 |---|---|---|---|---|
 | mean element delay, measurement mode, codes 128 | at most 150 ps | 147.6 ps (tt 87.3) | ss_cold | met |
-| DTC range over mean, rising input (code_n, code_p 128) | at least 1.2 | 1.43 | ff_cold | met |
-| DTC range over mean, falling input (code_p, code_n 128) | at least 1.2 | 1.39 | ff_cold | met |
+| DTC range over mean, rising input (code_n), other code 128 | at least 1.2 | 1.43 | ff_cold | met |
+| DTC range over mean, falling input (code_p), other code 128 | at least 1.2 | 1.39 | ff_cold | met |
 | rising range, mismatch | at least 1.2 | 1.35 | tt sample 28 | met |
 | falling range, mismatch | at least 1.2 | 1.78 | tt sample 4 | met |
 | rising range, mismatch at ff, 1.98 V, -40 and 125 C (project row) | at least 1.2 | 1.23 | -40 C sample 20 | met |

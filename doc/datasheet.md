@@ -38,7 +38,7 @@ the ring starts on the first start edge in both modes.
 | code_p[7:0] | input | DAC code of the falling-input DTC delay (vbp); 255 is fastest |
 | code_n[7:0] | input | DAC code of the rising-input DTC delay (vbn); 255 is fastest |
 | en | input | 1 enables the reference and DACs; 0 turns every bias current off and leaves the DTC a plain inverter |
-| clear | input | 1 clears the counter (asynchronous) |
+| clear | input | 1 for at least 1 ns clears the counter (asynchronous) |
 | tap[6:0] | output | latched ring nodes t0 to t6 |
 | count[5:0] | output | falling edges of latched t6 |
 
@@ -58,7 +58,7 @@ A conversion is:
 1. Set ctrl, en and both codes. After en rises, wait 1 us before the first start; after a code
    changes, wait 500 ns.
 2. Lower stop and start, and let the ring rest (one ring period, 1272 ps at ss_cold in the CI run of 96864a9).
-3. Pulse clear high and release it at least one ring period before start rises.
+3. Pulse clear high for at least 1 ns and release it at least one ring period before start rises.
 4. Raise start, then raise stop after the interval to be measured.
 5. Read tap and count 10 ns after stop rises. Lower start and stop for the next conversion.
 
@@ -147,12 +147,12 @@ counter after the stock flow, timed at the Liberty corner paired with the analog
 |---|---|---|---|---|---|---|
 | mean element delay, measurement mode, codes 128 | 87.3 | 130.6 | 147.6 | 64.5 | ps | extracted |
 | ring period, measurement mode, codes 128 | 809 | 1186 | 1272 | 604 | ps | extracted |
-| DTC delay, rising input, code_n 0 / 255 | 265.0 / 125.7 | 387.4 / 194.7 | 490.8 / 227.9 | 172.1 / 80.0 | ps | extracted |
-| DTC delay, falling input, code_p 0 / 255 | 323.0 / 153.9 | 519.9 / 246.0 | 593.8 / 291.0 | 190.0 / 100.2 | ps | extracted |
-| DTC range over mean element delay, rising / falling | 1.60 / 1.96 | 1.48 / 2.14 | 1.78 / 2.08 | 1.43 / 1.39 | | extracted |
-| lowest DTC range over 30 mismatch samples, rising / falling | 1.35 / 1.78 | | | 1.23 / 1.26 (1.26 / 1.43 at 125 C) | | extracted |
-| largest DTC step, rising / falling | 1.73 / 2.22 | 2.34 / 3.45 | 3.25 / 3.81 | 1.16 / 1.30 | ps | extracted |
-| DTC step from code 254 to 255, rising / falling | 0.17 / 0.17 | 0.22 / 0.30 | 0.31 / 0.34 | 0.10 / 0.07 | ps | extracted |
+| DTC delay, rising input, code_n 0 / 255, code_p 128 | 265.0 / 125.7 | 387.4 / 194.7 | 490.8 / 227.9 | 172.1 / 80.0 | ps | extracted |
+| DTC delay, falling input, code_p 0 / 255, code_n 128 | 323.0 / 153.9 | 519.9 / 246.0 | 593.8 / 291.0 | 190.0 / 100.2 | ps | extracted |
+| DTC range over mean element delay, rising / falling, other code 128 | 1.60 / 1.96 | 1.48 / 2.14 | 1.78 / 2.08 | 1.43 / 1.39 | | extracted |
+| lowest DTC range over 30 mismatch samples, rising / falling, other code 128 | 1.35 / 1.78 | | | 1.23 / 1.26 (1.26 / 1.43 at 125 C) | | extracted |
+| largest DTC step, rising / falling, other code 128 | 1.73 / 2.22 | 2.34 / 3.45 | 3.25 / 3.81 | 1.16 / 1.30 | ps | extracted |
+| DTC step from code 254 to 255, rising / falling, other code 128 | 0.17 / 0.17 | 0.22 / 0.30 | 0.31 / 0.34 | 0.10 / 0.07 | ps | extracted |
 | bias settling after en rises, to 2 mV | 274 | 452 | 376 | 161 | ns | extracted |
 | bias settling after a full code step, to 2 mV | 99 | 143 | 133 | 67 | ns | extracted |
 | DTC delay error 500 ns after a full code step | 0.0005 | 0.0003 | 0.0003 | 0.0003 | ps | extracted |
@@ -166,6 +166,8 @@ counter after the stock flow, timed at the Liberty corner paired with the analog
 | interval error after calibration, 500 to 1000 ps | 0.080 | 0.070 | 0.065 | 0.150 | ps | model |
 | counter setup / hold slack at ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 | | 18.0 / 858.0 | 19.2 / 847.5 | 232.3 / 257.1 | ps | routed |
 
+The delay on each edge also moves with the other code, so these rows hold with the other code at
+128, and the calibration's increments hold with the other code at 255, where step 1 measures them.
 The lowest mismatch ranges are over 30 fixed-seed samples of the kit's mismatch, at tt and, in
 the ff_cold column, at ff and 1.98 V at -40 C and (in brackets) 125 C. The power limit is 0.8 mW
 at tt, and 1.147 mW misses it: ring and buffers take 246 uW, the latches 641 uW, the counter
