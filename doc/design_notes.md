@@ -697,6 +697,10 @@ capture deck of that run (convert, tt, measurement mode, step 3) took 33.7 s alo
 reference and 37.2 s with the former one pasted in, so the reference does not slow the decks.
 The run's last 18 minutes shared the machine with `make calibrate`. The rest of the difference
 is not explained yet; the run stays inside CI's two hours by 17 minutes.
+The clean-clone run of 5609328 (documents only, the same figures) had the machine to itself
+and took 5234 s, its spec check 5011 s. Midway through that check about 20 capture decks of the
+convert and model benches, from all four corners, ran at once on the 8 cores (load average about
+40, read from `ps` and `uptime`); that crowding is the likeliest remaining cause, not yet tested.
 
 ## Tap samplers (branch tap-samplers, not landed)
 
